@@ -1,0 +1,69 @@
+kavel-reset photodiode reset noise at g0/10, closed loop
+.option sparse
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vrefs 0 0.45
+Rref vrefs vref 1k
+Vwake wake 0 {vdd}
+Vpre pre 0 0
+Vsel sel 0 {vdd}
+Vrg rg 0 0
+
+* CLOSED LOOP
+* Vinj sits at the amplifier input, so it breaks the loop for .ac and is the
+* noise input reference, while the operating point stays closed
+Xbias wake vbp vbn vdd 0 kr_bias
+Xpix fb pd rg sel colp vdd 0 kr_pixel
+Xload colp vbn 0 kr_load
+Vinj colo colp dc 0 ac 1
+Xamp vref colo fb wake pre vbp vdd 0 kr_colamp
+Cpd pd 0 20f
+Ccol colp 0 1p
+Cfb fb 0 0.5p
+Crg rg 0 50f
+
+* CONDUCTANCE PROBE
+* a second pixel with its photodiode and drain forced 1 mV apart gives dI/dV of the
+* reset device, which survives device renumbering after extraction
+Xprobe pfb ppd prg sel pcol vdd 0 kr_pixel
+Vpfb pfb 0 1
+Vppd ppd 0 1
+Vprg prg 0 0
+Vpcol pcol 0 0.45
+Cpcol pcol 0 1p
+
+.control
+set num_threads=1
+
+* BIAS POINT AT G0/10
+op
+let vpdm = v(pd) - 1m
+set vpd_s = "$&v(pd)"
+set vpdm_s = "$&vpdm"
+alter Vpfb dc = $vpd_s
+alter Vppd dc = $vpdm_s
+dc Vprg 0 0.8 1m
+let g = i(Vppd)/1m
+let g0 = g[0]
+let gt = g0/10
+meas dc rg10 when g=gt
+let g0n = g0*1e9
+echo "g0_ns = $&g0n"
+echo "rg_bias_v = $&rg10"
+set rg_s = "$&rg10"
+alter Vrg dc = $rg_s
+alter Vprg dc = $rg_s
+op
+let g10 = i(Vppd)/1m*1e9
+echo "g_bias_ns = $&g10"
+echo "pd_bias_v = $&v(pd)"
+
+* NOISE
+* ngspice devices are silent in transient, so this small-signal figure is the estimate
+noise v(pd) Vinj dec 20 10 100meg 1
+let vn = onoise_total*1e6
+echo "vn_pd_uv = $&vn"
+print all
+.endc
+.end

@@ -1,0 +1,69 @@
+kavel-reset ramp generator slope, reach, clear and sleep current
+* Gear integration: the trapezoidal rule rings on the supply ammeters.
+.option method=gear reltol=1e-4
+
+* SUPPLY AND CONTROL
+Vsupply vdd 0 {vdd}
+Vbias_supply vdd vdd_bias 0
+Vramp_supply vdd vdd_ramp 0
+Vwake wake_drive 0 pwl(0 0 2u 0 2.001u {vdd})
+Rwake wake_drive wake 2k
+Vclear clear_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 4u 0 4.001u {vdd} 4.5u {vdd} 4.501u 0)
+Rclear clear_drive clear 2k
+
+* DEVICES UNDER TEST
+Xbias wake vbp vbn vdd_bias 0 kr_bias
+Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
+
+* LOADS
+Creset_gate rg 0 15f
+Cwire rg 0 50f
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=6.38 as=6.38 pd=48.58 ps=48.58
+Vtail tail 0 {vdd-0.45}
+XMsink col vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Vcol col 0 0.45
+
+.control
+set num_threads=1
+save v(rg) i(Vbias_supply) i(Vramp_supply)
+tran 2n 14u 0 10n
+
+* SLEEP
+meas tran ibias_sleep avg i(Vbias_supply) from=1.5u to=2u
+meas tran iramp_sleep avg i(Vramp_supply) from=1.5u to=2u
+meas tran rg_sleep min v(rg) from=1.5u to=2u
+meas tran iramp_sleep_clear avg i(Vramp_supply) from=0.5u to=1u
+
+* CLEAR
+meas tran t_cleared when v(rg)=0.1 fall=1 from=4u
+meas tran rg_clear max v(rg) from=4.4u to=4.5u
+
+* RAMP
+meas tran t_low when v(rg)=0.1 rise=1 from=4.5u
+meas tran t_high when v(rg)=1.0 rise=1 from=4.5u
+meas tran t_reach when v(rg)=1.6 rise=1 from=4.5u
+meas tran rg_end find v(rg) at=14u
+
+* FIGURES
+let slope_v_per_us = 0.9/(t_high - t_low)*1e-6
+let slope_err_pct = (slope_v_per_us/0.5 - 1)*100
+let t_reach_us = (t_reach - 4.5u)*1e6
+let t_discharge_ns = (t_cleared - 4u)*1e9
+let rg_clear_mv = rg_clear*1e3
+let rg_sleep_v = rg_sleep
+let rg_end_v = rg_end
+let i_sleep_na = (ibias_sleep + iramp_sleep)*1e9
+let i_sleep_ramp_na = iramp_sleep*1e9
+let i_sleep_clear_na = iramp_sleep_clear*1e9
+echo "slope_v_per_us = $&slope_v_per_us"
+echo "slope_err_pct = $&slope_err_pct"
+echo "t_reach_us = $&t_reach_us"
+echo "rg_end_v = $&rg_end_v"
+echo "rg_clear_mv = $&rg_clear_mv"
+echo "t_discharge_ns = $&t_discharge_ns"
+echo "rg_sleep_v = $&rg_sleep_v"
+echo "i_sleep_na = $&i_sleep_na"
+echo "i_sleep_ramp_na = $&i_sleep_ramp_na"
+echo "i_sleep_clear_na = $&i_sleep_clear_na"
+.endc
+.end

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work, by reading only, against the specification and the
+locked limits. A second reading added three cases (S1 to S3). Each row gives the failing case,
+its severity, what was done and the run that covers it. Results are from ``signoff sim`` runs of
+the schematic at the corners named, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering run and result
+   * - R1
+     - A five-transistor OTA balances with its output at the mirror's VGS, about 0.45 V below
+       the photodiode level, so the column would sit 35 to 45 mV below the reference.
+     - fatal
+     - Long mirror in strong inversion (W 3.5 um, L 8 um), sized so that its VGS brackets the
+       photodiode level from -20 to 85 C. The low amplifier gain of this design makes the
+       term (Vpd - Vbal)/A the main part of the reset error, so it is centred over temperature.
+     - frame bench, every corner at -20 and 85 C: reset error -14 to +17 mV against 25 mV.
+       The colamp block run with fb forced to 0.9, 1.0 and 1.15 V was not written.
+   * - R2
+     - A 20 um reset device leaves 16 to 22 mV of channel charge on the photodiode, which an
+       overlap-only model misses.
+     - fatal
+     - Mrst is W 0.42 um, L 4 um. The model's channel-charge term is not built yet.
+     - frame bench: the step at release is about +10 mV at the column at every corner. The
+       L sweep at 20, 10 and 4 um and the model bench are not run yet (pending: model).
+   * - R3
+     - Asleep, the start-up injects into a core clamped by the power-down switches.
+     - fatal
+     - The sense branch and injector are switched off by wake, and the sense node is held in its
+       running state while asleep.
+     - startup bench: bias current asleep 0.45 nA at ff, 85 C; powerdown bench (see below).
+   * - R4
+     - Pulling the ramp source's gate low to hold rg at vdd fights the vbp pull-up.
+     - fatal
+     - A separate PMOS driven by wake holds rg at vdd, and the source gate follows vbp to vdd.
+     - startup bench: kr_ramp draws 0.06 nA asleep at ff, 85 C; powerdown bench (see below).
+   * - R5
+     - After a full-scale frame the photodiode overshoots, and the subthreshold reset device
+       pulls it back too slowly, leaving lag.
+     - fatal
+     - No change to the rise was needed. With g0 of 20 to 190 nS the loop pulls the overshoot
+       of 89 to 152 mV back well within the 6 us settle.
+     - lag bench, every corner at -20 and 85 C: error at ramp start 0 mV and lag 0 mV at the
+       printed resolution (reltol 1e-5).
+   * - R6
+     - With the body at vdd, Mrst is subthreshold at rg = 0, so the precharge moves the
+       photodiode only a few mV.
+     - serious
+     - Lag rests on the settle phase, not on the precharge depth.
+     - lag bench as above; loop bench prints g0.
+   * - R7
+     - g0 moves fourfold each way over corners, so settling and the margin at g0/10 pull in
+       opposite directions.
+     - serious
+     - The follower (W 24 um) and the 5 uA sink set the photodiode level, and the amplifier's
+       gain-setting resistor keeps its output pole above the photodiode pole at g0/10.
+     - loop bench at six points: g0 20 to 190 nS, x L0 0.20 to 0.43, phase margin 73 to
+       92 degrees.
+   * - R8
+     - x L0 of 0.8 with the column pole at 3x the crossover gives only 46 degrees.
+     - serious
+     - x L0 at most 0.6 and the column pole at least five times the crossover.
+     - loop bench: column pole 39 to 240 times the crossover.
+   * - R9
+     - 4 um^2 input and mirror devices give 4.5 mV of offset sigma.
+     - serious
+     - Input pair 16 um^2 each, mirror 28 um^2 each.
+     - sigma bench, 20 seeds (see below).
+   * - R10
+     - A sequencer with only clk and en powers up in an unknown state.
+     - serious
+     - en low is the asynchronous reset, released through a two-flop synchroniser, and all
+       eight phase codes are legal.
+     - seq bench (Icarus, fails on any unknown output): 0 failures. Verilator with 16 random
+       power-up states reaches the row sequence within 180 cycles (tests/test_seq.py). The
+       startup bench with the sequencer in the loop is not written.
+   * - R11
+     - At ss, 1.7 V, -20 C the ramp reaches only 1.62 V in a 4.8 us ramp phase.
+     - minor
+     - Ramp phase of 56 cycles.
+     - frame bench: rg at the reset sample 1.685 V at ss, 85 C and 1.699 V at ss, -20 C.
+   * - R12
+     - Bias noise on vbn reaches the photodiode through the sink, and the lag bench needs a
+       tight reltol.
+     - minor
+     - vbn is decoupled by 400 um^2 of gate in the bias. The lag bench runs at reltol 1e-5.
+     - noise bench at ss, 85 C: bias 84 uV and sink 61 uV of the 199 uV total.
+   * - S1
+     - Strobes that fall on the clock edge that ends their phase let the sampler store a
+       column that is already moving.
+     - serious
+     - shs and shr end one cycle before their phase, and the frame bench samples the column
+       on the strobes' falling edges.
+     - seq bench checks the strobe rule; the co-simulation deck measures 100 ns from shr
+       falling to sel falling.
+   * - S2
+     - Lag and noise signed off on the schematic, although the specification sets them on
+       extracted transistors.
+     - serious
+     - The drawn column gets a configuration of kind analog holding lag and noise at their
+       locked limits and corners on the extracted netlist.
+     - Not built yet, listed in signoff/pending (layout).
+   * - S3
+     - Nothing checks the signal sample or the 0.25 V swing, so a compressed follower or a
+       dead photocurrent passes every reset row.
+     - serious
+     - The frame bench measures the photodiode swing and the column swing between the strobes.
+     - own rows signal_pd_swing (225 to 275 mV) and signal_follower_gain (at least 0.8):
+       248 to 252 mV and 0.85 to 0.86 at every corner.

@@ -1,0 +1,13 @@
+#!/usr/bin/env bash
+# Installs what the project uses beyond the EDA tools of the machine image.
+set -euo pipefail
+
+export DEBIAN_FRONTEND=noninteractive
+apt-get update -qq
+apt-get install -y -qq --no-install-recommends make g++ python3-pip > /dev/null
+
+python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+
+for tool in signoff ngspice verilator iverilog vvp; do
+  command -v "$tool" > /dev/null || { echo "missing tool: $tool"; exit 1; }
+done
