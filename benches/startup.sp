@@ -1,4 +1,4 @@
-* kr_bias start-up after a slow supply ramp and after a wake toggle
+kavel-reset bias start-up after a slow supply ramp and after a wake toggle
 
 * Gear integration: the trapezoidal rule rings on the measuring sources by 5 %.
 .option method=gear
@@ -15,11 +15,11 @@ Vclear clear 0 0
 Xbias wake vbp vbn vdd_bias 0 kr_bias
 
 * USERS
-XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=6.38 as=6.38 pd=48.58 ps=48.58
 Vtail tail 0 {vdd-0.45}
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 Crg rg 0 65f
-XMsink col vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XMsink col vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vcol col 0 0.45
 
 * UNIT DEVICES
