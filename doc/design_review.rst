@@ -22,32 +22,37 @@ the schematic at the corners named, unless the row says otherwise.
      - Long mirror in strong inversion (W 3.5 um, L 8 um), sized so that its VGS brackets the
        photodiode level from -20 to 85 C. The low amplifier gain of this design makes the
        term (Vpd - Vbal)/A the main part of the reset error, so it is centred over temperature.
-     - frame bench, every corner at -20 and 85 C: reset error -14 to +17 mV against 25 mV.
-       The colamp block run with fb forced to 0.9, 1.0 and 1.15 V was not written.
+     - frame bench, every corner at -20 and 85 C: reset error at most 12.4 mV against 25 mV.
+       colamp bench at 27 C (run by hand, no row): Vbal 0.84 to 0.91 V, input error -8 to
+       +1 mV at fb 0.9 V, -20 to -11 mV at 1.0 V and -39 to -31 mV at 1.15 V. The reset level
+       sits at 0.93 to 1.02 V, and the release step of about +10 mV offsets the error.
    * - R2
      - A 20 um reset device leaves 16 to 22 mV of channel charge on the photodiode, which an
        overlap-only model misses.
      - fatal
      - Mrst is W 0.42 um, L 4 um. The model's channel-charge term is not built yet.
-     - frame bench: the step at release is about +10 mV at the column at every corner. The
-       L sweep at 20, 10 and 4 um and the model bench are not run yet (pending: model).
+     - sigma bench without mismatch, run by hand with Mrst L of 4, 10 and 20 um: the column
+       step at release is 9.7, 25.9 and 49.9 mV at tt and 11.4, 29.8 and 58.9 mV at ff, 85 C.
+       The model bench is not built yet (pending: model).
    * - R3
      - Asleep, the start-up injects into a core clamped by the power-down switches.
      - fatal
      - The sense branch and injector are switched off by wake, and the sense node is held in its
        running state while asleep.
-     - startup bench: bias current asleep 0.45 nA at ff, 85 C; powerdown bench (see below).
+     - startup bench: kr_bias draws 0.45 nA asleep at ff, 85 C. powerdown bench at ff, 85 C:
+       1.9 nA for the whole column, of which kr_bias 0.42 nA.
    * - R4
      - Pulling the ramp source's gate low to hold rg at vdd fights the vbp pull-up.
      - fatal
      - A separate PMOS driven by wake holds rg at vdd, and the source gate follows vbp to vdd.
-     - startup bench: kr_ramp draws 0.06 nA asleep at ff, 85 C; powerdown bench (see below).
+     - powerdown bench at ff, 85 C: kr_ramp draws 0.05 nA asleep. wake bench: vbp moves by
+       at most 1.6 mV after ready.
    * - R5
      - After a full-scale frame the photodiode overshoots, and the subthreshold reset device
        pulls it back too slowly, leaving lag.
      - fatal
-     - No change to the rise was needed. With g0 of 20 to 190 nS the loop pulls the overshoot
-       of 89 to 152 mV back well within the 6 us settle.
+     - No change to the rise was needed. With g0 of 19 to 177 nS the loop pulls the overshoot
+       of 95 to 205 mV back well within the 6 us settle.
      - lag bench, every corner at -20 and 85 C: error at ramp start 0 mV and lag 0 mV at the
        printed resolution (reltol 1e-5).
    * - R6
@@ -62,26 +67,27 @@ the schematic at the corners named, unless the row says otherwise.
      - serious
      - The follower (W 24 um) and the 5 uA sink set the photodiode level, and the amplifier's
        gain-setting resistor keeps its output pole above the photodiode pole at g0/10.
-     - loop bench at six points: g0 20 to 190 nS, x L0 0.20 to 0.43, phase margin 73 to
-       92 degrees.
+     - loop bench at six points: g0 19 to 177 nS, x L0 0.17 to 0.50, phase margin 67 to
+       87 degrees.
    * - R8
      - x L0 of 0.8 with the column pole at 3x the crossover gives only 46 degrees.
      - serious
      - x L0 at most 0.6 and the column pole at least five times the crossover.
-     - loop bench: column pole 39 to 240 times the crossover.
+     - loop bench: column pole 34 to 800 times the crossover.
    * - R9
      - 4 um^2 input and mirror devices give 4.5 mV of offset sigma.
      - serious
-     - Input pair 16 um^2 each, mirror 28 um^2 each.
-     - sigma bench, 20 seeds (see below).
+     - Input pair 16 um^2 each, mirror 44 um^2 each.
+     - sigma bench, 20 seeds at every corner, -20 and 85 C: 1.97 to 2.32 mV against 6 mV.
    * - R10
      - A sequencer with only clk and en powers up in an unknown state.
      - serious
      - en low is the asynchronous reset, released through a two-flop synchroniser, and all
        eight phase codes are legal.
      - seq bench (Icarus, fails on any unknown output): 0 failures. Verilator with 16 random
-       power-up states reaches the row sequence within 180 cycles (tests/test_seq.py). The
-       startup bench with the sequencer in the loop is not written.
+       power-up states reaches the row sequence within 180 cycles (tests/test_seq.py). A
+       random start inside the column transient was not run, because ngspice's Verilator shim
+       passes no plusargs to the model.
    * - R11
      - At ss, 1.7 V, -20 C the ramp reaches only 1.62 V in a 4.8 us ramp phase.
      - minor
@@ -91,8 +97,10 @@ the schematic at the corners named, unless the row says otherwise.
      - Bias noise on vbn reaches the photodiode through the sink, and the lag bench needs a
        tight reltol.
      - minor
-     - vbn is decoupled by 400 um^2 of gate in the bias. The lag bench runs at reltol 1e-5.
-     - noise bench at ss, 85 C: bias 84 uV and sink 61 uV of the 199 uV total.
+     - vbn is decoupled by 800 um^2 of gate and vbp by 300 um^2 in the bias. The lag bench runs at
+       reltol 1e-5.
+     - noise bench at ss, 85 C: bias 76 uV and sink 66 uV of the 195 uV total. The whole
+       of .ci/run took 2.5 minutes on 8 cores.
    * - S1
      - Strobes that fall on the clock edge that ends their phase let the sampler store a
        column that is already moving.
@@ -114,4 +122,4 @@ the schematic at the corners named, unless the row says otherwise.
      - serious
      - The frame bench measures the photodiode swing and the column swing between the strobes.
      - own rows signal_pd_swing (225 to 275 mV) and signal_follower_gain (at least 0.8):
-       248 to 252 mV and 0.85 to 0.86 at every corner.
+       248 to 252 mV and 0.85 to 0.86 at every corner, -20 and 85 C.

@@ -234,13 +234,18 @@ def check_terminal(vgs, current, terminal, model, temperature, width, where):
                                   f"times the model {field}")
 
 
-def first_crossing(x, y, level, logarithmic=False):
+def _curve(x, y):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
         raise ValueError("x and y must be 1-D arrays of equal length")
     if not np.all(np.isfinite(y)):
         raise ValueError("y is not finite")
+    return x, y
+
+
+def first_crossing(x, y, level, logarithmic=False):
+    x, y = _curve(x, y)
     if logarithmic:
         if level <= 0 or np.any(y <= 0):
             raise ValueError("logarithmic crossing needs positive values")
@@ -254,12 +259,7 @@ def first_crossing(x, y, level, logarithmic=False):
 
 
 def last_crossing(x, y, level):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
-        raise ValueError("x and y must be 1-D arrays of equal length")
-    if not np.all(np.isfinite(y)):
-        raise ValueError("y is not finite")
+    x, y = _curve(x, y)
     reached = np.nonzero(y >= level)[0]
     if len(reached) == 0:
         raise OutOfTable(f"{level:g} lies above every value ({y.max():.4g})")
