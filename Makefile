@@ -65,6 +65,7 @@ seq-pytest:
 tables:
 	$(PYTHON) tools/gmid.py
 	$(PYTHON) tools/mrst_sweep.py
+	$(PYTHON) tools/column_sizing.py
 
 # COLUMN
 .PHONY: setup frame test signoff check

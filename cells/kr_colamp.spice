@@ -13,7 +13,7 @@ XMtail tail vbp tsrc vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=6.38 as=6.38 
 
 * INPUT PAIR
 * The pair's bulk is tied to the tail, which gains about 70 mV of tail headroom at ss, 1.7 V, -20 C.
-XMin1 mir vref tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 um^2 for a 2 mV offset sigma, W/L 100 for gm/ID near 20
+XMin1 mir vref tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 um^2 for a 2 mV offset sigma, W/L 100 for gm/ID near 16
 XMin2 fb col tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XMin1
 
 * MIRROR

@@ -1,4 +1,3 @@
-"""Split the integrated photodiode noise of the noise bench by block."""
 import math
 import os
 import re

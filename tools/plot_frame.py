@@ -1,4 +1,3 @@
-"""Plot the frame bench waveforms (photodiode, column, reset gate, select) for the datasheet."""
 import argparse
 import sys
 

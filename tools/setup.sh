@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Installs what the project uses beyond the EDA tools of the machine image.
 set -euo pipefail
 
 export DEBIAN_FRONTEND=noninteractive

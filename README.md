@@ -62,6 +62,13 @@ given. Noise is an estimate from .noise, because ngspice devices are silent in t
 | ramp slope | 0.325 to 0.675 V/us | 0.34 to 0.66 V/us | own row |
 | ramp reach to 1.6 V | 5.6 us | 4.87 us | own row |
 
+![Frame bench at tt](doc/frame_tt.png)
+
+The plot shows the frame bench at tt, 27 C, from the same CI run (plotted by
+`python3 tools/plot_frame.py` from the bench's frame.txt). The first reset wakes the column
+from sleep, the bright integration takes 0.25 V off the photodiode, and the second reset
+brings it back. The photodiode jumps when sel falls because the follower's source is released.
+
 The model agreement row and the three flow rows are not built yet. They stand in
 `signoff/pending` with everything else that is not built, and CI prints that list. The last line
 of the run is SIGNOFF OPEN.
