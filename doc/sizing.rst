@@ -83,8 +83,7 @@ voltage sees a different VSB. The chord conductance I/(1 mV), kept as ``chord_ns
 
 With the source at 1.06 to 1.16 V, L = 4 um gives g0 = 305 to 953 nS at tt 27 C (python3
 tools/mrst_sweep.py). Over all corners and temperatures the same range of source voltage gives
-117 to 1326 nS. The spread comes
-from temperature and source voltage:
+117 to 1326 nS. The spread comes from temperature and source voltage:
 
 - from -20 C to 85 C, g0 rises about five times (119 to 596 nS at tt, L = 4 um, source 1.06 V)
 - 100 mV more on the source triples g0 at 27 C (305 to 953 nS at tt, L = 4 um)

@@ -44,10 +44,8 @@ def test_unreachable_density_fails(density):
         vgs_for_density("nfet", "tt", 27, 1.0, 0.0, density, lookup=exponential_lookup)
 
 
-def test_missing_table_fails(tmp_path, monkeypatch):
+def test_missing_table_fails(tmp_path):
     import gmid
-
-    monkeypatch.setattr(gmid, "OUTPUT", tmp_path)
 
     def lookup(*args, **kwargs):
         return gmid.lookup(*args, folder=tmp_path, **kwargs)

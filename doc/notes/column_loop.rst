@@ -38,8 +38,9 @@ Reset level pulled by the mirror's balance voltage
   current is PTAT, while the photodiode level falls.
 - Fix: the mirror is W 5.5 um, L 8 um, which lowers its overdrive and its temperature
   coefficient. Vbal is 0.84 to 0.91 V at 27 C (colamp bench), below the reset level of 0.93 to
-  1.02 V, and the input error that this leaves offsets the step at release (about +10 mV at the column, the same at every
-  corner). The reset error is now at most 12.4 mV over corners (frame bench).
+  1.02 V, and the input error that this leaves offsets the step at release (about +10 mV at
+  the column, the same at every corner). The reset error is now at most 12.4 mV over corners
+  (frame bench).
 
 Tail headroom at the slow corner
 --------------------------------
