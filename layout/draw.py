@@ -328,3 +328,48 @@ def write(blocks, path):
                 library.add(cell)
                 seen.add(cell.name)
     library.write_gds(path)
+
+
+# LOGIC
+
+class Inverter:
+    """Where an inverter put its input, output and supply strips."""
+
+    def __init__(self, **places):
+        self.__dict__.update(places)
+
+
+def inverter(block, x0, yn, yp, wn=0.42, ln=0.5, wp=0.84, lp=0.5):
+    """A CMOS inverter: nfet row at yn below the pfet row at yp, gate bars facing.
+
+    The gates join in met1 between the rows. The input is a met2 via pad left
+    of the gates at the rows' mid-height (input_x, middle); the output is a
+    met2 line from the nfet drain to the pfet drain at output_x. The supply
+    strips (vss_x below, vdd_x above) are left for the caller to extend.
+    """
+    shift = lp - ln
+    nrow = mos_row(block, x0 + shift, yn, "n", wn, ln, ["top"])
+    prow = mos_row(block, x0, yp, "p", wp, lp, ["bottom"])
+    n_bar, p_bar = nrow.bars["top"], prow.bars["bottom"]
+    join_x0 = max(n_bar[0], p_bar[0])
+    join_x1 = min(n_bar[2], p_bar[2])
+    if join_x1 - join_x0 < 0.14:
+        raise ValueError(f"{block.name}: inverter gate bars do not overlap")
+    block.box("met1", join_x0, n_bar[1], join_x1, p_bar[3])
+    middle = snap((n_bar[3] + p_bar[1]) / 2)
+    if p_bar[1] - n_bar[3] < 0.5:
+        raise ValueError(f"{block.name}: inverter rows too close for the input via")
+    input_x = snap(join_x0 - 0.45)
+    block.box("met1", input_x - 0.16, middle - 0.16, join_x0 + 0.01, middle + 0.16)
+    block.via(input_x, middle, "met1", "met2")
+    output_x = prow.strips[1][0]
+    n_out, p_out = nrow.strips[1], prow.strips[1]
+    n_via_y = snap((n_out[1] + n_out[2]) / 2)
+    p_via_y = snap((p_out[1] + p_out[2]) / 2)
+    block.via(output_x, n_via_y, "met1", "met2")
+    block.via(output_x, p_via_y, "met1", "met2")
+    block.wire("met2", [(output_x, n_via_y), (output_x, p_via_y)])
+    return Inverter(input_x=input_x, middle=middle, output_x=output_x,
+                    vss_x=nrow.strips[0][0], vss_y=nrow.strips[0][1],
+                    vdd_x=prow.strips[0][0], vdd_y=prow.strips[0][2],
+                    nrow=nrow, prow=prow)
