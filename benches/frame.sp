@@ -44,7 +44,7 @@ Iph pd 0 pwl(0 0 17u 0 17.01u 1.04n 26u 1.04n 26.01u 0)
 
 .control
 set num_threads=1
-save v(pd) v(col) v(rg) v(sel) v(shs) v(shr) v(ready) v(en)
+save v(pd) v(col) v(rg) v(sel) v(shs) v(shr) v(ready) v(en) @iph[current]
 tran 5n 39.8u 0 5n
 
 * SAMPLES ON THE STROBES' FALLING EDGES
@@ -58,17 +58,20 @@ meas tran pd_shr1 find v(pd) when v(shr)=0.9 fall=1
 meas tran pd_shs2 find v(pd) when v(shs)=0.9 fall=2
 meas tran pd_shr2 find v(pd) when v(shr)=0.9 fall=2
 meas tran rg_shr2 find v(rg) when v(shr)=0.9 fall=2
+meas tran q_light integ @iph[current] from=t_shr1 to=t_shs2
 
 * FIGURES
 let reset_err = abs(col_shr2 - 0.45)*1000
 let pd_swing = (pd_shr1 - pd_shs2)*1000
 let col_swing = (col_shr1 - col_shs2)*1000
 let sf_gain = col_swing/pd_swing
+let pd_cap = q_light/pd_swing*1e18
 echo "reset_err_mv = $&reset_err"
 echo "reset_level_v = $&col_shr2"
 echo "pd_swing_mv = $&pd_swing"
 echo "col_swing_mv = $&col_swing"
 echo "sf_gain = $&sf_gain"
+echo "pd_cap_ff = $&pd_cap"
 echo "rg_reset_sample_v = $&rg_shr2"
 wrdata frame.txt v(pd) v(col) v(rg) v(sel)
 .endc

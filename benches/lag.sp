@@ -72,5 +72,13 @@ echo "lag_mv = $&lag"
 echo "ramp_start_err_mv = $&ramp_err"
 echo "overshoot_mv = $&overshoot"
 echo "bright_swing_mv = $&bright_swing"
+
+* RESET LEVELS
+* meas keeps seven significant digits (1 uV above 1 V), which sets the resolution of
+* lag_mv, and echo would drop one, so the levels are printed with all seven.
+let reset_bright_v = pdb_shr
+let reset_dark_v = pdd_shr
+set numdgt=6
+print reset_bright_v reset_dark_v
 .endc
 .end

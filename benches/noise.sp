@@ -33,6 +33,17 @@ Vprg prg 0 0
 Vpcol pcol 0 0.45
 Cpcol pcol 0 1p
 
+* NODE CAPACITANCE PROBE
+* a third pixel as in readout, reset device off and photodiode held at the loop's level;
+* its sink gate is driven from a source, so vbn sees no added load or noise
+Xcap cfb cpd vdd sel ccol vdd 0 kr_pixel
+Vcfb cfb 0 1
+Vcpd cpd 0 dc 1 ac 0
+Ccpd cpd 0 20f
+Xcload ccol cbn 0 kr_load
+Vcbn cbn 0 0.5
+Cccol ccol 0 1p
+
 .control
 set num_threads=1
 
@@ -58,6 +69,24 @@ op
 let g10 = i(Vppd)/1m*1e9
 echo "g_bias_ns = $&g10"
 echo "pd_bias_v = $&v(pd)"
+
+* NODE CAPACITANCE AND FOLLOWER GAIN
+set fb_s = "$&v(fb)"
+set pd_s = "$&v(pd)"
+set vbn_s = "$&v(vbn)"
+alter Vcfb dc = $fb_s
+alter Vcpd dc = $pd_s
+alter Vcbn dc = $vbn_s
+alter @Vinj[acmag] = 0
+alter @Vcpd[acmag] = 1
+ac lin 1 100k 100k
+let pd_cap = imag(-i(Vcpd))/(2*pi*frequency)
+let pd_cap_ff = real(pd_cap)*1e15
+let col_gain = real(v(ccol))
+echo "pd_cap_ff = $&pd_cap_ff"
+echo "col_gain = $&col_gain"
+alter @Vcpd[acmag] = 0
+alter @Vinj[acmag] = 1
 
 * NOISE
 * ngspice devices are silent in transient, so this small-signal figure is the estimate

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work, by reading only, against the specification and the
-locked limits. A second reading added three cases (S1 to S3). Each row gives the failing case,
-its severity, what was done and the run that covers it. Results are from ``signoff sim`` runs of
-the schematic at the corners named, unless the row says otherwise.
+locked limits. A second reading added three cases (S1 to S3), and the bench results two more
+(L1, L2). Each row gives the failing case, its severity, what was done and the run that covers
+it. Results are from ``signoff sim`` runs of the schematic at the corners named, unless the row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +54,8 @@ the schematic at the corners named, unless the row says otherwise.
      - fatal
      - No change to the rise was needed. With g0 of 19 to 177 nS the loop pulls the overshoot
        of 95 to 205 mV back well within the 6 us settle.
-     - lag bench, every corner at -20 and 85 C: error at ramp start 0 mV and lag 0 mV at the
-       printed resolution (reltol 1e-5).
+     - lag bench, every corner at -20 and 85 C: error at ramp start 0 mV and lag 0 mV, below
+       the bench's resolution of 0.001 mV (L2).
    * - R6
      - With the body at vdd, Mrst is subthreshold at rg = 0, so the precharge moves the
        photodiode only a few mV.
@@ -123,3 +124,24 @@ the schematic at the corners named, unless the row says otherwise.
      - The frame bench measures the photodiode swing and the column swing between the strobes.
      - own rows signal_pd_swing (225 to 275 mV) and signal_follower_gain (at least 0.8):
        248 to 252 mV and 0.85 to 0.86 at every corner, -20 and 85 C.
+   * - L1
+     - The noise figure is given in uV at the photodiode, while the W 24 um follower adds about
+       17 fF to the 20 fF photodiode when sel is high. A larger node lowers the uV figure and
+       the conversion gain together, so the figure alone does not show the noise in electrons.
+     - serious
+     - The frame bench prints the node capacitance as charge over swing (pd_cap_ff). The noise
+       bench measures the node with a probe pixel and prints the conversion gain at the column,
+       the noise in electrons and its ratio to kT/C. A W 2 um follower was tried and rejected,
+       because it lifts the photodiode level, g0 rises fourfold and the loop loses its margin.
+     - frame bench at tt, -20, 27 and 85 C: 37.4 to 37.5 fF. noise bench at ss and ff, 85 C and
+       tt, 27 C: 36.7 to 37.3 fF, 3.69 to 3.73 uV/e-, 36.1 to 44.7 e- rms, 0.47 to 0.53 of
+       kT/C. W 2 um at ss, 85 C (run by hand): 21.6 fF, g0 752 nS, phase margin 16 degrees,
+       481 uV, 64.8 e- rms, 1.00 of kT/C.
+   * - L2
+     - lag_mv prints exactly 0 at every point, so a bench blind to lag would look the same.
+     - minor
+     - The lag bench prints both reset levels with the seven significant digits that meas
+       keeps, which resolves lag_mv to 0.001 mV.
+     - lag bench at tt, ss and ff, -20 and 85 C: the levels agree in every digit. With the
+       settle phase cut to 2 cycles (run by hand): lag 33.9 to 93.7 mV at tt and ss, -20 and
+       27 C.

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from noise_parts import block_noise  # noqa: E402
+from noise_parts import bench_figure, block_noise, charge_figures  # noqa: E402
 
 LOG = """\
 onoise_total = 9.0e-06
@@ -20,6 +20,12 @@ onoise_total.m.xbias.xmnc.msky130_fd_pr__nfet_01v8 = 2.0e-06
 onoise_total_r.xamp.xrgain.rbody = 1.0e-06
 onoise_total_r.xamp.xrgain.rbody_thermal = 1.0e-06
 onoise_total_rref = 0.5e-06
+"""
+
+FIGURES = """\
+pd_cap_ff = 40.0
+col_gain = 0.85
+vn_pd_uv = 200.0
 """
 
 
@@ -56,14 +62,79 @@ def test_missing_or_garbled_input_fails(text):
 
 def test_script_fails_without_log(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "noise_parts.py")],
-                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27"},
+                            capture_output=True, text=True)
     assert result.returncode != 0
 
 
+def run_script(folder, **env):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "noise_parts.py")],
+                          env={"SIGNOFF_DIR": str(folder), **env}, capture_output=True, text=True)
+
+
 def test_script_prints_figures(tmp_path):
-    (tmp_path / "run.log").write_text(LOG)
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "noise_parts.py")],
-                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    (tmp_path / "run.log").write_text(LOG + FIGURES)
+    result = run_script(tmp_path, SIGNOFF_TEMP="27.0")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert math.isclose(float(figures["vn_pixel_uv"]), 5.0, rel_tol=1e-3)
+    assert math.isclose(float(figures["vn_pd_e"]), 49.93, rel_tol=1e-3)
+    assert all("." not in name for name in figures)
+
+
+# CHARGE FIGURES
+def test_charge_figures_by_hand():
+    # 40 fF at 300 K: kT/C is 321.7 uV, and 1 e- is 4.005 uV at the photodiode
+    charge = charge_figures(200.0, 40.0, 0.85, 26.85)
+    assert charge["ktc_pd_uv"] == pytest.approx(321.7, rel=1e-3)
+    assert charge["cg_col_uv_per_e"] == pytest.approx(4.005 * 0.85, rel=1e-3)
+    assert charge["vn_pd_e"] == pytest.approx(49.93, rel=1e-3)
+    assert charge["vn_over_ktc"] == pytest.approx(200.0 / 321.7, rel=1e-3)
+
+
+def test_smaller_node_gives_more_gain_and_fewer_electrons():
+    small = charge_figures(200.0, 10.0, 0.85, 85.0)
+    large = charge_figures(200.0, 40.0, 0.85, 85.0)
+    assert small["cg_col_uv_per_e"] == pytest.approx(4 * large["cg_col_uv_per_e"])
+    assert small["vn_pd_e"] == pytest.approx(large["vn_pd_e"] / 4)
+    assert small["vn_over_ktc"] == pytest.approx(large["vn_over_ktc"] / 2)
+
+
+@pytest.mark.parametrize("temp_c", [-273.15, -300.0, math.nan])
+def test_impossible_temperature_fails(temp_c):
+    with pytest.raises(ValueError):
+        charge_figures(200.0, 40.0, 0.85, temp_c)
+
+
+def test_last_printed_figure_counts():
+    assert bench_figure("pd_cap_ff = 30\npd_cap_ff = 37.5\n", "pd_cap_ff") == 37.5
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "pd_cap_ff_extra = 37\n",
+    "pd_cap_ff = abc\n",
+    "pd_cap_ff = 0\n",
+    "pd_cap_ff = -37\n",
+    "pd_cap_ff = inf\n",
+])
+def test_missing_or_garbled_figure_fails(text):
+    with pytest.raises(ValueError):
+        bench_figure(text, "pd_cap_ff")
+
+
+@pytest.mark.parametrize("drop", ["pd_cap_ff", "col_gain", "vn_pd_uv"])
+def test_script_fails_without_a_bench_figure(tmp_path, drop):
+    kept = "".join(line + "\n" for line in FIGURES.splitlines() if not line.startswith(drop))
+    (tmp_path / "run.log").write_text(LOG + kept)
+    result = run_script(tmp_path, SIGNOFF_TEMP="85")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("env", [{}, {"SIGNOFF_TEMP": "hot"}])
+def test_script_fails_without_temperature(tmp_path, env):
+    (tmp_path / "run.log").write_text(LOG + FIGURES)
+    result = run_script(tmp_path, **env)
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -6,6 +6,9 @@ import sys
 BLOCKS = {"xpix": "pixel", "xamp": "colamp", "xload": "load", "xbias": "bias"}
 OTHER = "bench"
 LINE = re.compile(r"^onoise_total[._](?P<device>\S+?)\s*=\s*(?P<value>\S+)\s*$")
+FIGURE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)\s*$")
+ELECTRON = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
 
 
 def block_noise(text):
@@ -32,12 +35,57 @@ def block_noise(text):
     return {name: math.sqrt(total) * 1e6 for name, total in squares.items()}
 
 
+def bench_figure(text, name):
+    """Return the last value that the deck printed under name, which must be finite and positive."""
+    values = [match["value"] for match in map(FIGURE.match, map(str.strip, text.splitlines()))
+              if match and match["name"] == name]
+    if not values:
+        raise ValueError(f"the bench printed no {name}")
+    try:
+        value = float(values[-1])
+    except ValueError:
+        raise ValueError(f"bad value of {name}: {values[-1]!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"bad value of {name}: {values[-1]!r}")
+    return value
+
+
+def charge_figures(noise_uv, cap_ff, col_gain, temp_c):
+    """Return conversion gain at the column, reset noise in electrons and its ratio to kT/C."""
+    if not math.isfinite(temp_c) or temp_c <= -273.15:
+        raise ValueError(f"bad temperature: {temp_c!r}")
+    cap = cap_ff * 1e-15
+    ktc_uv = math.sqrt(BOLTZMANN * (temp_c + 273.15) / cap) * 1e6
+    return {
+        "cg_col_uv_per_e": ELECTRON / cap * col_gain * 1e6,
+        "vn_pd_e": noise_uv * 1e-6 * cap / ELECTRON,
+        "ktc_pd_uv": ktc_uv,
+        "vn_over_ktc": noise_uv / ktc_uv,
+    }
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log")) as log:
-        parts = block_noise(log.read())
+        text = log.read()
+    parts = block_noise(text)
+
+    # TEMPERATURE
+    # kT/C needs the run's temperature, which the deck cannot print.
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise ValueError("SIGNOFF_TEMP is not set")
+    try:
+        temp_c = float(temp)
+    except ValueError:
+        raise ValueError(f"bad SIGNOFF_TEMP: {temp!r}") from None
+
+    charge = charge_figures(bench_figure(text, "vn_pd_uv"), bench_figure(text, "pd_cap_ff"),
+                            bench_figure(text, "col_gain"), temp_c)
     for name, value in parts.items():
         print(f"vn_{name}_uv = {value:.4g}")
+    for name, value in charge.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

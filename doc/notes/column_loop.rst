@@ -47,7 +47,7 @@ Tail headroom at the slow corner
 
 - Seen: at ss, 1.7 V, -20 C the tail node sat at 1.59 V, so the tail source had 0.1 V and gave
   11 uA of its 16 uA.
-- Cause: the input pair's body at vdd raised its |Vt| by the body effect.
+- Cause: the input pair's body at vdd raised its threshold by the body effect.
 - Fix: the pair's body is tied to the tail, which gains about 70 mV, and the pair is W 40 um,
   L 0.4 um for a gm/ID near 20.
 
@@ -88,3 +88,165 @@ Step at release against reset device length
   ff, 85 C. L 4 um stays, as planned. The step at L 4 um is larger than the 1 mV first estimated,
   because the loop gain is near 7 rather than 10 and the overlap of Mrst adds a part that does
   not scale with L.
+
+Photodiode node capacitance and the follower width
+--------------------------------------------------
+
+- Seen: the frame bench takes 9.36 fC off the photodiode for a swing of 250 mV, so the node
+  holds about 37 fF while sel is high, of which 20 fF is the bench's photodiode. The rest is
+  the W 24 um follower, which also shows as the 0.15 V jump of pd when sel falls. The noise
+  figure in uV alone does not show this.
+- Fix: the frame bench prints the node capacitance as charge over swing
+  (pd_cap_ff), 37.38 to 37.48 fF at tt, -20, 27 and 85 C
+  (``signoff sim signoff/kavel_reset.toml frame --corner tt -j 1 --out build/helper_x/frame_tt``).
+  The noise bench measures the same node with a third pixel, with its reset device off and its
+  photodiode held at the loop's level, from the current at 100 kHz. From that capacitance,
+  the follower gain and the run's temperature, its post script gives the conversion gain at
+  the column, the reset noise in electrons and its ratio to kT/C of the node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - node (fF)
+     - follower gain
+     - conversion gain (uV/e-)
+     - noise (uV rms)
+     - noise (e- rms)
+     - noise over kT/C
+   * - tt, 27 C
+     - 37.04
+     - 0.860
+     - 3.72
+     - 156.1
+     - 36.1
+     - 0.47
+   * - ss, 85 C
+     - 36.70
+     - 0.855
+     - 3.73
+     - 195.1
+     - 44.7
+     - 0.53
+   * - ff, 85 C
+     - 37.29
+     - 0.859
+     - 3.69
+     - 177.6
+     - 41.3
+     - 0.49
+
+The figures come from ``signoff sim signoff/kavel_reset.toml noise --corner tt --at temp=27
+-j 1 --out build/helper_x/noise_tt27`` and ``signoff sim signoff/kavel_reset.toml noise
+--corner ss,ff --at temp=85 -j 1 --out build/helper_x/noise_ssff85``. The probe pixel is not
+part of the loop, and vn_pd_uv at ss, 85 C is 195.1 uV with and without it (the deck before
+the probe was added, run from a copy under build/helper_x/noise_orig).
+
+We then ran a pixel-sized follower by hand: a copy of the cells in build/helper_x/w2/cells
+with XMsf at W 2 um (ad and as 0.58, pd and ps 4.58), and a copy of the configuration that
+points at it, at ss, 85 C::
+
+    signoff sim build/helper_x/w2/kavel_reset_w2.toml loop noise --corner ss --at temp=85 \
+        -j 1 --out build/helper_x/w2_run
+    signoff sim build/helper_x/w2/kavel_reset_w2.toml frame --corner ss --at temp=85 \
+        -j 1 --out build/helper_x/w2_frame
+
+The W 24 um column ran with the same commands on signoff/kavel_reset.toml (noise_ssff85 above,
+loop_locked85, given in the Crossings note, and frame_ss85 for the frame bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss, 85 C
+     - W 24 um
+     - W 2 um
+   * - node, noise bench (fF)
+     - 36.70
+     - 21.60
+   * - node, frame bench (fF)
+     - 37.08
+     - 21.77
+   * - photodiode level (V)
+     - 0.955
+     - 1.088
+   * - g0 (nS)
+     - 177
+     - 752
+   * - phase margin (deg)
+     - 66.8
+     - 16.3
+   * - conversion gain at the column (uV/e-)
+     - 3.73
+     - 6.38
+   * - noise (uV rms)
+     - 195.1
+     - 480.9
+   * - noise (e- rms)
+     - 44.7
+     - 64.8
+   * - noise over kT/C
+     - 0.53
+     - 1.00
+
+The small follower takes the node down to 21.6 fF and raises the conversion gain 1.7 times,
+but its VGS is higher, so the photodiode sits 133 mV higher and g0 rises fourfold. The
+photodiode pole then passes the amplifier's output pole (x L0 1.12), the margin falls to
+16 degrees, and the loop no longer suppresses anything: the noise is kT/C of the smaller node,
+45 % more electrons than with the wide follower. The full-scale frame also swings 430 mV on the
+smaller node, outside the 225 to 275 mV of signal_pd_swing, because that row is set for the
+present node. The reset error (12.0 mV) still meets its row.
+
+The W 24 um follower stays. A smaller follower would need the photodiode level brought down
+by other means, and the amplifier pole moved up with the higher g0, before it pays.
+
+Lag below the bench's resolution
+--------------------------------
+
+- Seen: lag_mv printed exactly 0 at every corner and temperature, so the bench could not be
+  told apart from one that is blind to lag.
+- Cause: ngspice's meas keeps seven significant digits, which is 1 uV for a level above 1 V and
+  0.1 uV below. The bright and dark columns settle to the same level within that.
+- Fix: the lag bench prints both reset levels with all seven digits (reset_bright_v and
+  reset_dark_v). They agree in every digit at tt, ss and ff, -20 and 85 C, for example
+  9.660923e-01 V at ss, 85 C and 1.022117 V at ss, -20 C
+  (``signoff sim signoff/kavel_reset.toml lag --corner tt,ss,ff -j 2 --out
+  build/helper_x/lag_corners``). The bench's resolution of lag_mv is thus 0.001 mV.
+- Check: with the settle phase of the sequencer cut to 2 cycles, the bench shows a lag. The
+  d_cosim library was built from a copy of rtl/kr_seq_cosim.sv that passes SETTLE_CYCLES
+  through to kr_seq, in build/helper_x/settle2/lib.obj::
+
+      ngspice vlnggen -- --top-module kr_seq_cosim -GSETTLE_CYCLES=2 \
+          /work/main/build/helper_x/settle2/kr_seq_cosim.sv /work/main/rtl/kr_seq.sv
+
+  The copy of the deck (build/helper_x/settle2/lag_s2.sp) loads that library, has the light
+  moved to 11.2 to 20.2 us so that it still falls in the first integration, and stops at
+  28.2 us, because the row is 5.8 us shorter. It ran with
+  ``signoff sim build/helper_x/settle2/lag_s2.toml lag --corner tt,ss --at temp=27,-20 -j 2
+  --out build/helper_x/lag_settle2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle of 2 cycles
+     - reset_bright_v (V)
+     - reset_dark_v (V)
+     - lag_mv
+   * - tt, 27 C
+     - 1.046455
+     - 0.9818645
+     - 64.59
+   * - tt, -20 C
+     - 1.107500
+     - 1.013829
+     - 93.67
+   * - ss, 27 C
+     - 1.041401
+     - 1.007517
+     - 33.88
+   * - ss, -20 C
+     - 1.104431
+     - 1.021141
+     - 83.29
+
+With 0.2 us of settling the bright column starts the ramp 63 to 123 mV above the dark one, and
+the ramp does not pull it back. The 6 us settle phase removes all of it.

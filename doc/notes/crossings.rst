@@ -1,0 +1,185 @@
+Crossings
+=========
+
+The locked corners move supply and passives together with the process: ss at 1.7 V with
+resistors and capacitors high, ff at 1.9 V with them low. We also ran the column at the
+crossings, where supply or passives go against the transistors. These runs are not in CI.
+Their corners are in ``signoff/crossings/kavel_reset_crossings.toml``, which does not include
+the locked limits, so the figures below were read against the locked rows by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd
+     - res and cap
+   * - ss_vdd_high
+     - ss
+     - 1.9 V
+     - high
+   * - ff_vdd_low
+     - ff
+     - 1.7 V
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.7 V
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.9 V
+     - high
+
+Each block was run with its shortest bench, at -20 and 85 C:
+
+- loop for the amplifier with the pixel, load and bias,
+- ramp for the ramp generator,
+- startup for the bias,
+- frame for the whole column with its sequencer,
+- noise for the reset noise.
+
+The figures come from two runs::
+
+    signoff sim signoff/crossings/kavel_reset_crossings.toml loop ramp startup \
+        --corner ss_vdd_high,ff_vdd_low,ss_rc_low,ff_rc_high --at temp=-20,85 \
+        -j 2 --out build/helper_x/cross_small
+    signoff sim signoff/crossings/kavel_reset_crossings.toml frame noise \
+        --corner ss_vdd_high,ff_vdd_low,ss_rc_low,ff_rc_high --at temp=-20,85 \
+        -j 2 --out build/helper_x/cross_big
+
+The lag, wake, supply, powerdown, sigma and colamp benches were not run at the crossings.
+
+Results
+-------
+
+The limits are those of the locked rows (function, signal_pd_swing, signal_follower_gain,
+phase_margin, noise, ramp_slope, ramp_reach and bias_startup). The noise row holds at 85 C only.
+The -20 C noise figures are given for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - reset error (mV)
+     - pd swing (mV)
+     - follower gain
+     - phase margin (deg)
+     - noise (uV rms)
+     - ramp slope (V/us)
+     - ramp reach (us)
+     - start-up current (uA)
+   * - limit
+     - at most 25
+     - 225 to 275
+     - at least 0.8
+     - at least 50
+     - at most 250 at 85 C
+     - 0.325 to 0.675
+     - at most 5.6
+     - at least 0.5
+   * - ss_vdd_high, -20 C
+     - 11.75
+     - 252.1
+     - 0.858
+     - 85.9
+     - 131.0
+     - 0.396
+     - 4.07
+     - 1.58
+   * - ss_vdd_high, 85 C
+     - 1.13
+     - 252.6
+     - 0.854
+     - 71.6
+     - 184.9
+     - 0.345
+     - 4.67
+     - 2.04
+   * - ff_vdd_low, -20 C
+     - 7.38
+     - 247.4
+     - 0.858
+     - 83.4
+     - 133.7
+     - 0.638
+     - 2.57
+     - 2.04
+   * - ff_vdd_low, 85 C
+     - 8.60
+     - 248.1
+     - 0.853
+     - 69.8
+     - 186.5
+     - 0.646
+     - 2.57
+     - 2.62
+   * - ss_rc_low, -20 C
+     - 8.55
+     - 252.0
+     - 0.856
+     - 80.9
+     - 141.7
+     - 0.584
+     - 2.83
+     - 2.10
+   * - ss_rc_low, 85 C
+     - 5.68
+     - 252.7
+     - 0.850
+     - 66.7
+     - 195.3
+     - 0.524
+     - 3.18
+     - 2.70
+   * - ff_rc_high, -20 C
+     - 10.91
+     - 247.5
+     - 0.859
+     - 90.4
+     - 105.3
+     - 0.426
+     - 3.78
+     - 1.54
+   * - ff_rc_high, 85 C
+     - 3.62
+     - 248.0
+     - 0.855
+     - 75.2
+     - 175.8
+     - 0.423
+     - 3.81
+     - 1.98
+
+Every block works at every crossing, and every figure meets its locked limit, so no cell was
+changed. The noise stretch goal of 170 uV is missed at 85 C at every crossing, as it is at the
+locked corners. It gates nothing.
+
+What the figures mean
+---------------------
+
+- Reset error. The largest, 11.75 mV at ss_vdd_high, -20 C, is close to the 12.4 mV of the
+  locked ss corner at -20 C. The error follows (Vpd - Vbal)/A, which moves with temperature and
+  process and hardly with the supply, because the amplifier's tail and mirror are biased from
+  the beta multiplier and not from vdd.
+- Phase margin. The least is 66.7 degrees at ss_rc_low, 85 C, where g0 is 235 nS, above the
+  19 to 177 nS of the locked corners. Low resistors raise the bias current, so the sink draws
+  more and the follower's VGS lifts the photodiode to 0.977 V, where Mrst conducts more. The
+  amplifier's gain resistor is low at the same corner, which moves its pole up with the
+  photodiode pole: the -135 degree point is at 1.16 MHz against 0.89 MHz at the locked ss
+  corner, x L0 is 0.50 at both, and so is the margin (66.8 degrees at the locked ss corner,
+  85 C, from ``signoff sim signoff/kavel_reset.toml loop --corner ss,ff --at temp=85 -j 2
+  --out build/helper_x/loop_locked85``).
+- Noise. The worst at 85 C is 195.3 uV at ss_rc_low, the same as the 195.1 uV of the locked ss
+  corner, because it follows g0 and the bias noise. It is 44.7 electrons, 0.53 of kT/C of the
+  36.7 fF node (noise bench).
+- Ramp slope. The slowest is 0.345 V/us at ss_vdd_high, 85 C, with 6 % to spare, and the
+  fastest 0.646 V/us at ff_vdd_low, 85 C, with 4 % to spare. The slope is set by the bias
+  current and the MIM capacitor, so the passives matter and the supply does not: at 1.9 V the
+  source has more headroom but the same gate drive from vbp.
+- Ramp reach. The longest is 4.67 us against the 5.6 us of the 56-cycle ramp phase.
+- Start-up. The least bias current is 1.54 uA at ff_rc_high, -20 C, where the resistor is high.
+  The start-up circuit brings the bias up at every crossing, after the slow supply ramp and
+  after the enable toggle alike.
+- Photodiode node. The frame bench's charge over swing gives 37.0 to 37.8 fF at every crossing,
+  so the signal rows see the same node as at the locked corners.

@@ -46,8 +46,13 @@ given. Noise is an estimate from .noise, because ngspice devices are silent in t
 |---|---|---|---|
 | function_tt, column reset level from 0.45 V | 25 mV | 3.0 mV | tt 27 C |
 | function | 25 mV | 12.4 mV | ss -20 C |
-| lag | 0.2 mV | 0 mV (printed resolution) | every point |
+| lag | 0.2 mV | 0 mV, below the bench's resolution of 0.001 mV | every point |
 | noise at the photodiode, g0/10, 10 Hz to 100 MHz | 250 uV | 195 uV | ss 85 C |
+| photodiode node, sel high (no row) | none | 37.3 fF | ff 85 C, run N |
+| conversion gain at the column (no row) | none | 3.69 uV/e- | ff 85 C, run N |
+| reset noise in electrons (no row) | none | 44.7 e- rms | ss 85 C, run N |
+| reset noise over kT/C of the node (no row) | none | 0.53 | ss 85 C, run N |
+| photodiode node by charge over swing (no row) | none | 37.5 fF | tt -20 C, run F |
 | noise stretch (gates nothing) | 170 uV | 195 uV, missed | ss 85 C |
 | phase margin at g0/10, 1 pF column | 50 deg | 67 deg | ss 85 C |
 | wake time | 3 us | 2.79 us | every point |
@@ -61,6 +66,19 @@ given. Noise is an estimate from .noise, because ngspice devices are silent in t
 | follower gain between the samples | at least 0.8 | 0.85 | own row |
 | ramp slope | 0.325 to 0.675 V/us | 0.34 to 0.66 V/us | own row |
 | ramp reach to 1.6 V | 5.6 us | 4.87 us | own row |
+
+The rows marked "no row" are printed by the benches but judged by no limit, and CI does not
+report them. They come from these runs, and the worst is given:
+
+- run N: `signoff sim signoff/kavel_reset.toml noise --corner ss,ff --at temp=85`, with tt from
+  `signoff sim signoff/kavel_reset.toml noise --corner tt --at temp=27` (36.1 e- rms, 0.47 of
+  kT/C),
+- run F: `signoff sim signoff/kavel_reset.toml frame --corner tt` (37.4 to 37.5 fF at -20, 27
+  and 85 C).
+
+The lag bench prints both reset levels with the seven significant digits that ngspice's meas
+keeps, which sets its resolution. A run by hand with the settle phase cut to 2 cycles shows a
+lag of 34 to 94 mV at tt and ss, -20 and 27 C (Column loop, "Lag below the bench's resolution").
 
 ![Frame bench at tt](doc/frame_tt.png)
 
@@ -106,4 +124,5 @@ While designing, one bench runs at one corner with
 
 - doc/design_review.rst holds the review findings and the run that covers each.
 - doc/sizing.rst holds the gm/ID tables and the reset-device sweep.
-- doc/notes/ holds the design failures met so far, with cause and fix.
+- doc/notes/ holds the design failures met so far, with cause and fix, and the runs at the
+  crossings of supply and passives against the process, which CI does not run.
