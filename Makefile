@@ -67,6 +67,26 @@ tables:
 	$(PYTHON) tools/mrst_sweep.py
 	$(PYTHON) tools/column_sizing.py
 
+# LAYOUT
+# One script draws the five leaf blocks and the column into build/gds. The
+# column's configuration reads a schematic that holds the leaf subcircuits too.
+GDS := build/gds
+LEAF_CELLS := kr_pixel kr_colamp kr_ramp kr_load kr_bias
+PYTHON_EXE ?= python3
+
+.PHONY: layout column-netlist layout-plot
+layout:
+	$(PYTHON) -B layout/kr_layout.py $(GDS)
+
+column-netlist: build/cells/kr_column.spice
+
+build/cells/kr_column.spice: $(foreach cell,$(LEAF_CELLS),cells/$(cell).spice) cells/kr_column.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
+
+layout-plot: layout
+	$(PYTHON_EXE) -B layout/plot.py $(GDS)/kr_column.gds doc/kr_column_layout.png
+
 # COLUMN
 .PHONY: setup frame test signoff check
 setup:
@@ -81,7 +101,7 @@ test: seq
 
 # Every configuration in signoff/ is run whole. SIGNOFF OPEN exits 0 and
 # prints the pending list; FAIL and ERROR stop the build.
-signoff: seq
+signoff: seq layout column-netlist
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; done
 	cat signoff/pending

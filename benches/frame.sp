@@ -31,8 +31,12 @@ Cshs shs 0 20f
 Cshr shr 0 20f
 Crdy ready 0 20f
 
-* COLUMN AND WIRE LOADS
+* COLUMN
 Xcol vref col fb rg pd wake sel pre clear vdd 0 kr_column
+
+* ARRAY LOADS
+* lines of the undrawn array, which no extraction holds: column line, fb line to
+* the reset drains and rg row line
 Ccol col 0 1p
 Cfb fb 0 0.5p
 Crg rg 0 50f

@@ -32,6 +32,8 @@ Cshr shr 0 20f
 Crdy ready 0 20f
 
 * BRIGHT COLUMN
+* each column carries the lines of the undrawn array, which no extraction holds:
+* column line, fb line to the reset drains and rg row line
 Xbright vref colb fbb rgb pdb wake sel pre clear vdd 0 kr_column
 Ccolb colb 0 1p
 Cfbb fbb 0 0.5p

@@ -19,6 +19,10 @@ Xload colp vbn 0 kr_load
 Vinj colo colp dc 0 ac 1
 Xamp vref colo fb wake pre vbp vdd 0 kr_colamp
 Cpd pd 0 20f
+
+* ARRAY LOADS
+* lines of the undrawn array, which no extraction holds: column line, fb line to
+* the reset drains and rg row line
 Ccol colp 0 1p
 Cfb fb 0 0.5p
 Crg rg 0 50f

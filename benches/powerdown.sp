@@ -48,7 +48,9 @@ Xpix fb pd rg sel col vdd_pix 0 kr_pixel
 Xload col vbn load_vss kr_load
 Xamp vref col fb wake pre vbp vdd_amp 0 kr_colamp
 
-* WIRE LOADS
+* ARRAY LOADS
+* lines of the undrawn array, which no extraction holds: column line, fb line to
+* the reset drains and rg row line
 Ccol col 0 1p
 Cfb fb 0 0.5p
 Crg rg 0 50f

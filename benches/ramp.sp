@@ -16,8 +16,14 @@ Xbias wake vbp vbn vdd_bias 0 kr_bias
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 
 * LOADS
-Creset_gate rg 0 15f
-Cwire rg 0 50f
+* The next stage is one pixel's reset gate. Crg is the rg row line of the
+* undrawn array, which no extraction holds.
+Xpix fb rg_pd rg sel pixel_col vdd 0 kr_pixel
+Vfb fb 0 0.45
+Vsel sel 0 0
+Cpd rg_pd 0 20f
+Xpixel_load pixel_col vbn 0 kr_load
+Crg rg 0 50f
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=6.38 as=6.38 pd=48.58 ps=48.58
 Vtail tail 0 {vdd-0.45}
 XMsink col vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58

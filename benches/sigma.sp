@@ -21,8 +21,12 @@ Rsel sel_drive sel 2k
 Rpre pre_drive pre 2k
 Rclear clear_drive clear 2k
 
-* COLUMN AND WIRE LOADS
+* COLUMN
 Xcol vref col fb rg pd wake sel pre clear vdd 0 kr_column
+
+* ARRAY LOADS
+* lines of the undrawn array, which no extraction holds: column line, fb line to
+* the reset drains and rg row line
 Ccol col 0 1p
 Cfb fb 0 0.5p
 Crg rg 0 50f

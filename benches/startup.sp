@@ -18,6 +18,7 @@ Xbias wake vbp vbn vdd_bias 0 kr_bias
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=6.38 as=6.38 pd=48.58 ps=48.58
 Vtail tail 0 {vdd-0.45}
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
+* one pixel's reset gate and the rg row line of the undrawn array
 Crg rg 0 65f
 XMsink col vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vcol col 0 0.45

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw
 from kr_load import pad
 
-WIDTH = 25.3
+WIDTH = 24.6
 
 
 def draw_block():
@@ -100,13 +100,13 @@ def draw_block():
     block.via(riser_x, riser_y, "met2", "met4")
 
     # RAMP CAPACITOR
-    # 23.3 um square is 1.1 pF; its met4 top plate is rg.
-    bottom, top = draw.mim(block, 1.0, 10.2, 23.3, 23.3)
+    # 23 um square is 1.07 pF; its met4 top plate is rg.
+    bottom, top = draw.mim(block, 1.0, 10.2, 23.0, 23.0)
     block.wire("met4", [(riser_x, riser_y), (riser_x, top[1] + 0.5)], 0.5)
-    ground_x = WIDTH - 0.9
+    ground_x = bottom[2] - 0.4
     block.via(ground_x, draw.TAP_WIDTH / 2, "met1", "met2")
     ground_y = bottom[1] - 0.6
-    block.box("met3", ground_x - 0.4, ground_y - 0.4, bottom[2], bottom[1] + 0.1)
+    block.box("met3", bottom[2] - 0.8, ground_y - 0.4, bottom[2], bottom[1] + 0.1)
     block.wire("met2", [(ground_x, draw.TAP_WIDTH / 2), (ground_x, ground_y)])
     block.via(ground_x, ground_y, "met2", "met3")
     block.port("met4", "rg", riser_x - 0.25, riser_y - 0.25, riser_x + 0.25, riser_y + 0.25)

@@ -5,8 +5,8 @@ export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
 apt-get install -y -qq --no-install-recommends make g++ python3-pip > /dev/null
 
-python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib gdstk
 
-for tool in signoff ngspice verilator iverilog vvp; do
+for tool in signoff ngspice verilator iverilog vvp magic netgen klayout; do
   command -v "$tool" > /dev/null || { echo "missing tool: $tool"; exit 1; }
 done
