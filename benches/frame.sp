@@ -32,6 +32,7 @@ Cshr shr 0 20f
 Crdy ready 0 20f
 
 * COLUMN
+.include $ROOT/cells/kr_column.spice
 Xcol vref col fb rg pd wake sel pre clear vdd 0 kr_column
 
 * ARRAY LOADS

@@ -31,6 +31,8 @@ Cshs shs 0 20f
 Cshr shr 0 20f
 Crdy ready 0 20f
 
+.include $ROOT/cells/kr_column.spice
+
 * BRIGHT COLUMN
 * each column carries the lines of the undrawn array, which no extraction holds:
 * column line, fb line to the reset drains and rg row line

@@ -22,6 +22,7 @@ Rpre pre_drive pre 2k
 Rclear clear_drive clear 2k
 
 * COLUMN
+.include $ROOT/cells/kr_column.spice
 Xcol vref col fb rg pd wake sel pre clear vdd 0 kr_column
 
 * ARRAY LOADS

@@ -1,5 +1,6 @@
 """Drawing functions for the column's SKY130 layout, in um on the 5 nm grid."""
 
+import datetime
 import math
 
 import gdstk
@@ -88,12 +89,14 @@ class Block:
         pitch = pitch or size + space
         columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+        # Snap the first cut only, so the pitch stays exact; the snap never pulls
+        # a cut outside the region by more than half a grid step.
+        left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
         for column in range(columns):
             for row in range(rows):
-                x = snap(left + column * pitch)
-                y = snap(bottom + row * pitch)
+                x = round(left + column * pitch, 3)
+                y = round(bottom + row * pitch, 3)
                 self.box(cut, x, y, x + size, y + size)
         return columns * rows
 
@@ -327,7 +330,8 @@ def write(blocks, path):
             if cell.name not in seen:
                 library.add(cell)
                 seen.add(cell.name)
-    library.write_gds(path)
+    # A fixed time stamp, so that a rerun writes the same bytes
+    library.write_gds(path, timestamp=datetime.datetime(2000, 1, 1))
 
 
 # LOGIC

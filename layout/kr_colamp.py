@@ -1,0 +1,319 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import draw as shapes
+
+LEFT, RIGHT = 0.65, 19.35
+LINE = 0.23                 # met1 width of the vertical routing lines
+
+
+class Transposed:
+    """Draws into a block with x and y exchanged, so a row's gates stack along y."""
+
+    def __init__(self, block, x, y):
+        self.block = block
+        self.name = block.name
+        self.x = x
+        self.y = y
+
+    def box(self, layer, x0, y0, x1, y1):
+        return self.block.box(layer, self.x + y0, self.y + x0, self.x + y1, self.y + x1)
+
+    cuts = shapes.Block.cuts
+
+
+def column_row(block, x, y, kind, w, l, gates):
+    """A transposed mos_row: diffusion from x to x + w, strips as horizontal met1."""
+    row = shapes.mos_row(Transposed(block, x, y), 0, 0, kind, w, l, gates)
+    row.strips = [None if strip is None else (shapes.snap(y + strip[0]), shapes.snap(x + strip[1]), shapes.snap(x + strip[2]))
+                  for strip in row.strips]
+    row.gates = [(shapes.snap(y + g0), shapes.snap(y + g1)) for g0, g1 in row.gates]
+    return row
+
+
+def hline(block, layer, x0, x1, y, width=LINE):
+    block.box(layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+def vline(block, layer, x, y0, y1, width=LINE):
+    block.box(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def tie_gate(block, row, index, strip, y0):
+    """Tie a bare gate to a neighbouring strip below the diffusion with poly, licon and li."""
+    gate_x0, gate_x1 = row.gates[index]
+    middle = (gate_x0 + gate_x1) / 2
+    strip_x = row.strips[strip][0]
+    block.box("poly", gate_x0, y0 - 0.68, gate_x1, y0)
+    block.box("licon", middle - 0.085, y0 - 0.6, middle + 0.085, y0 - 0.43)
+    block.box("npc", middle - 0.185, y0 - 0.7, middle + 0.185, y0 - 0.33)
+    block.box("li", min(strip_x - 0.085, middle - 0.165), y0 - 0.68, max(strip_x + 0.085, middle + 0.165), y0 - 0.35)
+    block.box("li", strip_x - 0.085, y0 - 0.68, strip_x + 0.085, y0)
+
+
+def inverter(block, x, y_n, y_p):
+    """One buffer stage: nfet W 0.42 and pfet W 0.84, both L 0.5, input via left of the gate."""
+    nrow = shapes.mos_row(block, x, y_n, "n", 0.42, 0.5, ["top"])
+    prow = shapes.mos_row(block, x, y_p, "p", 0.84, 0.5, ["bottom"])
+    gate_x0, gate_x1 = nrow.gates[0]
+    middle = (gate_x0 + gate_x1) / 2
+    block.box("met1", middle - 0.195, nrow.bars["top"][1], middle + 0.195, prow.bars["bottom"][3])
+    input_y = (nrow.bars["top"][1] + prow.bars["bottom"][3]) / 2
+    block.box("met1", x - 0.46, input_y - 0.16, middle + 0.195, input_y + 0.16)
+    block.via(x - 0.3, input_y, "met1", "met2")
+    out_x = nrow.strips[1][0]
+    n_out = (nrow.strips[1][1] + nrow.strips[1][2]) / 2
+    p_out = (prow.strips[1][1] + prow.strips[1][2]) / 2
+    block.via(out_x, n_out, "met1", "met2")
+    block.via(out_x, p_out, "met1", "met2")
+    vline(block, "met2", out_x, n_out, p_out, 0.32)
+    return dict(input=(x - 0.3, input_y), output=(out_x, n_out, p_out), nrow=nrow, prow=prow)
+
+
+def draw_block():
+    block = shapes.Block("kr_colamp")
+
+    # FLOOR PLAN
+    resistor_y = 1.2
+    mirror_y = 19.6
+    dummy_l = 2.0
+    dummy_len = shapes.row_width(1, dummy_l)
+    main_len = shapes.row_width(2, 8.0)
+    mirror_main_y = mirror_y + dummy_len + 0.27
+    mirror_top_dummy_y = mirror_main_y + main_len + 0.27
+    mirror_top = mirror_top_dummy_y + dummy_len
+    pair_y = shapes.snap(mirror_top + 1.5)
+    # The ring's side cuts are centred on half its height; an odd number of 5 nm
+    # steps there makes cuts() round neighbours apart by 5 nm and break licon spacing.
+    height = shapes.snap(round(pair_y + 14.5, 2) + 0.005)
+    port_y0, port_y1 = height - 1.1, height - 0.5
+    fb_x, mir_x = 1.5, 2.0
+    vref_x, col_x = 9.95, 10.75
+    vss_x = 10.2
+
+    shapes.ring(block, LEFT + shapes.IMPLANT, shapes.IMPLANT, RIGHT - shapes.IMPLANT, height, "p")
+
+    # GAIN RESISTOR
+    heads = shapes.poly_resistors(block, 1.9, resistor_y, 0.35, 13.0, 10)
+    for index in range(len(heads) - 1):
+        side = 0 if index % 2 == 0 else 1
+        a, b = heads[index][side], heads[index + 1][side]
+        block.box("met1", a[0], a[1], b[2], a[3])
+    fb_head = heads[0][1]
+    mir_head = heads[-1][1]
+    fb_route_y = 17.0
+    fb_head_x = (fb_head[0] + fb_head[2]) / 2
+    mir_head_x = (mir_head[0] + mir_head[2]) / 2
+    block.via(fb_head_x, fb_route_y, "met1", "met2")
+    block.via(mir_head_x, 17.8, "met1", "met2")
+
+    # BANDLIMIT CAPACITOR
+    # The plates leave through short tabs beside the capm, so no via2 sits under it.
+    bottom, top = shapes.mim(block, 3.5, 11.0, 4.0, 4.0)
+    block.box("met3", 2.5, bottom[1], bottom[0], bottom[1] + 0.8)
+    block.via(2.85, bottom[1] + 0.4, "met2", "met3")
+    hline(block, "met2", 2.85, 0.98, bottom[1] + 0.4, 0.32)
+    block.via(0.98, bottom[1] + 0.4, "met1", "met2")
+    block.box("met4", 5.25, top[3] - 0.2, 5.75, 16.95)
+    block.via(5.5, 16.7, "met2", "met4")
+    vline(block, "met2", 5.5, 16.7, fb_route_y, 0.32)
+
+    # MIRROR
+    # Two columns of W 2.75 fingers in a cross (mir-A-vss-B-fb, then fb-B-vss-A-mir),
+    # each capped by a shorted dummy on its own diffusion, because the mirror's
+    # outer strips are drains and can't be shared with a dummy.
+    left_x, right_x = 2.0, 6.45
+    left = column_row(block, left_x, mirror_main_y, "n", 2.75, 8.0, ["top", "top"])
+    right = column_row(block, right_x, mirror_main_y, "n", 2.75, 8.0, ["bottom", "bottom"])
+    y_a, y_b, y_c = (strip[0] for strip in left.strips)
+    bar_x0, bar_x1 = left.bars["top"][0], right.bars["bottom"][2]
+    block.box("met1", bar_x0, y_a - 0.115, bar_x1, y_c + 0.115)
+    block.box("met1", left.strips[0][2] - 0.02, y_a - 0.115, bar_x0 + 0.1, y_a + 0.115)
+    block.box("met1", bar_x1 - 0.1, y_c - 0.115, right.strips[2][1] + 0.02, y_c + 0.115)
+
+    block.box("met1", fb_x - LINE / 2, y_a - 0.16, fb_x + LINE / 2, y_c + 0.16)
+    hline(block, "met1", fb_x, left.strips[2][1] + 0.02, y_c)
+    block.via(fb_x, y_a, "met1", "met2")
+    block.via(fb_x, y_c, "met1", "met2")
+    block.via(7.8, y_a, "met1", "met2")
+    hline(block, "met2", fb_x, 7.8, y_a, 0.32)
+    vline(block, "met2", fb_x, fb_route_y, y_a, 0.32)
+
+    block.via(3.4, y_b, "met1", "met2")
+    block.via(7.8, y_b, "met1", "met2")
+    hline(block, "met2", 3.4, 7.8, y_b, 0.32)
+    hline(block, "met1", right.strips[1][2] - 0.02, vss_x, y_b)
+    vline(block, "met1", vss_x, 0.2, mirror_top)
+
+    for dummy_y in (mirror_y, mirror_top_dummy_y):
+        dummy = column_row(block, left_x, dummy_y, "n", 2.75, dummy_l, ["top"])
+        for strip in dummy.strips:
+            hline(block, "met1", LEFT + 0.1, dummy.bars["top"][2], strip[0])
+        dummy = column_row(block, right_x, dummy_y, "n", 2.75, dummy_l, ["bottom"])
+        for strip in dummy.strips:
+            hline(block, "met1", dummy.bars["bottom"][0], vss_x, strip[0])
+
+    # mir rises from the resistor beside the mirror, clear of the fb crossing at y_a
+    mir_bar_x = (bar_x0 + bar_x1) / 2
+    block.box("met1", right.strips[2][2] - 0.02, y_c - 0.115, mir_head_x + 0.16, y_c + 0.115)
+    vline(block, "met2", mir_head_x, 17.8, y_c, 0.32)
+    block.via(mir_head_x, y_c, "met1", "met2")
+
+    # nsdm fills the 0.27 um gaps to the dummies, which are under the 0.38 um implant spacing
+    for column_x in (left_x, right_x):
+        block.box("nsdm", column_x - shapes.IMPLANT, mirror_y - shapes.IMPLANT, column_x + 2.75 + shapes.IMPLANT, mirror_top + shapes.IMPLANT)
+
+    # PRECHARGE SWITCH
+    pre_row = shapes.mos_row(block, 10.85, 16.0, "n", 0.84, 0.15, ["bottom"])
+    vss_strip, fb_strip = pre_row.strips
+    block.box("met1", vss_x, 16.3, vss_strip[0] + 0.115, 16.6)
+    fb_via_y = (fb_strip[1] + fb_strip[2]) / 2
+    block.via(fb_strip[0], fb_via_y, "met1", "met2")
+    vline(block, "met2", fb_strip[0], fb_via_y, fb_route_y, 0.32)
+    hline(block, "met2", fb_x, fb_strip[0], fb_route_y, 0.32)
+    pre_bar = pre_row.bars["bottom"]
+    preg_gate = ((pre_bar[0] + pre_bar[2]) / 2, (pre_bar[1] + pre_bar[3]) / 2)
+    block.via(*preg_gate, "met1", "met2")
+
+    # INPUT PAIR
+    # Two rows of ABBA units in a cross, a dummy tied to tail at each end.
+    # A (XMin1, vref) gates join at one bar and B (XMin2, col) at the other.
+    pair_x = 2.3
+    upper_y = pair_y + 7.0
+    rows = []
+    for row_y, order in ((pair_y, "BBAAAABB"), (upper_y, "AABBBBAA")):
+        sides = ["dummy"] + ["top" if (unit == "A") == (row_y == upper_y) else "bottom" for unit in order] + ["dummy"]
+        row = shapes.mos_row(block, pair_x, row_y, "p", 5.0, 0.4, sides)
+        tie_gate(block, row, 0, 0, row_y)
+        tie_gate(block, row, 9, 10, row_y)
+        rows.append((row_y, order, row))
+    tap_x0 = 11.2
+    shapes.tap(block, tap_x0, pair_y, tap_x0 + shapes.TAP_WIDTH, upper_y + 5.0, "n")
+    tap_x = tap_x0 + shapes.TAP_WIDTH / 2
+    block.box("nwell", 1.9, pair_y - 0.18, tap_x0 + shapes.TAP_WIDTH + 0.18, upper_y + 5.18)
+
+    for row_y, order, row in rows:
+        drains = {"A": "mir", "B": "fb"}
+        nets = ["tail"] * 11
+        for index in range(1, 9, 2):
+            nets[index + 1] = drains[order[index]]
+        bus = {"tail": row_y + 0.8, "mir": row_y + 2.5, "fb": row_y + 4.2}
+        ends = {"tail": [tap_x], "mir": [mir_x], "fb": [fb_x]}
+        for index, net in enumerate(nets):
+            block.via(row.strips[index][0], bus[net], "met1", "met2")
+            ends[net].append(row.strips[index][0])
+        for net, xs in ends.items():
+            hline(block, "met2", min(xs), max(xs), bus[net], 0.32)
+        block.via(tap_x, bus["tail"], "met1", "met2")
+        block.via(mir_x, bus["mir"], "met1", "met2")
+        block.via(fb_x, bus["fb"], "met1", "met2")
+
+    lower, upper = rows[0][2], rows[1][2]
+    vref_top, vref_bottom = upper.bars["top"], lower.bars["bottom"]
+    block.box("met1", vref_top[2] - 0.1, vref_top[1], vref_x + 0.115, vref_top[3])
+    block.box("met1", vref_bottom[2] - 0.1, vref_bottom[1], vref_x + 0.115, vref_bottom[3])
+    vline(block, "met1", vref_x, vref_bottom[1], port_y0 + 0.3)
+
+    col_join_x = (upper.bars["bottom"][0] + upper.bars["bottom"][2]) / 2
+    block.box("met1", col_join_x - 0.2, lower.bars["top"][1], col_join_x + 0.2, upper.bars["bottom"][3])
+    col_join_y = pair_y + 6.0
+    block.via(col_join_x, col_join_y, "met1", "met2")
+    hline(block, "met2", col_join_x, col_x, col_join_y, 0.32)
+    block.via(col_x, col_join_y, "met1", "met2")
+    vline(block, "met1", col_x, col_join_y, port_y0 + 0.3)
+
+    # fb and mir climb from the mirror in met2 over its dummies, then in met1 beside the pair
+    step_y = mirror_top + 0.6
+    vline(block, "met2", fb_x, y_c, step_y, 0.32)
+    block.via(fb_x, step_y, "met1", "met2")
+    vline(block, "met1", fb_x, step_y, port_y0 + 0.3)
+    block.via(mir_bar_x, y_c - 0.5, "met1", "met2")
+    vline(block, "met2", mir_bar_x, y_c - 0.5, step_y, 0.32)
+    hline(block, "met2", mir_bar_x, mir_x, step_y, 0.32)
+    block.via(mir_x, step_y, "met1", "met2")
+    vline(block, "met1", mir_x, step_y, upper_y + 2.5)
+
+    # TAIL AND POWER GATE
+    # The tail's fingers stack along the right edge, next to the bias block's units.
+    tail_x = 13.95
+    tail_y = shapes.snap(upper_y + 5.5 - shapes.row_width(10, 2.0))
+    gate_y = shapes.snap(tail_y - 0.6 - shapes.row_width(2, 0.15))
+    tail = column_row(block, tail_x, tail_y, "p", 4.0, 2.0, ["top"] * 10)
+    power = column_row(block, tail_x, gate_y, "p", 4.0, 0.15, ["top", "top"])
+    # psdm bridges the gap between the power gate and the tail for the same reason
+    block.box("psdm", tail_x - shapes.IMPLANT, gate_y - shapes.IMPLANT, tail_x + 4.0 + shapes.IMPLANT, tail_y + 1.0)
+    vdd_tap_x0 = 13.25
+    shapes.tap(block, vdd_tap_x0, gate_y, vdd_tap_x0 + shapes.TAP_WIDTH, tail_y + shapes.row_width(10, 2.0), "n")
+    block.box("nwell", vdd_tap_x0 - 0.18, gate_y - 0.18, tail_x + 4.18, tail_y + shapes.row_width(10, 2.0) + 0.18)
+
+    tail_bus_x, tsrc_bus_x = 14.4, 17.4
+    for index, strip in enumerate(tail.strips):
+        block.via(tail_bus_x if index % 2 else tsrc_bus_x, strip[0], "met1", "met2")
+    vline(block, "met2", tail_bus_x, tail.strips[1][0], tail.strips[9][0], 0.32)
+    vline(block, "met2", tsrc_bus_x, power.strips[0][0], tail.strips[10][0], 0.32)
+    for strip in (power.strips[0], power.strips[2]):
+        block.via(tsrc_bus_x, strip[0], "met1", "met2")
+    hline(block, "met1", vdd_tap_x0 + 0.2, power.strips[1][1] + 0.05, power.strips[1][0])
+    upper_tail_y = upper_y + 0.8
+    hline(block, "met2", tap_x, tail_bus_x, upper_tail_y, 0.32)
+
+    vbp_bar = tail.bars["top"]
+    vbp_x = (vbp_bar[0] + vbp_bar[2]) / 2
+    vbp_y = shapes.snap((vbp_bar[1] + vbp_bar[3]) / 2)
+    block.via(vbp_x, vbp_y, "met1", "met2")
+    block.port("met2", "vbp", vbp_x - 0.3, vbp_y - 0.3, vbp_x + 0.3, vbp_y + 0.3)
+
+    # CONTROL BUFFERS
+    n_y, p_y = 2.0, 4.2
+    pre_stage = inverter(block, 12.4, n_y, p_y)
+    preb_stage = inverter(block, 14.2, n_y, p_y)
+    wake_stage = inverter(block, 16.7, n_y, p_y)
+    rail_y0 = 5.6
+    shapes.tap(block, 12.2, rail_y0, 18.2, rail_y0 + shapes.TAP_WIDTH, "n")
+    block.box("nwell", 12.0, 3.9, 18.38, rail_y0 + shapes.TAP_WIDTH + 0.18)
+    for stage in (pre_stage, preb_stage, wake_stage):
+        source = stage["nrow"].strips[0]
+        block.box("met1", source[0] - 0.115, 0.2, source[0] + 0.115, source[1] + 0.05)
+        source = stage["prow"].strips[0]
+        block.box("met1", source[0] - 0.115, source[2] - 0.05, source[0] + 0.115, rail_y0 + 0.2)
+
+    out_x, _, _ = pre_stage["output"]
+    in_x, in_y = preb_stage["input"]
+    hline(block, "met2", out_x, in_x, in_y, 0.32)
+
+    out_x, out_y, _ = preb_stage["output"]
+    vline(block, "met2", out_x, out_y, preg_gate[1], 0.32)
+    hline(block, "met2", out_x, preg_gate[0], preg_gate[1], 0.32)
+
+    wake_bar = power.bars["top"]
+    wakeb_gate = ((wake_bar[0] + wake_bar[2]) / 2, (wake_bar[1] + wake_bar[3]) / 2)
+    block.via(*wakeb_gate, "met1", "met2")
+    out_x, out_y, _ = wake_stage["output"]
+    turn_y = gate_y - 0.7
+    vline(block, "met2", out_x, out_y, turn_y, 0.32)
+    hline(block, "met2", out_x, wakeb_gate[0], turn_y, 0.32)
+    vline(block, "met2", wakeb_gate[0], turn_y, wakeb_gate[1], 0.32)
+
+    vdd_x = 15.6
+    block.via(vdd_x, rail_y0 + shapes.TAP_WIDTH / 2, "met1", "met2")
+    block.via(vdd_x, power.strips[1][0], "met1", "met2")
+    vline(block, "met2", vdd_x, 0.4, power.strips[1][0], 0.32)
+
+    # PORTS
+    for name, stage in (("pre", pre_stage), ("wake", wake_stage)):
+        x, y = stage["input"]
+        vline(block, "met2", x, 0.4, y, 0.32)
+        block.port("met2", name, x - 0.3, 0.1, x + 0.3, 0.7)
+    block.port("met2", "vdd", vdd_x - 0.3, 0.1, vdd_x + 0.3, 0.7)
+    block.via(5.3, 0.33, "met1", "met2")
+    block.port("met2", "vss", 5.0, 0.1, 5.6, 0.7)
+    for name, x in (("fb", fb_x), ("vref", vref_x), ("col", col_x)):
+        block.via(x, port_y0 + 0.3, "met1", "met2")
+        block.port("met2", name, x - 0.3, port_y0, x + 0.3, port_y1)
+    return block
+
+
+if __name__ == "__main__":
+    shapes.write([draw_block()], sys.argv[1] if len(sys.argv) > 1 else "build/gds/kr_colamp.gds")

@@ -1,0 +1,201 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import draw
+
+# FLOOR PLAN
+# The column's own blocks stack in one 20 um pitch, the amplifier at the
+# bottom. The bias and ramp sit at the array's edge to the right, the bias
+# with its vbp units beside the amplifier's tail.
+PLACES = {
+    "kr_colamp": (0.0, 0.0),
+    "kr_load": (0.0, 60.0),
+    "kr_pixel": (0.0, 71.0),
+    "kr_bias": (22.0, -8.0),
+    "kr_ramp": (22.6, 67.0),
+}
+
+# ROUTING TRACKS
+# Vertical runs are met3 and horizontal runs met4, so two nets cross freely.
+VDD_LEFT_X = -0.6
+VSS_RIGHT_X = 19.75
+RG_X = 20.75
+VBP_X = 21.6
+COL_X = 8.5
+COL_JOG_Y = 58.2           # between the amplifier and vbn
+VBN_X = 66.3
+EDGE_WAKE_X, EDGE_VSS_X, EDGE_VDD_X = 67.0, 68.5, 70.0
+VDD_RAIL_Y, VSS_RAIL_Y, WAKE_RAIL_Y, PRE_END_Y = -10.0, -11.5, -14.0, -12.5
+VBN_Y = 59.2                # between the amplifier and the load
+FB_Y = 70.5                 # between the load and the pixel
+RG_LOW_Y = 66.5             # between the bias and the ramp
+RG_HIGH_Y = 88.0            # above the pixel
+WIDE = 0.3
+
+
+def vertical(block, x, y0, y1):
+    block.wire("met3", [(x, y0), (x, y1)], pad_width(y0, y1))
+
+
+def horizontal(block, y, x0, x1):
+    block.wire("met4", [(x0, y), (x1, y)], pad_width(x0, x1))
+
+
+def pad_width(start, end):
+    """Short runs between two via pads take the pads' width, to leave no notch."""
+    return 0.5 if abs(end - start) < 1.2 else WIDE
+
+
+def corner(block, x, y):
+    block.via(x, y, "met3", "met4")
+
+
+def label(block, layer, name, x, y):
+    block.port(layer, name, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def draw_block(blocks):
+    column = draw.Block("kr_column")
+    pins = {}
+    for name, (x, y) in PLACES.items():
+        column.place(blocks[name], x, y)
+        for port, (_, box) in blocks[name].ports.items():
+            pins[name, port] = (draw.snap(x + (box[0] + box[2]) / 2), draw.snap(y + (box[1] + box[3]) / 2))
+
+    def drop(block_name, port, top):
+        x, y = pins[block_name, port]
+        low = "met4" if block_name == "kr_ramp" and port == "rg" else "met2"
+        if low != top:
+            column.via(x, y, low, top)
+        return x, y
+
+    # COLUMN LINE
+    # The pixel's col pad is 0.75 um from its fb pad, so col climbs 1 um in
+    # met2 before its via stack.
+    amp_x, amp_y = drop("kr_colamp", "col", "met3")
+    load_x, load_y = drop("kr_load", "col", "met4")
+    pixel_x, pixel_y = pins["kr_pixel", "col"]
+    pixel_y += 1.0
+    column.wire("met2", [(pixel_x, pixel_y - 1.0), (pixel_x, pixel_y)], 0.3)
+    column.via(pixel_x, pixel_y, "met2", "met4")
+    column.wire("met3", [(amp_x, amp_y), (amp_x, COL_JOG_Y), (load_x, COL_JOG_Y)], 0.5)
+    vertical(column, load_x, COL_JOG_Y, load_y)
+    horizontal(column, load_y, COL_X, load_x)
+    corner(column, COL_X, load_y)
+    vertical(column, COL_X, load_y, pixel_y)
+    corner(column, COL_X, pixel_y)
+    horizontal(column, pixel_y, pixel_x, COL_X)
+    label(column, "met3", "col", COL_X, (load_y + pixel_y) / 2)
+
+    # FEEDBACK LINE
+    amp_x, amp_y = drop("kr_colamp", "fb", "met3")
+    pixel_x, pixel_y = drop("kr_pixel", "fb", "met3")
+    vertical(column, amp_x, amp_y, FB_Y)
+    corner(column, amp_x, FB_Y)
+    horizontal(column, FB_Y, amp_x, pixel_x)
+    corner(column, pixel_x, FB_Y)
+    vertical(column, pixel_x, FB_Y, pixel_y)
+    label(column, "met3", "fb", amp_x, (amp_y + FB_Y) / 2)
+
+    # RESET GATE
+    ramp_x, ramp_y = drop("kr_ramp", "rg", "met3")
+    pixel_x, pixel_y = drop("kr_pixel", "rg", "met3")
+    vertical(column, ramp_x, RG_LOW_Y, ramp_y)
+    corner(column, ramp_x, RG_LOW_Y)
+    horizontal(column, RG_LOW_Y, RG_X, ramp_x)
+    corner(column, RG_X, RG_LOW_Y)
+    vertical(column, RG_X, RG_LOW_Y, RG_HIGH_Y)
+    corner(column, RG_X, RG_HIGH_Y)
+    horizontal(column, RG_HIGH_Y, pixel_x, RG_X)
+    corner(column, pixel_x, RG_HIGH_Y)
+    vertical(column, pixel_x, pixel_y, RG_HIGH_Y)
+    label(column, "met3", "rg", RG_X, (RG_LOW_Y + RG_HIGH_Y) / 2)
+
+    # BIAS LINES
+    amp_x, amp_y = drop("kr_colamp", "vbp", "met4")
+    bias_x, bias_y = drop("kr_bias", "vbp", "met3")
+    ramp_x, ramp_y = drop("kr_ramp", "vbp", "met4")
+    horizontal(column, amp_y, amp_x, VBP_X)
+    column.wire("met3", [(VBP_X, bias_y), (bias_x, bias_y)], 0.5)
+    horizontal(column, ramp_y, VBP_X, ramp_x)
+    for y in (amp_y, ramp_y):
+        corner(column, VBP_X, y)
+    vertical(column, VBP_X, amp_y, ramp_y)
+    bias_x, bias_y = drop("kr_bias", "vbn", "met3")
+    load_x, load_y = drop("kr_load", "vbn", "met3")
+    column.wire("met3", [(bias_x, bias_y), (VBN_X, bias_y)], WIDE)
+    vertical(column, VBN_X, bias_y, VBN_Y)
+    corner(column, VBN_X, VBN_Y)
+    horizontal(column, VBN_Y, load_x, VBN_X)
+    corner(column, load_x, VBN_Y)
+    vertical(column, load_x, VBN_Y, load_y)
+
+    # WAKE AND CONTROLS
+    amp_x, amp_y = drop("kr_colamp", "wake", "met3")
+    bias_x, bias_y = drop("kr_bias", "wake", "met4")
+    ramp_x, ramp_y = drop("kr_ramp", "wake", "met4")
+    vertical(column, amp_x, WAKE_RAIL_Y, amp_y)
+    corner(column, amp_x, WAKE_RAIL_Y)
+    horizontal(column, WAKE_RAIL_Y, amp_x, EDGE_WAKE_X)
+    corner(column, EDGE_WAKE_X, WAKE_RAIL_Y)
+    vertical(column, EDGE_WAKE_X, WAKE_RAIL_Y, ramp_y)
+    horizontal(column, bias_y, bias_x, EDGE_WAKE_X)
+    horizontal(column, ramp_y, ramp_x, EDGE_WAKE_X)
+    corner(column, EDGE_WAKE_X, bias_y)
+    corner(column, EDGE_WAKE_X, ramp_y)
+    label(column, "met4", "wake", (amp_x + EDGE_WAKE_X) / 2, WAKE_RAIL_Y)
+    amp_x, amp_y = drop("kr_colamp", "pre", "met3")
+    vertical(column, amp_x, PRE_END_Y, amp_y)
+    label(column, "met3", "pre", amp_x, PRE_END_Y)
+    for block_name, port in (("kr_colamp", "vref"), ("kr_pixel", "pd"), ("kr_pixel", "sel"), ("kr_ramp", "clear")):
+        x, y = drop(block_name, port, "met3")
+        label(column, "met3", port, x, y)
+
+    # SUPPLIES
+    # Rails under the amplifier and the bias, with a vdd spine left of the
+    # column, a vss spine right of it and both at the edge blocks' far side.
+    horizontal(column, VDD_RAIL_Y, VDD_LEFT_X, EDGE_VDD_X)
+    amp_x, _ = pins["kr_colamp", "vss"]
+    horizontal(column, VSS_RAIL_Y, amp_x, EDGE_VSS_X)
+    for block_name, rail_y in (("kr_colamp", VDD_RAIL_Y),):
+        x, y = drop(block_name, "vdd", "met3")
+        vertical(column, x, rail_y, y)
+        corner(column, x, rail_y)
+    for block_name in ("kr_colamp", "kr_bias"):
+        x, y = drop(block_name, "vss", "met3")
+        vertical(column, x, VSS_RAIL_Y, y)
+        corner(column, x, VSS_RAIL_Y)
+    pixel_x, pixel_y = drop("kr_pixel", "vdd", "met4")
+    horizontal(column, pixel_y, VDD_LEFT_X, pixel_x)
+    corner(column, VDD_LEFT_X, pixel_y)
+    corner(column, VDD_LEFT_X, VDD_RAIL_Y)
+    vertical(column, VDD_LEFT_X, VDD_RAIL_Y, pixel_y)
+    label(column, "met3", "vdd", VDD_LEFT_X, (VDD_RAIL_Y + pixel_y) / 2)
+    tops = []
+    for block_name in ("kr_load", "kr_pixel"):
+        x, y = drop(block_name, "vss", "met4")
+        horizontal(column, y, x, VSS_RIGHT_X)
+        corner(column, VSS_RIGHT_X, y)
+        tops.append(y)
+    corner(column, VSS_RIGHT_X, VSS_RAIL_Y)
+    vertical(column, VSS_RIGHT_X, VSS_RAIL_Y, max(tops))
+    label(column, "met3", "vss", VSS_RIGHT_X, 20.0)
+    for block_name, port, edge_x, rail_y in (("kr_bias", "vdd", EDGE_VDD_X, VDD_RAIL_Y),
+                                             ("kr_ramp", "vdd", EDGE_VDD_X, VDD_RAIL_Y),
+                                             ("kr_ramp", "vss", EDGE_VSS_X, VSS_RAIL_Y)):
+        x, y = drop(block_name, port, "met4")
+        horizontal(column, y, x, edge_x)
+        corner(column, edge_x, y)
+    corner(column, EDGE_VDD_X, VDD_RAIL_Y)
+    corner(column, EDGE_VSS_X, VSS_RAIL_Y)
+    vertical(column, EDGE_VDD_X, VDD_RAIL_Y, pins["kr_ramp", "vdd"][1])
+    vertical(column, EDGE_VSS_X, VSS_RAIL_Y, pins["kr_ramp", "vss"][1])
+    return column
+
+
+if __name__ == "__main__":
+    import kr_layout
+
+    kr_layout.main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")

@@ -1,0 +1,25 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import draw
+import kr_bias
+import kr_colamp
+import kr_column
+import kr_load
+import kr_pixel
+import kr_ramp
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks = {module.__name__: module.draw_block() for module in (kr_pixel, kr_load, kr_colamp, kr_ramp, kr_bias)}
+    for name, block in blocks.items():
+        draw.write([block], folder / f"{name}.gds")
+    draw.write([kr_column.draw_block(blocks)], folder / "kr_column.gds")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
