@@ -24,10 +24,16 @@ Vsel sel 0 0
 Cpd rg_pd 0 20f
 Xpixel_load pixel_col vbn 0 kr_load
 Crg rg 0 50f
-XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=6.38 as=6.38 pd=48.58 ps=48.58
-Vtail tail 0 {vdd-0.45}
-XMsink col vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Vcol col 0 0.45
+
+* BIAS USERS
+* The amplifier's tail is the other load on vbp; the pixel's load above is on vbn.
+Xamp vref amp_col amp_fb wake pre vbp vdd 0 kr_colamp
+Vref vref_drive 0 0.45
+Rref vref_drive vref 1k
+Vamp_col amp_col_drive 0 0.45
+Ramp_col amp_col_drive amp_col 1k
+Vpre pre 0 0
+Cfb amp_fb 0 0.5p
 
 .control
 set num_threads=1

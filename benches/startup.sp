@@ -15,15 +15,23 @@ Vclear clear 0 0
 Xbias wake vbp vbn vdd_bias 0 kr_bias
 
 * USERS
-XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=6.38 as=6.38 pd=48.58 ps=48.58
-Vtail tail 0 {vdd-0.45}
+* The amplifier's tail and the ramp load vbp, and the column load loads vbn.
+Xamp vref amp_col amp_fb wake pre vbp vdd 0 kr_colamp
+Vref vref_drive 0 0.45
+Rref vref_drive vref 1k
+Vamp_col amp_col_drive 0 0.45
+Ramp_col amp_col_drive amp_col 1k
+Vpre pre 0 0
+Cfb amp_fb 0 0.5p
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 * one pixel's reset gate and the rg row line of the undrawn array
 Crg rg 0 65f
-XMsink col vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Vcol col 0 0.45
+Xload col vbn 0 kr_load
+Vcol col_drive 0 0.45
+Rcol col_drive col 1k
 
 * UNIT DEVICES
+* bench replicas of the bias units that read the reference current, not part of the column
 XMunit_p unit_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 Vunit_p unit_p 0 {vdd/2}
 XMunit_n unit_n vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
