@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work, by reading only, against the specification and the
-locked limits. A second reading added three cases (S1 to S3), and the bench results two more
-(L1, L2). Each row gives the failing case, its severity, what was done and the run that covers
-it. Results are from ``signoff sim`` runs of the schematic at the corners named, unless the row
-says otherwise.
+locked limits. A second reading added three cases (S1 to S3), and the review of the first
+landing four more (L1 to L4). Each row gives the failing case, its severity, what was done and
+the run that covers it. Results of R1 to R12 and S1 to S3 are from ``signoff sim`` runs of the
+schematic at the corners named, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -114,9 +114,11 @@ says otherwise.
      - Lag and noise signed off on the schematic, although the specification sets them on
        extracted transistors.
      - serious
-     - The drawn column gets a configuration of kind analog holding lag and noise at their
-       locked limits and corners on the extracted netlist.
-     - Not built yet, listed in signoff/pending (layout).
+     - The leaf blocks are drawn, and signoff/kavel_reset.toml simulates every row, lag and noise
+       included, on their extractions at the locked limits and corners. A missing or failed
+       extraction fails the run.
+     - signoff run signoff/kavel_reset.toml, extracted blocks: lag 0 mV at every point,
+       noise 169 to 187 uV at 85 C.
    * - S3
      - Nothing checks the signal sample or the 0.25 V swing, so a compressed follower or a
        dead photocurrent passes every reset row.
@@ -145,3 +147,22 @@ says otherwise.
      - lag bench at tt, ss and ff, -20 and 85 C: the levels agree in every digit. With the
        settle phase cut to 2 cycles (run by hand): lag 33.9 to 93.7 mV at tt and ss, -20 and
        27 C.
+   * - L3
+     - The pixel, the amplifier and the load must later repeat sixteen times side by side, but
+       nothing set a column width, and the W 40 um pair and the 130 um gain resistor can be drawn
+       in any aspect.
+     - serious
+     - The three blocks are drawn to a 20 um column pitch, each within 19 um so that the
+       abutment meets every spacing. The bias and the ramp are blocks at the array's edge.
+     - signoff run signoff/kavel_reset_drawn.toml, width rows: kr_pixel 18.85 um,
+       kr_load 18.85 um, kr_colamp 18.70 um, at most 19 um.
+   * - L4
+     - Once drawn, estimated wire loads would count twice what extraction adds inside a block,
+       while the lines of the undrawn array would vanish if every load went.
+     - minor
+     - No block had estimates of its own wiring. The decks keep the 1 pF column line, the fb
+       line and the rg row line as capacitors and say that they stand for the undrawn array.
+       The ramp and start-up benches load the bias and the ramp with the drawn blocks in place
+       of loose kit devices and a 15 fF gate estimate.
+     - every deck in benches/, simulated on the extracted blocks and column by the three
+       configurations in signoff/.

@@ -12,7 +12,7 @@ def main(gds, png):
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 900)
+    view.save_image(png, 700, 700)
 
 
 if __name__ == "__main__":

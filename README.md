@@ -29,7 +29,7 @@ Verilator.
 |---|---|---|
 | kr_pixel | cells/kr_pixel.spice | PMOS reset device W 0.42 um L 4 um, LVT follower and row select, row-select buffer |
 | kr_colamp | cells/kr_colamp.spice | power-gated PMOS-input OTA, gain-setting res_high_po, cap_mim_m3_1 at the output, NMOS precharge switch |
-| kr_ramp | cells/kr_ramp.spice | PMOS source into 1.1 pF MIM at 0.5 V/us, NMOS clear switch, PMOS hold switch |
+| kr_ramp | cells/kr_ramp.spice | PMOS source into 1.07 pF MIM at 0.5 V/us, NMOS clear switch, PMOS hold switch |
 | kr_load | cells/kr_load.spice | one NMOS sink of 5 uA at L 4 um |
 | kr_bias | cells/kr_bias.spice | weak-inversion beta multiplier on res_high_po, start-up, power-down clamps |
 | kr_column | cells/kr_column.spice | the five blocks, instances only |
@@ -37,44 +37,57 @@ Verilator.
 
 ## Results
 
-Figures come from `signoff run signoff/kavel_reset.toml` as CI runs it, on the schematic (no block
-is drawn yet), at the corners tt (1.8 V), ss (1.7 V, res and cap high) and ff (1.9 V, res and cap
-low), each at -20 C and 85 C unless the row names fewer. The worst value over those points is
-given. Noise is an estimate from .noise, because ngspice devices are silent in transient.
+Every figure comes from one of three sign-off runs, as CI makes them:
 
-| row | limit | worst | at |
+- run M, `signoff run signoff/kavel_reset.toml`: every locked row, simulated on the extracted
+  leaf blocks joined by the instance-only `cells/kr_column.spice`,
+- run D, `signoff run signoff/kavel_reset_drawn.toml`: DRC, LVS and extraction of each leaf block,
+  and one row on each block alone, on its extraction,
+- run C, `signoff run signoff/kavel_reset_column.toml`: DRC, LVS and extraction of the whole drawn
+  column, and its frame on the flat extraction.
+
+The corners are tt (1.8 V), ss (1.7 V, res and cap high) and ff (1.9 V, res and cap low), each at
+-20 C and 85 C unless the row names fewer. The worst value over those points is given. Noise is
+an estimate from .noise, because ngspice devices are silent in transient. The sequencer bench is
+the only figure that does not come from a transistor netlist.
+
+| row | limit | worst | at | run, netlist |
+|---|---|---|---|---|
+| function_tt, column reset level from 0.45 V | 25 mV | 1.96 mV | tt 27 C | M, extracted blocks |
+| function_tt on the drawn column | 25 mV | 1.70 mV | tt 27 C | C, extracted column |
+| function | 25 mV | 14.1 mV | ff 85 C | M, extracted blocks |
+| lag | 0.2 mV | 0 mV, below the bench's resolution of 0.001 mV | every point | M, extracted blocks |
+| noise at the photodiode, g0/10, 10 Hz to 100 MHz | 250 uV | 187 uV | ss 85 C | M, extracted blocks |
+| noise stretch (gates nothing) | 170 uV | 187 uV, missed | ss 85 C | M, extracted blocks |
+| phase margin at g0/10, 1 pF column | 50 deg | 66.3 deg | ss 85 C | M and D, extracted blocks |
+| wake time | 3 us | 2.79 us | every point | M, extracted blocks |
+| wake bias error | 5 % | 4.16 % | ss -20 C | M, extracted blocks |
+| active current | 40 uA | 30.4 uA | tt 85 C | M, extracted blocks |
+| power-down current | 0.5 uA | 0.002 uA | ff 85 C | M, extracted blocks |
+| reset-level sigma, 20 seeds | 6 mV | 2.65 mV | ss -20 C | M, extracted blocks |
+| bias start-up current | at least 0.5 uA | 1.53 uA | ss -20 C | M and D, extracted blocks |
+| sequencer bench failures | 0 | 0 | Icarus | M, RTL |
+| photodiode swing of the full-scale frame | 225 to 275 mV | 233 to 237 mV | own row | M, extracted blocks |
+| follower gain between the samples | at least 0.8 | 0.85 | own row | M, extracted blocks |
+| ramp slope | 0.325 to 0.675 V/us | 0.335 to 0.639 V/us | own row | M and D, extracted blocks |
+| ramp reach to 1.6 V | 5.6 us | 4.95 us | own row | M, extracted blocks |
+| pixel follower gain into the load | at least 0.8 | 0.848 | own row | D, extracted blocks |
+| load sink current at the bottom of the swing | 3.5 to 8.5 uA | 3.83 to 6.61 uA | own row | D, extracted blocks |
+
+The photodiode is a 20 fF bench capacitor, but the follower and the wiring add to it while sel is
+high. The noise bench measures the node and converts its figure to electrons. These figures are
+printed by run M and judged by no limit:
+
+| figure (no row) | ss 85 C | ff 85 C | tt 85 C |
 |---|---|---|---|
-| function_tt, column reset level from 0.45 V | 25 mV | 3.0 mV | tt 27 C |
-| function | 25 mV | 12.4 mV | ss -20 C |
-| lag | 0.2 mV | 0 mV, below the bench's resolution of 0.001 mV | every point |
-| noise at the photodiode, g0/10, 10 Hz to 100 MHz | 250 uV | 195 uV | ss 85 C |
-| photodiode node, sel high (no row) | none | 37.3 fF | ff 85 C, run N |
-| conversion gain at the column (no row) | none | 3.69 uV/e- | ff 85 C, run N |
-| reset noise in electrons (no row) | none | 44.7 e- rms | ss 85 C, run N |
-| reset noise over kT/C of the node (no row) | none | 0.53 | ss 85 C, run N |
-| photodiode node by charge over swing (no row) | none | 37.5 fF | tt -20 C, run F |
-| noise stretch (gates nothing) | 170 uV | 195 uV, missed | ss 85 C |
-| phase margin at g0/10, 1 pF column | 50 deg | 67 deg | ss 85 C |
-| wake time | 3 us | 2.79 us | every point |
-| wake bias error | 5 % | 4.1 % | ss -20 C |
-| active current | 40 uA | 31.0 uA | tt 85 C |
-| power-down current | 0.5 uA | 0.002 uA | ff 85 C |
-| reset-level sigma, 20 seeds | 6 mV | 2.3 mV | ss -20 C |
-| bias start-up current | at least 0.5 uA | 1.55 uA | ss -20 C |
-| sequencer bench failures | 0 | 0 | Icarus |
-| photodiode swing of the full-scale frame | 225 to 275 mV | 248 to 252 mV | own row |
-| follower gain between the samples | at least 0.8 | 0.85 | own row |
-| ramp slope | 0.325 to 0.675 V/us | 0.34 to 0.66 V/us | own row |
-| ramp reach to 1.6 V | 5.6 us | 4.87 us | own row |
+| photodiode node, sel high | 39.1 fF | 39.7 fF | 39.4 fF |
+| conversion gain at the column | 3.50 uV/e- | 3.47 uV/e- | 3.49 uV/e- |
+| reset noise | 187 uV, 45.7 e- rms | 169 uV, 41.9 e- rms | 177 uV, 43.6 e- rms |
+| reset noise over kT/C of the node | 0.53 | 0.48 | 0.50 |
 
-The rows marked "no row" are printed by the benches but judged by no limit, and CI does not
-report them. They come from these runs, and the worst is given:
-
-- run N: `signoff sim signoff/kavel_reset.toml noise --corner ss,ff --at temp=85`, with tt from
-  `signoff sim signoff/kavel_reset.toml noise --corner tt --at temp=27` (36.1 e- rms, 0.47 of
-  kT/C),
-- run F: `signoff sim signoff/kavel_reset.toml frame --corner tt` (37.4 to 37.5 fF at -20, 27
-  and 85 C).
+The frame bench gives the same node as charge over swing, 39.4 to 40.1 fF. On the schematic the
+node was 37 fF; the pixel's own wiring adds the rest, so the full-scale frame now swings the
+photodiode by 233 to 237 mV rather than 250 mV.
 
 The lag bench prints both reset levels with the seven significant digits that ngspice's meas
 keeps, which sets its resolution. A run by hand with the settle phase cut to 2 cycles shows a
@@ -82,21 +95,44 @@ lag of 34 to 94 mV at tt and ss, -20 and 27 C (Column loop, "Lag below the bench
 
 ![Frame bench at tt](doc/frame_tt.png)
 
-The plot shows the frame bench at tt, 27 C, from the same CI run (plotted by
+The plot shows the frame bench at tt, 27 C, on the schematic (plotted by
 `python3 tools/plot_frame.py` from the bench's frame.txt). The first reset wakes the column
 from sleep, the bright integration takes 0.25 V off the photodiode, and the second reset
 brings it back. The photodiode jumps when sel falls because the follower's source is released.
 
+### Layout
+
+The pixel, the load and the amplifier are drawn to a column pitch of 20 um, so that columns can
+abut. Each stays within 19 um (the width rows of run D), and the bias and the ramp are blocks at
+the array's edge. The figures are from run D, and from run C for the column.
+
+| block | width | area | wiring capacitance |
+|---|---|---|---|
+| kr_pixel | 18.85 um | 286 um^2 | 25.0 fF |
+| kr_load | 18.85 um | 178 um^2 | 5.2 fF |
+| kr_colamp | 18.70 um | 1090 um^2 | 131 fF |
+| kr_ramp | edge | 833 um^2 | 68.6 fF |
+| kr_bias | edge | 3211 um^2 | 233 fF |
+| kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | |
+
+![Drawn column](doc/kr_column_layout.png)
+
+The plot of the drawn column is written by `layout/plot.py` through `make layout-plot`. The
+column's own blocks stack at the left (amplifier, load, pixel from the bottom), with the bias
+and the ramp at the array's edge to the right. doc/notes/layout.rst gives the floor plan and the
+matching.
+
 The model agreement row and the three flow rows are not built yet. They stand in
 `signoff/pending` with everything else that is not built, and CI prints that list. The last line
-of the run is SIGNOFF OPEN.
+of run M is SIGNOFF OPEN; runs D and C end in SIGNOFF PASS.
 
 ## Tools
 
 The project needs the sign-off command `signoff`, which judges the benches against the locked
 limits in `signoff/kavel_reset.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed
 off. It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, the SKY130 PDK
-under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib, and GNU make.
+under `$PDK_ROOT`, Magic, netgen and KLayout for the drawn configurations, Python 3 with numpy,
+pytest, matplotlib and gdstk, and GNU make. The layout plot needs the klayout Python module.
 
 ## Use
 
@@ -114,6 +150,9 @@ This runs the tests and then every configuration in `signoff/`, and is what CI r
 | `make seq` | builds the Verilator libraries of the sequencer for d_cosim into build/seq/ |
 | `make seq-test` | runs the self-checking sequencer testbench in Icarus |
 | `make tables` | builds the gm/ID tables and the reset-device sweep into build/gmid/ |
+| `make layout` | draws the five leaf blocks and the column into build/gds/ |
+| `make column-netlist` | joins the leaf subcircuits and kr_column for the column's configuration |
+| `make layout-plot` | writes doc/kr_column_layout.png from the drawn column |
 | `make test` | runs pytest on tests/ |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ and prints the pending list |
 
@@ -124,5 +163,6 @@ While designing, one bench runs at one corner with
 
 - doc/design_review.rst holds the review findings and the run that covers each.
 - doc/sizing.rst holds the gm/ID tables and the reset-device sweep.
-- doc/notes/ holds the design failures met so far, with cause and fix, and the runs at the
-  crossings of supply and passives against the process, which CI does not run.
+- doc/notes/ holds the design failures met so far, with cause and fix, the layout's floor plan
+  and matching, and the runs at the crossings of supply and passives against the process, which
+  CI does not run.
