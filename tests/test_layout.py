@@ -1,0 +1,98 @@
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import draw  # noqa: E402
+import kr_layout  # noqa: E402
+
+LEAVES = ["kr_pixel", "kr_load", "kr_colamp", "kr_ramp", "kr_bias"]
+
+
+def shapes_on(block, layer):
+    number, datatype = draw.LAYER[layer]
+    return sorted(tuple(round(value, 3) for value in polygon.bounding_box()[0] + polygon.bounding_box()[1])
+                  for polygon in block.cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype))
+
+
+def subcircuit_ports(cell):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    match = re.search(rf"^\.subckt {cell} (.+)$", text, re.MULTILINE)
+    return set(match.group(1).split())
+
+
+# CUTS
+
+@pytest.mark.parametrize("x0", [0.0, 0.0025, 0.005, 0.0125])
+def test_cuts_keep_their_exact_pitch(x0):
+    block = draw.Block("cuts")
+    block.cuts("licon", x0, 0.0, x0 + 2.0, 0.17, pitch=0.34)
+    lefts = [box[0] for box in shapes_on(block, "licon")]
+    assert len(lefts) == 6
+    assert {round(b - a, 3) for a, b in zip(lefts, lefts[1:])} == {0.34}
+
+
+def test_cuts_stay_inside_their_region():
+    block = draw.Block("cuts")
+    block.cuts("mcon", 1.0, 1.0, 2.31, 1.17, pitch=0.36)
+    for x0, _, x1, _ in shapes_on(block, "mcon"):
+        assert x0 >= 1.0 - draw.GRID / 2 and x1 <= 2.31 + draw.GRID / 2
+
+
+# TRANSISTOR ROWS
+
+def test_row_shares_strips_between_fingers():
+    block = draw.Block("row")
+    row = draw.mos_row(block, 0.0, 0.0, "n", 1.0, 0.5, ["top", "bottom", "top"])
+    assert len(row.strips) == 4
+    assert [round(b[0] - a[0], 3) for a, b in zip(row.strips, row.strips[1:])] == [0.79] * 3
+    assert set(row.bars) == {"top", "bottom"}
+    assert shapes_on(block, "diff") == [(0.0, 0.0, draw.row_width(3, 0.5), 1.0)]
+
+
+def test_p_row_sits_in_its_own_well():
+    block = draw.Block("row")
+    draw.mos_row(block, 0.0, 0.0, "p", 1.0, 0.5, ["top"])
+    (x0, y0, x1, y1), = shapes_on(block, "nwell")
+    assert (x0, y0) == (-draw.NWELL_ENCLOSE, -draw.NWELL_ENCLOSE)
+
+
+def test_a_non_manhattan_wire_is_refused():
+    with pytest.raises(ValueError):
+        draw.Block("wire").wire("met1", [(0, 0), (1, 1)])
+
+
+# BLOCKS
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    kr_layout.main(folder)
+    return folder
+
+
+@pytest.mark.parametrize("cell", LEAVES + ["kr_column"])
+def test_every_subcircuit_port_is_labelled(drawn, cell):
+    library = gdstk.read_gds(str(drawn / f"{cell}.gds"))
+    top = next(item for item in library.top_level() if item.name == cell)
+    labels = {label.text for label in top.labels}
+    assert subcircuit_ports(cell) <= labels
+
+
+def test_the_script_writes_the_same_bytes_twice(drawn, tmp_path):
+    kr_layout.main(tmp_path)
+    for cell in LEAVES + ["kr_column"]:
+        assert (tmp_path / f"{cell}.gds").read_bytes() == (drawn / f"{cell}.gds").read_bytes()
+
+
+@pytest.mark.parametrize("cell", ["kr_pixel", "kr_load", "kr_colamp"])
+def test_column_blocks_fit_the_pitch(drawn, cell):
+    library = gdstk.read_gds(str(drawn / f"{cell}.gds"))
+    top = next(item for item in library.top_level() if item.name == cell)
+    (x0, _), (x1, _) = top.bounding_box()
+    assert x0 >= 0.5 - 1e-6 and x1 <= 19.5 + 1e-6
