@@ -226,9 +226,8 @@ def draw_decoupling(block):
     return DECAP_X + row_width(2, DECAP_L), taps, bars
 
 
-# draw.cuts snaps each cut on its own, so a region whose edges add up to an odd
-# number of 5 nm steps gets an uneven pitch and fails licon and mcon spacing.
-# Edges of taps and the ring are set in pairs with odd() and even() to avoid it.
+# Edges of taps and the ring are set in pairs with odd() and even(), so that
+# each cut array centres exactly on the 5 nm grid.
 def odd(value):
     value = snap(value)
     return value if round(value * 200) % 2 else snap(value + 0.005)

@@ -85,8 +85,7 @@ def draw_block():
     mirror_top_dummy_y = mirror_main_y + main_len + 0.27
     mirror_top = mirror_top_dummy_y + dummy_len
     pair_y = shapes.snap(mirror_top + 1.5)
-    # The ring's side cuts are centred on half its height; an odd number of 5 nm
-    # steps there makes cuts() round neighbours apart by 5 nm and break licon spacing.
+    # The ring height is set so that its side cuts centre exactly on the 5 nm grid.
     height = shapes.snap(round(pair_y + 14.5, 2) + 0.005)
     port_y0, port_y1 = height - 1.1, height - 0.5
     fb_x, mir_x = 1.5, 2.0
