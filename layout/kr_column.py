@@ -52,6 +52,17 @@ def corner(block, x, y):
     block.via(x, y, "met3", "met4")
 
 
+def route(block, points):
+    """Vertical runs in met3 and horizontal runs in met4, with a via at every bend."""
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if xa == xb:
+            vertical(block, xa, ya, yb)
+        else:
+            horizontal(block, ya, xa, xb)
+    for x, y in points[1:-1]:
+        corner(block, x, y)
+
+
 def label(block, layer, name, x, y):
     block.port(layer, name, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
@@ -82,69 +93,41 @@ def draw_block(blocks):
     column.via(pixel_x, pixel_y, "met2", "met4")
     column.wire("met3", [(amp_x, amp_y), (amp_x, COL_JOG_Y), (load_x, COL_JOG_Y)], 0.5)
     vertical(column, load_x, COL_JOG_Y, load_y)
-    horizontal(column, load_y, COL_X, load_x)
-    corner(column, COL_X, load_y)
-    vertical(column, COL_X, load_y, pixel_y)
-    corner(column, COL_X, pixel_y)
-    horizontal(column, pixel_y, pixel_x, COL_X)
+    route(column, [(load_x, load_y), (COL_X, load_y), (COL_X, pixel_y), (pixel_x, pixel_y)])
     label(column, "met3", "col", COL_X, (load_y + pixel_y) / 2)
 
     # FEEDBACK LINE
     amp_x, amp_y = drop("kr_colamp", "fb", "met3")
     pixel_x, pixel_y = drop("kr_pixel", "fb", "met3")
-    vertical(column, amp_x, amp_y, FB_Y)
-    corner(column, amp_x, FB_Y)
-    horizontal(column, FB_Y, amp_x, pixel_x)
-    corner(column, pixel_x, FB_Y)
-    vertical(column, pixel_x, FB_Y, pixel_y)
+    route(column, [(amp_x, amp_y), (amp_x, FB_Y), (pixel_x, FB_Y), (pixel_x, pixel_y)])
     label(column, "met3", "fb", amp_x, (amp_y + FB_Y) / 2)
 
     # RESET GATE
     ramp_x, ramp_y = drop("kr_ramp", "rg", "met3")
     pixel_x, pixel_y = drop("kr_pixel", "rg", "met3")
-    vertical(column, ramp_x, RG_LOW_Y, ramp_y)
-    corner(column, ramp_x, RG_LOW_Y)
-    horizontal(column, RG_LOW_Y, RG_X, ramp_x)
-    corner(column, RG_X, RG_LOW_Y)
-    vertical(column, RG_X, RG_LOW_Y, RG_HIGH_Y)
-    corner(column, RG_X, RG_HIGH_Y)
-    horizontal(column, RG_HIGH_Y, pixel_x, RG_X)
-    corner(column, pixel_x, RG_HIGH_Y)
-    vertical(column, pixel_x, pixel_y, RG_HIGH_Y)
+    route(column, [(ramp_x, ramp_y), (ramp_x, RG_LOW_Y), (RG_X, RG_LOW_Y), (RG_X, RG_HIGH_Y),
+                   (pixel_x, RG_HIGH_Y), (pixel_x, pixel_y)])
     label(column, "met3", "rg", RG_X, (RG_LOW_Y + RG_HIGH_Y) / 2)
 
     # BIAS LINES
     amp_x, amp_y = drop("kr_colamp", "vbp", "met4")
     bias_x, bias_y = drop("kr_bias", "vbp", "met3")
     ramp_x, ramp_y = drop("kr_ramp", "vbp", "met4")
-    horizontal(column, amp_y, amp_x, VBP_X)
+    route(column, [(amp_x, amp_y), (VBP_X, amp_y), (VBP_X, ramp_y), (ramp_x, ramp_y)])
     column.wire("met3", [(VBP_X, bias_y), (bias_x, bias_y)], 0.5)
-    horizontal(column, ramp_y, VBP_X, ramp_x)
-    for y in (amp_y, ramp_y):
-        corner(column, VBP_X, y)
-    vertical(column, VBP_X, amp_y, ramp_y)
     bias_x, bias_y = drop("kr_bias", "vbn", "met3")
     load_x, load_y = drop("kr_load", "vbn", "met3")
     column.wire("met3", [(bias_x, bias_y), (VBN_X, bias_y)], WIDE)
-    vertical(column, VBN_X, bias_y, VBN_Y)
-    corner(column, VBN_X, VBN_Y)
-    horizontal(column, VBN_Y, load_x, VBN_X)
-    corner(column, load_x, VBN_Y)
-    vertical(column, load_x, VBN_Y, load_y)
+    route(column, [(VBN_X, bias_y), (VBN_X, VBN_Y), (load_x, VBN_Y), (load_x, load_y)])
 
     # WAKE AND CONTROLS
     amp_x, amp_y = drop("kr_colamp", "wake", "met3")
     bias_x, bias_y = drop("kr_bias", "wake", "met4")
     ramp_x, ramp_y = drop("kr_ramp", "wake", "met4")
-    vertical(column, amp_x, WAKE_RAIL_Y, amp_y)
-    corner(column, amp_x, WAKE_RAIL_Y)
-    horizontal(column, WAKE_RAIL_Y, amp_x, EDGE_WAKE_X)
-    corner(column, EDGE_WAKE_X, WAKE_RAIL_Y)
-    vertical(column, EDGE_WAKE_X, WAKE_RAIL_Y, ramp_y)
-    horizontal(column, bias_y, bias_x, EDGE_WAKE_X)
-    horizontal(column, ramp_y, ramp_x, EDGE_WAKE_X)
+    route(column, [(amp_x, amp_y), (amp_x, WAKE_RAIL_Y), (EDGE_WAKE_X, WAKE_RAIL_Y),
+                   (EDGE_WAKE_X, ramp_y), (ramp_x, ramp_y)])
+    route(column, [(bias_x, bias_y), (EDGE_WAKE_X, bias_y)])
     corner(column, EDGE_WAKE_X, bias_y)
-    corner(column, EDGE_WAKE_X, ramp_y)
     label(column, "met4", "wake", (amp_x + EDGE_WAKE_X) / 2, WAKE_RAIL_Y)
     amp_x, amp_y = drop("kr_colamp", "pre", "met3")
     vertical(column, amp_x, PRE_END_Y, amp_y)
@@ -156,7 +139,6 @@ def draw_block(blocks):
     # SUPPLIES
     # Rails under the amplifier and the bias, with a vdd spine left of the
     # column, a vss spine right of it and both at the edge blocks' far side.
-    horizontal(column, VDD_RAIL_Y, VDD_LEFT_X, EDGE_VDD_X)
     amp_x, _ = pins["kr_colamp", "vss"]
     horizontal(column, VSS_RAIL_Y, amp_x, EDGE_VSS_X)
     for block_name, rail_y in (("kr_colamp", VDD_RAIL_Y),):
@@ -168,10 +150,7 @@ def draw_block(blocks):
         vertical(column, x, VSS_RAIL_Y, y)
         corner(column, x, VSS_RAIL_Y)
     pixel_x, pixel_y = drop("kr_pixel", "vdd", "met4")
-    horizontal(column, pixel_y, VDD_LEFT_X, pixel_x)
-    corner(column, VDD_LEFT_X, pixel_y)
-    corner(column, VDD_LEFT_X, VDD_RAIL_Y)
-    vertical(column, VDD_LEFT_X, VDD_RAIL_Y, pixel_y)
+    route(column, [(pixel_x, pixel_y), (VDD_LEFT_X, pixel_y), (VDD_LEFT_X, VDD_RAIL_Y), (EDGE_VDD_X, VDD_RAIL_Y)])
     label(column, "met3", "vdd", VDD_LEFT_X, (VDD_RAIL_Y + pixel_y) / 2)
     tops = []
     for block_name in ("kr_load", "kr_pixel"):
