@@ -19,8 +19,10 @@ Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 * The next stage is one pixel's reset gate. Crg is the rg row line of the
 * undrawn array, which no extraction holds.
 Xpix fb rg_pd rg sel pixel_col vdd 0 kr_pixel
-Vfb fb 0 0.45
-Vsel sel 0 0
+Vfb fb_drive 0 0.45
+Rfb fb_drive fb 1k
+Vsel sel_drive 0 0
+Rsel sel_drive sel 2k
 Cpd rg_pd 0 20f
 Xpixel_load pixel_col vbn 0 kr_load
 Crg rg 0 50f
@@ -32,7 +34,8 @@ Vref vref_drive 0 0.45
 Rref vref_drive vref 1k
 Vamp_col amp_col_drive 0 0.45
 Ramp_col amp_col_drive amp_col 1k
-Vpre pre 0 0
+Vpre pre_drive 0 0
+Rpre pre_drive pre 2k
 Cfb amp_fb 0 0.5p
 
 .control

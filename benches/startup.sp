@@ -9,7 +9,8 @@ Vbias_supply vdd vdd_bias 0
 Vramp_supply vdd vdd_ramp 0
 Vwake wake_drive 0 pwl(0 0 105u 0 105.001u {vdd} 115u {vdd} 115.001u 0 120u 0 120.001u {vdd})
 Rwake wake_drive wake 2k
-Vclear clear 0 0
+Vclear clear_drive 0 0
+Rclear clear_drive clear 2k
 
 * DEVICE UNDER TEST
 Xbias wake vbp vbn vdd_bias 0 kr_bias
@@ -21,11 +22,18 @@ Vref vref_drive 0 0.45
 Rref vref_drive vref 1k
 Vamp_col amp_col_drive 0 0.45
 Ramp_col amp_col_drive amp_col 1k
-Vpre pre 0 0
+Vpre pre_drive 0 0
+Rpre pre_drive pre 2k
 Cfb amp_fb 0 0.5p
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
-* one pixel's reset gate and the rg row line of the undrawn array
-Crg rg 0 65f
+* one pixel's reset gate, and Crg for the rg row line of the undrawn array
+Xpix fb rg_pd rg sel col vdd 0 kr_pixel
+Vfb fb_drive 0 0.45
+Rfb fb_drive fb 1k
+Vsel sel_drive 0 0
+Rsel sel_drive sel 2k
+Cpd rg_pd 0 20f
+Crg rg 0 50f
 Xload col vbn 0 kr_load
 Vcol col_drive 0 0.45
 Rcol col_drive col 1k
