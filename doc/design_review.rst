@@ -20,7 +20,7 @@ schematic at the corners named, unless the row says otherwise.
      - A five-transistor OTA balances with its output at the mirror's VGS, about 0.45 V below
        the photodiode level, so the column would sit 35 to 45 mV below the reference.
      - fatal
-     - Long mirror in strong inversion (W 3.5 um, L 8 um), sized so that its VGS brackets the
+     - Long mirror in strong inversion (W 5.5 um, L 8 um), sized so that its VGS brackets the
        photodiode level from -20 to 85 C. The low amplifier gain of this design makes the
        term (Vpd - Vbal)/A the main part of the reset error, so it is centred over temperature.
      - frame bench, every corner at -20 and 85 C: reset error at most 12.4 mV against 25 mV.
@@ -100,8 +100,9 @@ schematic at the corners named, unless the row says otherwise.
      - minor
      - vbn is decoupled by 800 um^2 of gate and vbp by 300 um^2 in the bias. The lag bench runs at
        reltol 1e-5.
-     - noise bench at ss, 85 C: bias 76 uV and sink 66 uV of the 195 uV total. The whole
-       of .ci/run took 2.5 minutes on 8 cores.
+     - noise bench at ss, 85 C: bias 76 uV and sink 66 uV of the 195 uV total. On the
+       extracted blocks, .ci/run of this landing took 8 min 46 s on 8 cores, lag bench
+       included.
    * - S1
      - Strobes that fall on the clock edge that ends their phase let the sampler store a
        column that is already moving.

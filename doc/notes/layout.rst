@@ -93,6 +93,10 @@ Failures met while drawing
   cell only where a deck names it, and the decks named only kr_column. Fix: the decks that
   instantiate kr_column include ``cells/kr_column.spice`` themselves, and the column's own
   configuration, where kr_column is listed, drops that include.
+- Seen: the gain-resistor fault of the first landing removed XRgain from the schematic only, so
+  it would no longer have been caught once the rows ran on the extraction. Fix: the patch leaves
+  the resistor out of the layout too, where only its head pads stay. The loop bench on a patched
+  copy, run by hand at ss, 85 C, gives -38 degrees of margin.
 
 The planted layout fault, ``tests/faults/pair_order_slip.patch``, types one finger of the lower
 pair row as A. The pair then has a col-gated finger on the mir drain, and LVS fails on kr_colamp.
