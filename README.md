@@ -95,7 +95,7 @@ lag of 34 to 94 mV at tt and ss, -20 and 27 C (Column loop, "Lag below the bench
 
 ![Frame bench at tt](doc/frame_tt.png)
 
-The plot shows the frame bench at tt, 27 C, on the schematic (plotted by
+The plot shows the frame bench at tt, 27 C, on the extracted blocks of run M (plotted by
 `python3 tools/plot_frame.py` from the bench's frame.txt). The first reset wakes the column
 from sleep, the bright integration takes 0.25 V off the photodiode, and the second reset
 brings it back. The photodiode jumps when sel falls because the follower's source is released.
@@ -123,7 +123,8 @@ and the ramp at the array's edge to the right. doc/notes/layout.rst gives the fl
 matching.
 
 The model agreement row and the three flow rows are not built yet. They stand in
-`signoff/pending` with everything else that is not built, and CI prints that list. The last line
+`signoff/pending` with everything else that is not built and with the missed noise stretch,
+and CI prints that list. The last line
 of run M is SIGNOFF OPEN; runs D and C end in SIGNOFF PASS.
 
 ## Tools
