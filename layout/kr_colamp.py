@@ -53,23 +53,13 @@ def tie_gate(block, row, index, strip, y0):
     block.box("li", strip_x - 0.085, y0 - 0.68, strip_x + 0.085, y0)
 
 
-def inverter(block, x, y_n, y_p):
-    """One buffer stage: nfet W 0.42 and pfet W 0.84, both L 0.5, input via left of the gate."""
-    nrow = shapes.mos_row(block, x, y_n, "n", 0.42, 0.5, ["top"])
-    prow = shapes.mos_row(block, x, y_p, "p", 0.84, 0.5, ["bottom"])
-    gate_x0, gate_x1 = nrow.gates[0]
-    middle = (gate_x0 + gate_x1) / 2
-    block.box("met1", middle - 0.195, nrow.bars["top"][1], middle + 0.195, prow.bars["bottom"][3])
-    input_y = (nrow.bars["top"][1] + prow.bars["bottom"][3]) / 2
-    block.box("met1", x - 0.46, input_y - 0.16, middle + 0.195, input_y + 0.16)
-    block.via(x - 0.3, input_y, "met1", "met2")
-    out_x = nrow.strips[1][0]
-    n_out = (nrow.strips[1][1] + nrow.strips[1][2]) / 2
-    p_out = (prow.strips[1][1] + prow.strips[1][2]) / 2
-    block.via(out_x, n_out, "met1", "met2")
-    block.via(out_x, p_out, "met1", "met2")
-    vline(block, "met2", out_x, n_out, p_out, 0.32)
-    return dict(input=(x - 0.3, input_y), output=(out_x, n_out, p_out), nrow=nrow, prow=prow)
+def buffer(block, x, y_n, y_p):
+    """One buffer stage from draw.inverter, with its places by name."""
+    stage = shapes.inverter(block, x, y_n, y_p)
+    n_out, p_out = stage.nrow.strips[1], stage.prow.strips[1]
+    return dict(input=(stage.input_x, stage.middle),
+                output=(stage.output_x, (n_out[1] + n_out[2]) / 2, (p_out[1] + p_out[2]) / 2),
+                nrow=stage.nrow, prow=stage.prow)
 
 
 def draw_block():
@@ -265,10 +255,8 @@ def draw_block():
     block.port("met2", "vbp", vbp_x - 0.3, vbp_y - 0.3, vbp_x + 0.3, vbp_y + 0.3)
 
     # CONTROL BUFFERS
-    n_y, p_y = 2.0, 4.2
-    pre_stage = inverter(block, 12.4, n_y, p_y)
-    preb_stage = inverter(block, 14.2, n_y, p_y)
-    wake_stage = inverter(block, 16.7, n_y, p_y)
+    n_y, p_y = 2.0, 4.3
+    pre_stage, preb_stage, wake_stage = (buffer(block, x, n_y, p_y) for x in (12.4, 14.2, 16.7))
     rail_y0 = 5.6
     shapes.tap(block, 12.2, rail_y0, 18.2, rail_y0 + shapes.TAP_WIDTH, "n")
     block.box("nwell", 12.0, 3.9, 18.38, rail_y0 + shapes.TAP_WIDTH + 0.18)

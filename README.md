@@ -113,7 +113,7 @@ the array's edge. The figures are from run D, and from run C for the column.
 | kr_colamp | 18.70 um | 1090 um^2 | 131 fF |
 | kr_ramp | edge | 833 um^2 | 68.6 fF |
 | kr_bias | edge | 3211 um^2 | 233 fF |
-| kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | |
+| kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | 536 fF |
 
 ![Drawn column](doc/kr_column_layout.png)
 
