@@ -3,7 +3,8 @@ Crossings
 
 The locked corners move supply and passives together with the process: ss at 1.7 V with
 resistors and capacitors high, ff at 1.9 V with them low. We also ran the column at the
-crossings, where supply or passives go against the transistors. These runs are not in CI.
+crossings, where supply or passives go against the transistors. These runs are not in CI,
+and they were made on the schematic, before the blocks were drawn.
 Their corners are in ``signoff/crossings/kavel_reset_crossings.toml``, which does not include
 the locked limits, so the figures below were read against the locked rows by hand.
 
