@@ -3,8 +3,9 @@ Crossings
 
 The locked corners move supply and passives together with the process: ss at 1.7 V with
 resistors and capacitors high, ff at 1.9 V with them low. We also ran the column at the
-crossings, where supply or passives go against the transistors. These runs are not in CI,
-and they were made on the schematic, before the blocks were drawn.
+crossings, where supply or passives go against the transistors. These runs are not in CI.
+They were made first on the schematic, before the blocks were drawn, and then again on the
+extracted blocks after the ramp capacitor had changed (Drawn blocks, below).
 Their corners are in ``signoff/crossings/kavel_reset_crossings.toml``, which does not include
 the locked limits, so the figures below were read against the locked rows by hand.
 
@@ -184,3 +185,108 @@ What the figures mean
   after the enable toggle alike.
 - Photodiode node. The frame bench's charge over swing gives 37.0 to 37.8 fF at every crossing,
   so the signal rows see the same node as at the locked corners.
+
+Drawn blocks
+------------
+
+The ramp capacitor went from 23.3 to 23 um square once the ramp bench loaded rg with a real
+pixel (Layout, "Failures met while drawing"). On the schematic that faster ramp comes within
+0.7 % of its upper limit at ff_vdd_low, 85 C (0.670 V/us, ``signoff sim
+signoff/crossings/kavel_reset_crossings.toml ramp --corner ff_vdd_low --at temp=85``, run
+while the configuration still listed the schematics). The configuration now gives every leaf
+block its layout, as signoff/kavel_reset.toml does, and the five benches ran again on the
+extracted blocks::
+
+    signoff sim signoff/crossings/kavel_reset_crossings.toml frame noise loop ramp startup \
+        --corner ss_vdd_high,ff_vdd_low,ss_rc_low,ff_rc_high --at temp=-20,85 \
+        -j 7 --out build/crossings/drawn
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - reset error (mV)
+     - pd swing (mV)
+     - follower gain
+     - phase margin (deg)
+     - noise (uV rms)
+     - ramp slope (V/us)
+     - ramp reach (us)
+     - start-up current (uA)
+   * - ss_vdd_high, -20 C
+     - 6.03
+     - 237.1
+     - 0.860
+     - 85.5
+     - 125.1
+     - 0.390
+     - 4.14
+     - 1.56
+   * - ss_vdd_high, 85 C
+     - 5.74
+     - 237.4
+     - 0.854
+     - 71.4
+     - 176.9
+     - 0.340
+     - 4.75
+     - 2.01
+   * - ff_vdd_low, -20 C
+     - 2.26
+     - 233.1
+     - 0.859
+     - 83.0
+     - 127.3
+     - 0.622
+     - 2.64
+     - 2.01
+   * - ff_vdd_low, 85 C
+     - 12.54
+     - 233.6
+     - 0.853
+     - 69.6
+     - 178.0
+     - 0.630
+     - 2.64
+     - 2.58
+   * - ss_rc_low, -20 C
+     - 3.26
+     - 237.0
+     - 0.858
+     - 80.4
+     - 135.5
+     - 0.570
+     - 2.90
+     - 2.07
+   * - ss_rc_low, 85 C
+     - 9.84
+     - 237.6
+     - 0.851
+     - 66.3
+     - 187.4
+     - 0.511
+     - 3.26
+     - 2.66
+   * - ff_rc_high, -20 C
+     - 5.21
+     - 233.1
+     - 0.861
+     - 90.0
+     - 100.7
+     - 0.420
+     - 3.84
+     - 1.52
+   * - ff_rc_high, 85 C
+     - 8.26
+     - 233.6
+     - 0.856
+     - 75.0
+     - 167.5
+     - 0.416
+     - 3.88
+     - 1.95
+
+Every figure meets its locked limit on the drawn blocks. The ramp slope spans 0.340 to
+0.630 V/us, 4.5 % above the lower limit and 6.7 % below the upper one, and the photodiode swing
+233 to 238 mV on the node of 39.4 to 40.2 fF. The noise stretch is still missed, at up to
+187 uV.
