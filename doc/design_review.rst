@@ -101,7 +101,7 @@ schematic at the corners named, unless the row says otherwise.
      - vbn is decoupled by 800 um^2 of gate and vbp by 300 um^2 in the bias. The lag bench runs at
        reltol 1e-5.
      - noise bench at ss, 85 C: bias 76 uV and sink 66 uV of the 195 uV total. On the
-       extracted blocks, .ci/run of this landing took 8 min 46 s on 8 cores, lag bench
+       extracted blocks, .ci/run of this landing took 9 min 4 s on 8 cores, lag bench
        included.
    * - S1
      - Strobes that fall on the clock edge that ends their phase let the sampler store a

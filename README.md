@@ -64,7 +64,7 @@ the only figure that does not come from a transistor netlist.
 | wake bias error | 5 % | 4.16 % | ss -20 C | M, extracted blocks |
 | active current | 40 uA | 30.4 uA | tt 85 C | M, extracted blocks |
 | power-down current | 0.5 uA | 0.002 uA | ff 85 C | M, extracted blocks |
-| reset-level sigma, 20 seeds | 6 mV | 2.65 mV | ss -20 C | M, extracted blocks |
+| reset-level sigma, 20 seeds | 6 mV | 2.86 mV | ss -20 C | M, extracted blocks |
 | bias start-up current | at least 0.5 uA | 1.53 uA | ss -20 C | M and D, extracted blocks |
 | sequencer bench failures | 0 | 0 | Icarus | M, RTL |
 | photodiode swing of the full-scale frame | 225 to 275 mV | 233 to 237 mV | own row | M, extracted blocks |
