@@ -22,9 +22,10 @@ Cpd pd 0 20f
 
 * ARRAY LOADS
 * lines of the undrawn array, which no extraction holds: column line, fb line to
-* the reset drains and rg row line
+* the reset drains and rg row line. The model's Cbl record sets cfb_line with --at.
+.param cfb_line=0.5p
 Ccol colp 0 1p
-Cfb fb 0 0.5p
+Cfb fb 0 {cfb_line}
 Crg rg 0 50f
 
 * CONDUCTANCE PROBE

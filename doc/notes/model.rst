@@ -1,0 +1,249 @@
+Column model
+============
+
+The column has a continuous-time Verilog-A model, ``models/kr_column.va``, which OpenVAF compiles
+into ``build/model/kr_column.osdi`` (``make model``). It takes rg, wake, sel and pre as control
+voltages, and the bench attaches the photodiode, the column line and the fb line as it does to
+the transistors. These notes give the model, how its parameters are taken, the long records
+that run on it, and the failures met while it was built. Each figure names its command.
+
+The model
+---------
+
+- Reset device. An EKV pfet with its bulk at vdd (``ispec``, ``vto``, ``nslope``) carries the
+  current from fb to pd and thermal noise of ``gnoise`` times 4kTg.
+- Gate charge. Each of pd and fb holds a charge against rg in the EKV form, with its own
+  threshold and slope (``qspec``, ``vtoc``, ``nslopec``), plus the overlap ``cov``. The ramp
+  releases this charge. It moves with the sides' levels by ``mside``, and the share ``qpart``
+  follows the other side's level, so pd falls as fb rises. That share is the right-half-plane
+  zero that the kit's charge model puts in the loop.
+- Pixel. ``cpix`` is the pixel's own capacitance at pd with the reset device off, and the
+  follower is a gain ``asf`` about the reset level ``vpd0``, ``vcol0``, with output conductance
+  ``gsf``. With sel low the column sinks ``isink``.
+- Amplifier. A transconductance ``gma`` with an input offset ``vos`` at fb = ``vpd0``, limited
+  to ``itail``, drives its output resistance ``roa`` and its own capacitance ``cbl``. An inner
+  pole ``finner`` sits ahead of it. The precharge switch is a conductance ``gpre``. Its input
+  noise is white, flicker and a low-pass part (``enoise``, ``eflicker``, ``eslow``,
+  ``ecorner``). It is referred to the amplifier's input with the follower, the sink and both bias
+  lines in the same run, so their correlation through the bias is kept.
+
+The model holds no cross, timer, transition, idtmod or absdelay, because OpenVAF compiles them
+wrongly.
+
+The model bench
+---------------
+
+The bench ``model`` is a command bench, ``tools/model_bench.py``. At the corner it is run at,
+it simulates the five blocks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so in
+``signoff/kavel_reset.toml`` they are the extracted blocks. The block runs are these:
+
+- The closed loop at g0/10, broken at the amplifier's input as in the loop bench. It gives the
+  reset level ``vpd0``, the bias point, and the transistors' loop gain. A pixel beside it, driven
+  at its drain at the same bias point, gives the photodiode pole and the zero.
+- The follower and sink, swept at pd. This gives ``vcol0``, ``asf`` and ``isink``.
+- The pixel at ``vpd0``, which gives ``cpix``, ``gsf``, the channel noise, and the conductance
+  against rg. The conductance comes from two probes 1 mV below and above the drain, and the
+  fit runs from g0 down to g0/1000. The gate charge comes from the current into held ends while
+  rg ramps to vdd.
+- The amplifier with fb held at ``vpd0``. Its offset is where the output current is zero, and
+  this run also gives ``gma``, ``roa``, ``cbl``, ``itail`` and ``gpre``. The open loop gives
+  the input noise and the inner pole.
+- The ramp into a pixel's gate and the row line. Its rg waveform drives the model.
+
+It then runs the transistor column and the model through the same reset, with the phase times
+of the sigma bench, and prints ``reset_err_mv``. It also prints the model's own loop, through
+an AC run of the model's pixel path, next to the transistors' loop. Its Python has tests in
+``tests/test_model_bench.py``.
+
+Run by hand before CI:
+``signoff sim signoff/kavel_reset.toml model --corner CORNER -j 2 --out build/ds/model_CORNER``.
+The blocks were extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt -20 C
+     - tt 85 C
+     - ss -20 C
+     - ss 85 C
+     - ff -20 C
+     - ff 85 C
+   * - g0 (nS)
+     - 29.8
+     - 135
+     - 47.5
+     - 185
+     - 19.4
+     - 98.8
+   * - offset at the reset level (mV)
+     - -16.1
+     - -4.7
+     - -19.4
+     - -8.2
+     - -12.8
+     - -0.9
+   * - amplifier gain, bandwidth (MHz)
+     - 8.77, 4.49
+     - 8.71, 4.38
+     - 8.39, 3.99
+     - 8.50, 3.90
+     - 9.08, 5.19
+     - 8.87, 5.04
+   * - charge released, overlap (fC, fF)
+     - 0.32, 0.136
+     - 0.64, 0.137
+     - 0.40, 0.135
+     - 0.76, 0.136
+     - 0.26, 0.137
+     - 0.56, 0.138
+   * - phase margin, model and transistors (deg)
+     - 84.1, 84.3
+     - 70.5, 70.6
+     - 81.4, 81.6
+     - 66.2, 66.3
+     - 86.9, 87.1
+     - 73.9, 74.0
+   * - step at release, model and transistors (mV)
+     - 11.5, 11.7
+     - 12.9, 13.7
+     - 11.9, 12.3
+     - 11.7, 12.1
+     - 10.8, 11.0
+     - 14.4, 15.0
+   * - reset level, model less transistors (mV)
+     - 0.25
+     - 0.81
+     - 0.31
+     - 0.43
+     - 0.25
+     - 0.51
+
+The model's release step is 0.2 to 0.8 mV short of the transistors' at every point. That is
+most of its error.
+
+Lag over 1000 frames
+--------------------
+
+``make model-lag`` runs the model bench at tt, 27 C into ``build/records/params_tt_27`` and
+then ``tools/model_records.py lag``. The record has 1000 row cycles of the sequencer's phase
+lengths. Each frame's exposure is drawn uniformly from dark to twice full scale, with seed 7.
+Each reset level is read on the falling edge of shr, and the record runs in stretches of 40
+rows, each starting from the state the previous one ended in.
+
+- Result: over 999 frame-to-frame steps the worst step is 0.8 uV and the spread 1.4 uV, against
+  the 0.2 mV limit. The slope against the previous exposure is 0.01 uV per full scale.
+- Failure case: the same record with ``--settle-cycles 2`` gives a worst step of 60.1 mV and 31.7
+  mV per full scale. The transistors' lag bench gave 34 to 94 mV with the same cut (Column loop,
+  "Lag below the bench's resolution"). The record therefore finds lag where there is some.
+
+Reset noise against Cbl
+-----------------------
+
+``make model-noise`` runs the model bench at ss, 85 C, the worst noise point, and then runs
+``.noise`` on the model at the transistors' g0/10 bias point, for fb lines of 0.1 to 8 pF.
+Here Cbl is the fb line plus the amplifier's own 23 fF. ``make model-noise-check`` runs the
+transistors' noise bench at three of the same lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fb line (pF)
+     - Cbl (pF)
+     - model (uV rms)
+     - transistors (uV rms)
+     - model against transistors
+   * - 0.1
+     - 0.12
+     - 235.8
+     - 188.2
+     - +25 %
+   * - 0.25
+     - 0.27
+     - 215.4
+     -
+     -
+   * - 0.5, the design
+     - 0.52
+     - 203.4
+     - 187.2 (the noise row of CI)
+     - +9 %
+   * - 1
+     - 1.02
+     - 197.6
+     -
+     -
+   * - 2
+     - 2.02
+     - 199.4
+     - 201.0
+     - -1 %
+   * - 4
+     - 4.02
+     - 209.3
+     -
+     -
+   * - 8
+     - 8.02
+     - 226.3
+     - 237.9
+     - -5 %
+
+Above 1 pF both rise, because the amplifier's pole comes down towards the loop's crossover
+and the margin falls. Below 1 pF the model reads high, by 25 % at 0.12 pF. Its spectrum at
+the design's line follows the transistors' within 7 % up to 1 MHz but is 20 to 26 % high
+from 2 to 5 MHz. In the transistors, the drain-to-photodiode path has a further pole near
+11 MHz and a zero near 17 MHz, so the coupling through the gate charge falls above 10 MHz. The
+model has no such pair. The noise row is judged on the transistors, and the model's sweep is
+a guide to the trend only, which it gives above 0.5 pF.
+
+Circuit fault that moves the model
+----------------------------------
+
+``tests/faults/sink_width_slip.patch`` draws and netlists the column sink with fingers of W 0.5
+um instead of 5 um. The layout stays clean in DRC and LVS. The load_sink row of the drawn
+configuration catches it, and its [[fault]] entry is in ``signoff/kavel_reset_drawn.toml``.
+A copy with the patch applied and its layout redrawn was run by hand with
+``signoff sim signoff/kavel_reset.toml model --corner tt --at temp=27``, and the model bench
+saw the slip:
+
+- g0 went from 66.3 to 12.5 nS,
+- the released charge from 0.46 to 0.23 fC,
+- the offset from -11.3 to -1.3 mV,
+- and the model's phase margin from 78.4 to 89.4 degrees.
+
+The reset level still agreed within 0.2 mV, which is as it should be, because the model takes
+its parameters from the slipped blocks. The readout bench read a sink of 0.34 to 0.48 uA against
+the row's 3.5 to 8.5 uA.
+
+Failures met while building the model
+-------------------------------------
+
+- Not-a-number at the first iteration. The control thresholds divided by V(vdd), which is 0
+  when ngspice starts, and ngspice never recovered from the NaN. Fix: the supply level is held at
+  0.5 V or more.
+- A conductance floor of 1 pS. The kit's gmin sits across the device, so the fit stopped
+  where the tail flattened. Fix: the fit runs from g0 down to g0/1000.
+- The single-ended probe counted the photodiode's leakage as conductance. At ff, -20 C this was
+  nearly half of what it read at g0/10 (1.94 nS against 1.03 nS), and the gate charge's level
+  dependence came out 22 times too large (mside 6.2 against 0.28). Fix: two
+  probes, 1 mV below and above the drain. The single-ended point is kept only to place the bias
+  point as the loop and noise benches do.
+- Channel charge taken as proportional to the conductance. The kit's charge fell seven times
+  over rg from 0.17 to 0.5 V while the conductance fell 800 times. The release step was then 1
+  to 2 mV short. Fix: the gate charge has its own EKV threshold and slope, fitted to the charge
+  that flows while rg ramps.
+- Phase margin of 89 degrees against the transistors' 66 at ss, 85 C. The kit's charge model
+  makes pd fall as fb rises, a right-half-plane zero at 1.5 MHz. A fixed extra pole of 2.3 MHz
+  gave the right margin at g0/10, but it made the loop ring at g0 during settle. Fix: the
+  charge share ``qpart`` and its level dependence ``mside``, taken from the pole and zero of the
+  pixel path. The zero then scales with the bias as in the transistors.
+- Precharge pulled pd to -0.4 V at ss, -20 C. The shared charge grew exponentially while fb
+  swung 1 V above the reset level. Fix: the sides' levels count only within 50 mV of the reset
+  level, where they were measured.
+- Noise 13 % low at first, at ss, 85 C. The follower, sink and bias were taken apart from the
+  amplifier, so their correlation through the bias was lost. Fix: one run of the open loop refers
+  all of them to the amplifier's input together. The reset device's own noise is 0.67 to 0.74 of 4kTg in the kit's
+  model, and ``gnoise`` carries it.
+- A 1000-frame record stalled after 400 frames. ngspice searches a pwl source from its start at
+  each step. Fix: the record runs in stretches of 40 rows.
