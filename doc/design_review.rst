@@ -31,10 +31,14 @@ schematic at the corners named, unless the row says otherwise.
      - A 20 um reset device leaves 16 to 22 mV of channel charge on the photodiode, which an
        overlap-only model misses.
      - fatal
-     - Mrst is W 0.42 um, L 4 um. The model's channel-charge term is not built yet.
+     - Mrst is W 0.42 um, L 4 um. The model carries the gate charge that the ramp releases, with
+       its threshold, slope and split between pd and fb taken from pixel block runs at each
+       corner.
      - sigma bench without mismatch, run by hand with Mrst L of 4, 10 and 20 um: the column
        step at release is 9.7, 25.9 and 49.9 mV at tt and 11.4, 29.8 and 58.9 mV at ff, 85 C.
-       The model bench is not built yet (pending: model).
+       Model bench (row model_agreement) at every corner, -20 and 85 C: the model's step is
+       10.8 to 14.4 mV against the transistors' 11.0 to 15.0 mV, and the reset levels agree
+       within 0.8 mV.
    * - R3
      - Asleep, the start-up injects into a core clamped by the power-down switches.
      - fatal

@@ -45,7 +45,6 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, vdd, vss);
   parameter real gpre = 1e-4 from (0:inf);    // precharge switch
   parameter real finner = 1e12 from (0:inf);  // inner pole, at the mirror
 
-
   // NOISE
   // at the amplifier's input, with the follower, the sink and the bias referred there too:
   // S(f) = white + flicker/f + slow/(1 + (f/corner)^2) in V^2/Hz

@@ -87,6 +87,7 @@ def plot_noise(plt, model, checks, line_ff, out):
     from matplotlib.ticker import NullFormatter, ScalarFormatter
     axis.xaxis.set_major_formatter(ScalarFormatter())
     axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.set_xticks([0.1, 0.2, 0.5, 1, 2, 5, 10])
     axis.set_xlabel("Cbl, amplifier and fb line (pF)")
     axis.set_ylabel("reset noise at pd (uV rms)")
     axis.legend(fontsize=7)
@@ -101,7 +102,7 @@ def plot_lag(plt, lag, out):
     axes[0].set_xlabel("frame")
     axes[0].set_ylabel("reset level - median (uV)")
     axes[1].plot(lag["exposure_before"], (reset_mv - centre) * 1e3, ".", markersize=2)
-    axes[1].set_xlabel("exposure of the frame before (full scale)")
+    axes[1].set_xlabel("previous exposure (full scale)")
     finish(plt, figure, axes, out, "lag record, Verilog-A model, tt 27 C; the limit is 200 uV")
 
 

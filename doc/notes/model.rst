@@ -131,9 +131,12 @@ lengths. Each frame's exposure is drawn uniformly from dark to twice full scale,
 Each reset level is read on the falling edge of shr, and the record runs in stretches of 40
 rows, each starting from the state the previous one ended in.
 
-- Result: over 999 frame-to-frame steps the worst step is 0.8 uV and the spread 1.4 uV, against
-  the 0.2 mV limit. The slope against the previous exposure is 0.01 uV per full scale.
-- Failure case: the same record with ``--settle-cycles 2`` gives a worst step of 60.1 mV and 31.7
+- Result: over 999 frame-to-frame steps the worst step is 0.12 uV and the spread 0.13 uV, against
+  the 0.2 mV limit. The slope against the previous exposure is -0.03 uV per full scale, at the
+  level of the simulator's tolerances.
+- Failure case: the same record with the settle phase cut to 2 cycles
+  (``python3 tools/model_records.py lag build/records/params_tt_27/params.json
+  build/records/lag_tt_27_settle2 --settle-cycles 2``) gives a worst step of 60.1 mV and 31.7
   mV per full scale. The transistors' lag bench gave 34 to 94 mV with the same cut (Column loop,
   "Lag below the bench's resolution"). The record therefore finds lag where there is some.
 
@@ -247,3 +250,6 @@ Failures met while building the model
   model, and ``gnoise`` carries it.
 - A 1000-frame record stalled after 400 frames. ngspice searches a pwl source from its start at
   each step. Fix: the record runs in stretches of 40 rows.
+- Steps of 1 uV, and of 22 uV in stretches longer than 1 ms. The pwl times were written with six
+  significant digits, so 1 ns edges past 1 ms fell on one time. Fix: times are written with
+  twelve digits. The worst step fell from 0.96 to 0.12 uV.

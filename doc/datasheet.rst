@@ -1,0 +1,371 @@
+kavel-reset active-reset pixel column
+=====================================
+
+kavel-reset is one column of a low-light image sensor on SKY130: a pixel with a PMOS reset
+device, a column reset amplifier, a ramp generator, a column sink and a bias, run by a row
+sequencer. During reset the pixel's follower, the column line and the bandlimited amplifier
+form a loop that drives the reset device's drain and holds the column on the 0.45 V
+reference. The loop keeps regulating while a 0.5 V/us ramp tapers the reset gate off, so the
+reset noise frozen on the photodiode is about half of kT/C of the node, with no lag.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground
+   * - vref
+     - input
+     - column reset reference, 0.45 V
+   * - col
+     - output
+     - column line, carries the signal sample and then the reset sample
+   * - pd
+     - analog
+     - photodiode node, a 20 fF photodiode with its photocurrent
+   * - fb
+     - analog
+     - amplifier output and the reset devices' drain line, bandlimited by its own MIM and the line
+   * - rg
+     - analog
+     - ramp output to the row's reset gates
+   * - clk
+     - input
+     - sequencer clock, 10 MHz
+   * - en
+     - input
+     - enable; low puts the column asleep and resets the sequencer asynchronously
+   * - wake, sel, pre, clear
+     - sequencer outputs
+     - bias and amplifier on, row select, precharge, ramp clear
+   * - shs, shr, ready
+     - sequencer outputs
+     - signal and reset sample strobes, column ready after wake-up
+
+Row cycle
+---------
+
+After en rises, the sequencer wakes the column for 25 cycles, then repeats the row cycle below.
+The times are at the 10 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - cycles
+     - time (us)
+     - sel
+     - pre
+     - clear
+     - strobe
+   * - signal sample
+     - 4
+     - 0.4
+     - high
+     - low
+     - low
+     - shs for the first 3 cycles
+   * - precharge
+     - 5
+     - 0.5
+     - high
+     - high
+     - high
+     -
+   * - settle
+     - 60
+     - 6.0
+     - high
+     - low
+     - high
+     -
+   * - ramp
+     - 56
+     - 5.6
+     - high
+     - low
+     - low
+     -
+   * - reset sample
+     - 2
+     - 0.2
+     - high
+     - low
+     - low
+     - shr for the first cycle
+   * - integrate
+     - 100
+     - 10.0
+     - low
+     - low
+     - low
+     -
+
+The row cycle is 227 cycles, 22.7 us. The integration length is the sequencer's parameter
+INTEGRATE_CYCLES.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typ
+     - max
+   * - supply vdd (V)
+     - 1.7
+     - 1.8
+     - 1.9
+   * - temperature (C)
+     - -20
+     - 27
+     - 85
+   * - clock (MHz)
+     -
+     - 10
+     -
+   * - reference vref (V)
+     -
+     - 0.45
+     -
+   * - column line, fb line, row line (pF)
+     -
+     - 1, 0.5, 0.05
+     -
+   * - photodiode swing at full scale (V)
+     -
+     - 0.25
+     -
+
+Electrical characteristics
+--------------------------
+
+Min and max are over the slow, typical and fast corners (1.7, 1.8 and 1.9 V), each at -20 and
+85 C, or over the points that the row names. Typical is tt, 1.8 V, 27 C. Each figure comes from
+the named run on the extracted leaf blocks, unless marked as the model, the drawn column or the
+RTL. Runs: M is ``signoff run signoff/kavel_reset.toml``, T is ``signoff sim
+signoff/kavel_reset.toml BENCH --corner tt --at temp=27``, and DS is ``make datasheet-plots``.
+Noise is an estimate from .noise, because ngspice devices are silent in transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - limit
+     - run
+   * - reset level less 0.45 V, after a full-scale frame (mV)
+     - 1.73
+     - 1.96
+     - 14.1
+     - 25
+     - M, DS
+   * - lag, after full scale against after dark (mV)
+     - 0
+     - 0
+     - 0
+     - 0.2
+     - M, T
+   * - lag over 1000 random frames, worst step (mV)
+     -
+     - 0.0001
+     -
+     - 0.2
+     - model, ``make model-lag``
+   * - reset noise at pd, g0/10, 10 Hz to 100 MHz (uV rms)
+     - 169 (ff 85 C)
+     - 149
+     - 187 (ss 85 C)
+     - 250 at 85 C
+     - M at 85 C, T
+   * - loop phase margin at g0/10 (deg)
+     - 66.3
+     - 78.2
+     - 87.1
+     - 50
+     - M, T
+   * - wake-up, en to ready (us)
+     - 2.79
+     - 2.79
+     - 2.79
+     - 3
+     - M, T
+   * - bias error after ready (%)
+     - 3.65
+     - 3.90
+     - 4.16
+     - 5
+     - M, T
+   * - active supply current (uA)
+     - 23.6 (tt -20 C)
+     - 26.7
+     - 30.4 (tt 85 C)
+     - 40 at tt
+     - M, T
+   * - power-down current (uA)
+     -
+     - 0.0004
+     - 0.002 (ff 85 C)
+     - 0.5 at ff 85 C
+     - M, T
+   * - reset-level sigma over 20 seeds (mV)
+     - 2.26
+     - 2.53
+     - 2.87
+     - 6
+     - M, DS
+   * - model less transistors, reset level (mV)
+     - 0.25
+     - 0.45
+     - 0.81
+     - 4
+     - model and M, ``make model-lag``
+   * - bias start-up current (uA)
+     - 1.53
+     - 1.97
+     - 2.63
+     - at least 0.5
+     - M, T
+   * - photodiode swing of the full-scale frame (mV)
+     - 233
+     - 235
+     - 237
+     - 225 to 275
+     - M, DS
+   * - follower gain between the samples
+     - 0.852
+     - 0.857
+     - 0.861
+     - at least 0.8
+     - M, DS
+   * - ramp slope, 0.1 to 1.0 V (V/us)
+     - 0.335
+     - 0.470
+     - 0.639
+     - 0.325 to 0.675
+     - M, T
+   * - ramp reach to 1.6 V (us)
+     - 2.52
+     - 3.44
+     - 4.95
+     - 5.6
+     - M, T
+   * - reset level less 0.45 V on the drawn column (mV)
+     -
+     - 1.70
+     -
+     - 25
+     - drawn column, ``signoff run signoff/kavel_reset_column.toml``
+
+The first reset after sleep and the wake-up figures come from the whole column with its
+sequencer in d_cosim. The reset level is the column on the falling edge of shr.
+
+Noise in electrons
+------------------
+
+The specification's noise figure of 250 uV is set against kT/C of the 20 fF photodiode, 497 uV
+at 85 C. While sel is high, the follower and the wiring add to the node. The noise bench
+measures the node, and its script converts the noise to electrons. These figures come from run M
+at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss 85 C
+     - tt 85 C
+     - ff 85 C
+   * - photodiode node, sel high (fF)
+     - 39.1
+     - 39.4
+     - 39.7
+   * - conversion gain at the column (uV/e-)
+     - 3.50
+     - 3.49
+     - 3.47
+   * - reset noise (uV rms)
+     - 187
+     - 177
+     - 169
+   * - reset noise (e- rms)
+     - 45.7
+     - 43.6
+     - 41.9
+   * - reset noise over kT/C of the node
+     - 0.53
+     - 0.50
+     - 0.48
+   * - reset noise over the 497 uV of the specification
+     - 0.38
+     - 0.36
+     - 0.34
+
+The stretch goal of 170 uV is missed at ss and tt, 85 C. The reset device gives 142 uV of the
+187 uV at ss, 85 C.
+
+Sequencer
+---------
+
+The sequencer goes through the stock OpenROAD flow on sky130hd (``make flow``, run M) at the
+10 MHz clock, with a 5 % derate and the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C)
+Liberty. It routes with no DRC or antenna violation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack (ns)
+     - 9.48
+     - 9.75
+   * - worst hold slack (ns)
+     - 0.65
+     - 0.16
+   * - power, the flow's default activity (uW)
+     - 22.1
+     - 31.1
+
+It has 108 cells without fill and taps, on 1139 um^2. The worst setup path is the 10 ns bound
+on the asynchronous en. The power uses the flow's default switching activity, not the row
+cycle.
+
+Plots
+-----
+
+All plots are written by ``tools/plot_datasheet.py`` through ``make datasheet-plots``.
+
+.. image:: datasheet/frame_corners.png
+
+The frame bench at each corner's own temperature, on the extracted blocks. The first reset
+wakes the column, the pulsed light takes 0.25 V off the photodiode, and the second reset brings
+it back.
+
+.. image:: datasheet/noise_cbl.png
+
+Reset noise against the bandlimiting capacitance at ss, 85 C. The model reads 25 % high at
+0.12 pF and follows the transistors within 9 % from 0.5 pF up (Column model, "Reset noise
+against Cbl").
+
+.. image:: datasheet/lag_record.png
+
+The model's reset level over 1000 frames of random exposure, from dark to twice full scale.
+
+.. image:: datasheet/reset_seeds.png
+
+The column reset level over 20 mismatch seeds at tt, 27 C.
+
+.. image:: datasheet/layout.png
+
+The drawn column. The amplifier, the sink and the pixel stack at a 20 um pitch on the left.
+The bias and the ramp sit at the array's edge on the right.

@@ -40,7 +40,8 @@ Verilator.
 Every figure comes from one of three sign-off runs, as CI makes them:
 
 - run M, `signoff run signoff/kavel_reset.toml`: every locked row, simulated on the extracted
-  leaf blocks joined by the instance-only `cells/kr_column.spice`,
+  leaf blocks joined by the instance-only `cells/kr_column.spice`, with the model bench and the
+  sequencer's flow,
 - run D, `signoff run signoff/kavel_reset_drawn.toml`: DRC, LVS and extraction of each leaf block,
   and one row on each block alone, on its extraction,
 - run C, `signoff run signoff/kavel_reset_column.toml`: DRC, LVS and extraction of the whole drawn
@@ -48,8 +49,9 @@ Every figure comes from one of three sign-off runs, as CI makes them:
 
 The corners are tt (1.8 V), ss (1.7 V, res and cap high) and ff (1.9 V, res and cap low), each at
 -20 C and 85 C unless the row names fewer. The worst value over those points is given. Noise is
-an estimate from .noise, because ngspice devices are silent in transient. The sequencer bench is
-the only figure that does not come from a transistor netlist.
+an estimate from .noise, because ngspice devices are silent in transient. The sequencer's rows
+come from its RTL and its routed cells. doc/datasheet.rst gives min, typical and max of every
+figure, with the plots.
 
 | row | limit | worst | at | run, netlist |
 |---|---|---|---|---|
@@ -66,7 +68,11 @@ the only figure that does not come from a transistor netlist.
 | power-down current | 0.5 uA | 0.002 uA | ff 85 C | M, extracted blocks |
 | reset-level sigma, 20 seeds | 6 mV | 2.86 mV | ss -20 C | M, extracted blocks |
 | bias start-up current | at least 0.5 uA | 1.53 uA | ss -20 C | M and D, extracted blocks |
+| model agreement, reset level of the model less the transistors | 4 mV | 0.81 mV | tt 85 C | M, Verilog-A model against extracted blocks |
 | sequencer bench failures | 0 | 0 | Icarus | M, RTL |
+| sequencer routing DRC and antenna violations | 0 | 0 | stock flow | M, routed sky130hd cells |
+| sequencer setup slack, 5 % derate | at least 0 ns | 9.48 ns | slow Liberty | M, routed sky130hd cells |
+| sequencer hold slack, 5 % derate | at least 0 ns | 0.16 ns | fast Liberty | M, routed sky130hd cells |
 | photodiode swing of the full-scale frame | 225 to 275 mV | 233 to 237 mV | own row | M, extracted blocks |
 | follower gain between the samples | at least 0.8 | 0.85 | own row | M, extracted blocks |
 | ramp slope | 0.325 to 0.675 V/us | 0.335 to 0.639 V/us | own row | M and D, extracted blocks |
@@ -93,12 +99,29 @@ The lag bench prints both reset levels with the seven significant digits that ng
 keeps, which sets its resolution. A run by hand with the settle phase cut to 2 cycles shows a
 lag of 34 to 94 mV at tt and ss, -20 and 27 C (Column loop, "Lag below the bench's resolution").
 
-![Frame bench at tt](doc/frame_tt.png)
+![Frame bench at three corners](doc/datasheet/frame_corners.png)
 
-The plot shows the frame bench at tt, 27 C, on the extracted blocks of run M (plotted by
-`python3 tools/plot_frame.py` from the bench's frame.txt). The first reset wakes the column
-from sleep, the bright integration takes 0.25 V off the photodiode, and the second reset
-brings it back. The photodiode jumps when sel falls because the follower's source is released.
+The plot shows the frame bench at each corner's own temperature, on the extracted blocks
+(`make datasheet-plots`). The first reset wakes the column from sleep, the bright integration
+takes 0.25 V off the photodiode, and the second reset brings it back. The photodiode jumps when
+sel falls because the follower's source is released. `python3 tools/plot_frame.py` plots one
+run's frame.txt.
+
+### Model
+
+models/kr_column.va is a continuous-time Verilog-A model of the column. The model bench takes
+its parameters from block runs at the corner that it runs at, then resets the model and the
+transistor column side by side. The two agree on the reset level within 0.25 to 0.81 mV, and on
+the loop's phase margin within 0.3 degrees (run M). The long records run on the model.
+Over 1000 frames of random exposure, the reset level moves by 0.12 uV at most (`make
+model-lag`). Reset noise against the bandlimiting capacitance has its minimum near 1 pF
+(`make model-noise`). doc/notes/model.rst gives the model, its records and their commands.
+
+### Sequencer
+
+`make flow` takes rtl/kr_seq.sv through the stock OpenROAD flow on sky130hd at 10 MHz, with
+the slow and fast Liberty and a 5 % derate. The routed sequencer has 108 cells on 1139 um^2,
+with no violation, and 9.48 ns of setup slack and 0.16 ns of hold slack (run M).
 
 ### Layout
 
@@ -115,25 +138,37 @@ the array's edge. The figures are from run D, and from run C for the column.
 | kr_bias | edge | 3211 um^2 | 233 fF |
 | kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | 536 fF |
 
-![Drawn column](doc/kr_column_layout.png)
+![Drawn column](doc/datasheet/layout.png)
 
-The plot of the drawn column is written by `layout/plot.py` through `make layout-plot`. The
+The plot of the drawn column is written by `layout/plot.py` through `make datasheet-plots`. The
 column's own blocks stack at the left (amplifier, load, pixel from the bottom), with the bias
 and the ramp at the array's edge to the right. doc/notes/layout.rst gives the floor plan and the
 matching.
 
-The model agreement row and the three flow rows are not built yet. They stand in
-`signoff/pending` with everything else that is not built and with the missed noise stretch,
-and CI prints that list. The last line
-of run M is SIGNOFF OPEN; runs D and C end in SIGNOFF PASS.
+### Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each
+must make a passing row fail.
+
+| fault | slip | caught by |
+|---|---|---|
+| no_gain_resistor | the amplifier's gain resistor left out of schematic and layout | phase_margin, run M |
+| shs_strobe_overrun | the signal strobe decoded with <= in the sequencer | sequencer_bench, run M |
+| pair_order_slip | one finger of the input pair's lower row drawn as the other device | LVS, run D |
+| sink_width_slip | the column sink drawn and netlisted at W 0.5 um fingers; the model bench sees g0, the released charge and the offset move | load_sink, run D |
+
+The last line of each of runs M, D and C is SIGNOFF PASS. The missed noise stretch gates
+nothing, and it stands in `signoff/pending`, which CI prints.
 
 ## Tools
 
 The project needs the sign-off command `signoff`, which judges the benches against the locked
 limits in `signoff/kavel_reset.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed
-off. It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, the SKY130 PDK
-under `$PDK_ROOT`, Magic, netgen and KLayout for the drawn configurations, Python 3 with numpy,
-pytest, matplotlib and gdstk, and GNU make. The layout plot needs the klayout Python module.
+off. It also needs ngspice 45 with XSPICE and d_cosim, OpenVAF for the Verilog-A model, Verilator,
+Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Magic, netgen and KLayout for the drawn
+configurations, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys for the sequencer,
+Python 3 with numpy, pytest, matplotlib and gdstk, and GNU make. The layout plot needs the
+klayout Python module, which `$PYTHON_EXE` names.
 
 ## Use
 
@@ -153,7 +188,12 @@ This runs the tests and then every configuration in `signoff/`, and is what CI r
 | `make tables` | builds the gm/ID tables and the reset-device sweep into build/gmid/ |
 | `make layout` | draws the five leaf blocks and the column into build/gds/ |
 | `make column-netlist` | joins the leaf subcircuits and kr_column for the column's configuration |
-| `make layout-plot` | writes doc/kr_column_layout.png from the drawn column |
+| `make model` | compiles models/kr_column.va into build/model/ |
+| `make flow` | takes the sequencer through the stock flow and prints its violations, slack, cells, area and power |
+| `make model-lag` | runs the model bench at tt, 27 C and the 1000-frame lag record on the model |
+| `make model-noise` | runs the model bench at ss, 85 C and the model's reset noise against Cbl |
+| `make model-noise-check` | runs the transistors' noise bench at ss, 85 C at a few of the same fb lines |
+| `make datasheet-plots` | makes the runs behind the datasheet's plots and writes them into doc/datasheet/ |
 | `make test` | runs pytest on tests/ |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ and prints the pending list |
 
@@ -162,8 +202,9 @@ While designing, one bench runs at one corner with
 
 ## Documents
 
+- doc/datasheet.rst is the column's datasheet.
 - doc/design_review.rst holds the review findings and the run that covers each.
 - doc/sizing.rst holds the gm/ID tables and the reset-device sweep.
 - doc/notes/ holds the design failures met so far, with cause and fix, the layout's floor plan
-  and matching, and the runs at the crossings of supply and passives against the process, which
-  CI does not run.
+  and matching, the runs at the crossings of supply and passives against the process, which
+  CI does not run, and the Verilog-A model with its long records.
