@@ -448,19 +448,23 @@ wrdata charge.txt -i(Vqpd) v(qrg)
 """)
 
 
-def amplifier_deck(header, netlist, vdd, level):
-    return deck_head("kavel-reset model parameters: column amplifier", header, netlist) + f"""
+def amplifier_head(title, header, netlist, vdd, level, vin):
+    """The amplifier awake on its bias, with its input at vin and its output held at level."""
+    return deck_head(title, header, netlist) + f"""
 Vdd vdd 0 {vdd}
 Vwake wake 0 {vdd}
 Vpre pre 0 0
 Vref vref 0 {VREF}
 Xbias wake vbp vbn vdd 0 kr_bias
-
-* OUTPUT HELD AT THE PHOTODIODE LEVEL
 Xamp vref col fb wake pre vbp vdd 0 kr_colamp
-Vcol col 0 {VREF}
+Vcol col 0 {vin}
 Vfb fb 0 dc {level} ac 0
+"""
 
+
+def amplifier_deck(header, netlist, vdd, level):
+    return amplifier_head("kavel-reset model parameters: column amplifier", header, netlist, vdd, level,
+                          VREF) + f"""
 * PRECHARGE SWITCH, AMPLIFIER ASLEEP
 Vsleep sleep 0 0
 Vhigh high 0 {vdd}
@@ -477,18 +481,8 @@ echo "ipre = $&ipre"
 
 
 def amplifier_balance_deck(header, netlist, vdd, level, vin):
-    return deck_head("kavel-reset model parameters: column amplifier at balance", header, netlist) + f"""
-Vdd vdd 0 {vdd}
-Vwake wake 0 {vdd}
-Vpre pre 0 0
-Vref vref 0 {VREF}
-Xbias wake vbp vbn vdd 0 kr_bias
-
-* OUTPUT HELD, INPUT AT BALANCE
-Xamp vref col fb wake pre vbp vdd 0 kr_colamp
-Vcol col 0 {vin}
-Vfb fb 0 dc {level} ac 0
-""" + control(f"""
+    return amplifier_head("kavel-reset model parameters: column amplifier at balance", header, netlist, vdd,
+                          level, vin) + control(f"""
 dc Vfb {level - 0.02} {level + 0.02} 1m
 wrdata output.txt i(Vfb)
 alter Vfb dc = {level}
