@@ -105,8 +105,8 @@ schematic at the corners named, unless the row says otherwise.
      - vbn is decoupled by 800 um^2 of gate and vbp by 300 um^2 in the bias. The lag bench runs at
        reltol 1e-5.
      - noise bench at ss, 85 C: bias 76 uV and sink 66 uV of the 195 uV total. On the
-       extracted blocks, .ci/run of this landing took 9 min 4 s on 8 cores, lag bench
-       included.
+       extracted blocks, with the model bench and the sequencer's flow, .ci/run took 10 min
+       21 s on 8 cores, lag bench included.
    * - S1
      - Strobes that fall on the clock edge that ends their phase let the sampler store a
        column that is already moving.
