@@ -244,7 +244,6 @@ def fit_gate_charge(rg, charge, vdd, level, temp_c):
     if side[0] <= 0:
         raise ModelBenchError("no gate charge is released by the ramp")
     weight = 1 / (np.abs(side) + 0.02 * np.max(np.abs(side)))
-    ut = thermal_voltage(temp_c)
     nslopec = 2.0
     vtoc = vdd - rg[0] - nslopec * (vdd - level)
     qspec = 2 * side[0] / float(ekv_charge(0.0))
@@ -679,7 +678,7 @@ wrdata ramp.txt v(rg)
 """)
 
 
-SAMPLES = f"""
+SAMPLES = """
 meas tran col_settle find v(col) when v(clear)=0.9 fall=1
 meas tran col_reset find v(col) when v(shr)=0.9 fall=1
 meas tran pd_reset find v(pd) when v(shr)=0.9 fall=1

@@ -1,7 +1,6 @@
 import argparse
 import csv
 import json
-import math
 import sys
 from pathlib import Path
 
