@@ -92,7 +92,6 @@ $(MODEL_OSDI): models/kr_column.va
 	@mkdir -p $(dir $@)
 	$(OPENVAF) $< -o $@ > $@.log 2>&1 || { cat $@.log; exit 1; }
 
-
 $(RECORDS)/params_%/params.json: $(MODEL_OSDI) tools/model_bench.py
 	signoff sim signoff/kavel_reset.toml model --corner $(word 1,$(subst _, ,$*)) \
 	    --at temp=$(word 2,$(subst _, ,$*)) -j 1 --out $(dir $@)
@@ -123,7 +122,6 @@ tables:
 # column's configuration reads a schematic that holds the leaf subcircuits too.
 GDS := build/gds
 LEAF_CELLS := kr_pixel kr_colamp kr_ramp kr_load kr_bias
-PYTHON_EXE ?= python3
 
 .PHONY: layout column-netlist
 layout:

@@ -40,10 +40,9 @@ T_END = 15.35e-6
 T_EDGE = 1e-9
 PD_START = 1.0
 
-
-MODEL_PARAMS = ["ispec", "vto", "nslope", "cov", "qspec", "vtoc", "nslopec", "mside", "qpart", "gnoise", "cpix", "vpd0", "vcol0",
-                "asf", "gsf", "isink", "gma", "roa", "cbl", "vos", "itail", "gpre", "finner", "enoise", "eflicker",
-                "eslow", "ecorner"]
+MODEL_PARAMS = ["ispec", "vto", "nslope", "cov", "qspec", "vtoc", "nslopec", "mside", "qpart", "gnoise",
+                "cpix", "vpd0", "vcol0", "asf", "gsf", "isink", "gma", "roa", "cbl", "vos", "itail", "gpre",
+                "finner", "enoise", "eflicker", "eslow", "ecorner"]
 
 
 class ModelBenchError(RuntimeError):
@@ -361,6 +360,17 @@ def control(lines):
     return ".control\nset num_threads=1\n" + lines.strip() + "\n.endc\n.end\n"
 
 
+def capacitance(source, name):
+    """Lines that print the capacitance into a source at 100 kHz as name, in fF."""
+    return f"""
+alter @{source}[acmag] = 1
+ac lin 1 100k 100k
+let {name} = real(imag(-i({source}))/(2*pi*frequency))*1e15
+echo "{name} = $&{name}"
+alter @{source}[acmag] = 0
+"""
+
+
 def follower_deck(header, netlist, vdd):
     return deck_head("kavel-reset model parameters: follower and column sink", header, netlist) + f"""
 Vdd vdd 0 {vdd}
@@ -397,8 +407,8 @@ Ccol col 0 {C_COL}
 Icol 0 col dc 0 ac 0
 
 * CONDUCTANCE PROBE
-* columns held, so vbn sees no other load. Two pixels with the photodiode a step below and above the drain, so the photodiode's
-* own leakage drops out of the difference
+* two pixels with the photodiode a step below and above the drain, so the photodiode's own
+* leakage drops out of the difference; their columns are held, so vbn sees no other load
 Xg gfb gpd grg sel gcol vdd 0 kr_pixel
 Vgpd gpd 0 {level - PROBE_STEP}
 Xh gfb hpd grg sel hcol vdd 0 kr_pixel
@@ -424,13 +434,7 @@ Vqfb qfb 0 {level}
 Vqpd qpd 0 {level}
 Vqrg qrg 0 pwl(0 0 0.2u 0 4.2u {vdd})
 Vqcol qcol 0 {VREF}
-""" + control(f"""
-alter @Vppd[acmag] = 1
-ac lin 1 100k 100k
-let cnode = imag(-i(Vppd))/(2*pi*frequency)
-let cnode_ff = real(cnode)*1e15
-echo "cnode_ff = $&cnode_ff"
-alter @Vppd[acmag] = 0
+""" + control(capacitance("Vppd", "cnode_ff") + f"""
 alter @Icol[acmag] = 1
 ac lin 1 100k 100k
 let zcol = real(v(col))
@@ -485,12 +489,7 @@ def amplifier_balance_deck(header, netlist, vdd, level, vin):
 dc Vfb {level - 0.02} {level + 0.02} 1m
 wrdata output.txt i(Vfb)
 alter Vfb dc = {level}
-alter @Vfb[acmag] = 1
-ac lin 1 100k 100k
-let cout = imag(-i(Vfb))/(2*pi*frequency)
-let cout_ff = real(cout)*1e15
-echo "cout_ff = $&cout_ff"
-alter @Vfb[acmag] = 0
+""" + capacitance("Vfb", "cout_ff") + f"""
 alter Vcol dc = {VREF - 0.3}
 op
 let itail = i(Vfb)

@@ -192,9 +192,11 @@ transistors' noise bench at three of the same lines.
      - 237.9
      - -5 %
 
-Above 1 pF both rise, because the amplifier's pole comes down towards the loop's crossover
-and the margin falls. Below 1 pF the model reads high, by 25 % at 0.12 pF. Its spectrum at
-the design's line follows the transistors' within 7 % up to 1 MHz but is 20 to 26 % high
+From 2 pF up both rise, because the amplifier's pole comes down towards the loop's crossover
+and the margin falls. Below 1 pF the model keeps rising as Cbl falls, while the transistors
+stay near 188 uV, so the model reads 9 % high at the design's 0.52 pF and 25 % high at
+0.12 pF. Its spectrum at
+the design's line follows the transistors' within 10 % up to 1 MHz but is 19 to 22 % high
 from 2 to 5 MHz. In the transistors, the drain-to-photodiode path has a further pole near
 11 MHz and a zero near 17 MHz, so the coupling through the gate charge falls above 10 MHz. The
 model has no such pair. The noise row is judged on the transistors, and the model's sweep is
@@ -242,7 +244,7 @@ Failures met while building the model
   charge share ``qpart`` and its level dependence ``mside``, taken from the pole and zero of the
   pixel path. The zero then scales with the bias as in the transistors.
 - Precharge pulled pd to -0.4 V at ss, -20 C. The shared charge grew exponentially while fb
-  swung 1 V above the reset level. Fix: the sides' levels count only within 50 mV of the reset
+  swung 0.7 V above the reset level. Fix: the sides' levels count only within 50 mV of the reset
   level, where they were measured.
 - Noise 13 % low at first, at ss, 85 C. The follower, sink and bias were taken apart from the
   amplifier, so their correlation through the bias was lost. Fix: one run of the open loop refers

@@ -114,8 +114,8 @@ its parameters from block runs at the corner that it runs at, then resets the mo
 transistor column side by side. The two agree on the reset level within 0.25 to 0.81 mV, and on
 the loop's phase margin within 0.3 degrees (run M). The long records run on the model.
 Over 1000 frames of random exposure, the reset level moves by 0.12 uV at most (`make
-model-lag`). Reset noise against the bandlimiting capacitance has its minimum near 1 pF
-(`make model-noise`). doc/notes/model.rst gives the model, its records and their commands.
+model-lag`). Reset noise against the bandlimiting capacitance rises from 2 pF up in the
+model as in the transistors, and below 0.5 pF the model reads high (`make model-noise`). doc/notes/model.rst gives the model, its records and their commands.
 
 ### Sequencer
 
