@@ -207,4 +207,4 @@ While designing, one bench runs at one corner with
 - doc/sizing.rst holds the gm/ID tables and the reset-device sweep.
 - doc/notes/ holds the design failures met so far, with cause and fix, the layout's floor plan
   and matching, the runs at the crossings of supply and passives against the process, which
-  CI does not run, and the Verilog-A model with its long records.
+  CI does not run, the Verilog-A model with its long records, and the sequencer's flow.
