@@ -14,6 +14,7 @@ module kr_seq #(
     output logic sel,
     output logic pre,
     output logic clear,
+    output logic loop,   // amplifier output switch, closed in precharge, settle and ramp
     output logic shs,
     output logic shr,
     output logic ready
@@ -125,13 +126,14 @@ module kr_seq #(
   end
 
   // OUTPUT DECODE
-  logic wake_next, sel_next, pre_next, clear_next, shs_next, shr_next, ready_next;
+  logic wake_next, sel_next, pre_next, clear_next, loop_next, shs_next, shr_next, ready_next;
 
   always_comb begin
     wake_next  = 1'b1;
     sel_next   = 1'b0;
     pre_next   = 1'b0;
     clear_next = 1'b0;
+    loop_next  = 1'b0;
     shs_next   = 1'b0;
     shr_next   = 1'b0;
     ready_next = 1'b1;
@@ -153,12 +155,17 @@ module kr_seq #(
         sel_next   = 1'b1;
         pre_next   = 1'b1;
         clear_next = 1'b1;
+        loop_next  = 1'b1;
       end
       SETTLE: begin
         sel_next   = 1'b1;
         clear_next = 1'b1;
+        loop_next  = 1'b1;
       end
-      RAMP: sel_next = 1'b1;
+      RAMP: begin
+        sel_next  = 1'b1;
+        loop_next = 1'b1;
+      end
       RESET_SAMPLE: begin
         sel_next = 1'b1;
         shr_next = count_next < RESET_LAST;
@@ -174,6 +181,7 @@ module kr_seq #(
       sel   <= 1'b0;
       pre   <= 1'b1;
       clear <= 1'b0;
+      loop  <= 1'b0;
       shs   <= 1'b0;
       shr   <= 1'b0;
       ready <= 1'b0;
@@ -182,6 +190,7 @@ module kr_seq #(
       sel   <= sel_next;
       pre   <= pre_next;
       clear <= clear_next;
+      loop  <= loop_next;
       shs   <= shs_next;
       shr   <= shr_next;
       ready <= ready_next;

@@ -3,7 +3,7 @@ module kr_seq_cosim #(
     parameter int INTEGRATE_CYCLES = 100
 ) (
     input  logic [1:0] in,  // {en, clk}
-    output logic [6:0] out  // {ready, shr, shs, clear, pre, sel, wake}
+    output logic [7:0] out  // {loop, ready, shr, shs, clear, pre, sel, wake}
 );
 
   kr_seq #(
@@ -17,7 +17,8 @@ module kr_seq_cosim #(
       .clear(out[3]),
       .shs  (out[4]),
       .shr  (out[5]),
-      .ready(out[6])
+      .ready(out[6]),
+      .loop (out[7])
   );
 
 endmodule

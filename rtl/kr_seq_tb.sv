@@ -22,22 +22,24 @@ module kr_seq_tb #(
   localparam int MAX_EDGES = 16;
   localparam int MAX_REPORTS = 20;
 
-  // Output vector {ready, shr, shs, clear, pre, sel, wake}
-  localparam int WAKE = 0, SEL = 1, PRE = 2, CLEAR = 3, SHS = 4, SHR = 5, READY = 6;
-  localparam logic [6:0] ASLEEP_OUT    = 7'b000_0100;
-  localparam logic [6:0] WAKE_OUT      = 7'b000_0101;
-  localparam logic [6:0] SHS_OUT       = 7'b101_0011;
-  localparam logic [6:0] SEL_OUT       = 7'b100_0011;
-  localparam logic [6:0] PRECHARGE_OUT = 7'b100_1111;
-  localparam logic [6:0] SETTLE_OUT    = 7'b100_1011;
-  localparam logic [6:0] SHR_OUT       = 7'b110_0011;
-  localparam logic [6:0] INTEGRATE_OUT = 7'b100_0001;
+  // Output vector {loop, ready, shr, shs, clear, pre, sel, wake}
+  localparam int WAKE = 0, SEL = 1, PRE = 2, CLEAR = 3, SHS = 4, SHR = 5, READY = 6, LOOP = 7;
+  localparam int OUTS = 8;
+  localparam logic [7:0] ASLEEP_OUT    = 8'b0000_0100;
+  localparam logic [7:0] WAKE_OUT      = 8'b0000_0101;
+  localparam logic [7:0] SHS_OUT       = 8'b0101_0011;
+  localparam logic [7:0] SEL_OUT       = 8'b0100_0011;
+  localparam logic [7:0] PRECHARGE_OUT = 8'b1100_1111;
+  localparam logic [7:0] SETTLE_OUT    = 8'b1100_1011;
+  localparam logic [7:0] RAMP_OUT      = 8'b1100_0011;
+  localparam logic [7:0] SHR_OUT       = 8'b0110_0011;
+  localparam logic [7:0] INTEGRATE_OUT = 8'b0100_0001;
 
   logic clk = 1'b0;
   logic en;
-  logic wake, sel, pre, clear, shs, shr, ready;
-  logic [6:0] outputs;
-  logic [6:0] previous;
+  logic wake, sel, pre, clear, loop, shs, shr, ready;
+  logic [7:0] outputs;
+  logic [7:0] previous;
 
   int failures = 0;
   int checks = 0;
@@ -48,12 +50,12 @@ module kr_seq_tb #(
   int lock_cycle = -1;
   int run_length = 0;
 
-  int rises[7];
-  int falls[7];
-  int rise_at[7][MAX_EDGES];
-  int fall_at[7][MAX_EDGES];
+  int rises[OUTS];
+  int falls[OUTS];
+  int rise_at[OUTS][MAX_EDGES];
+  int fall_at[OUTS][MAX_EDGES];
 
-  assign outputs = {ready, shr, shs, clear, pre, sel, wake};
+  assign outputs = {loop, ready, shr, shs, clear, pre, sel, wake};
 
   kr_seq #(
       .WAKE_CYCLES(WAKE_CYCLES),
@@ -70,6 +72,7 @@ module kr_seq_tb #(
       .sel,
       .pre,
       .clear,
+      .loop,
       .shs,
       .shr,
       .ready
@@ -83,6 +86,7 @@ module kr_seq_tb #(
       .sel(),
       .pre(),
       .clear(),
+      .loop(),
       .shs(),
       .shr(),
       .ready()
@@ -96,56 +100,59 @@ module kr_seq_tb #(
   end
 
   // EXPECTED OUTPUTS
-  function automatic logic [6:0] row_out(int k);
+  function automatic logic [7:0] row_out(int k);
     if (k < SIGNAL_CYCLES) return k < SIGNAL_CYCLES - 1 ? SHS_OUT : SEL_OUT;
     k -= SIGNAL_CYCLES;
     if (k < PRECHARGE_CYCLES) return PRECHARGE_OUT;
     k -= PRECHARGE_CYCLES;
     if (k < SETTLE_CYCLES) return SETTLE_OUT;
     k -= SETTLE_CYCLES;
-    if (k < RAMP_CYCLES) return SEL_OUT;
+    if (k < RAMP_CYCLES) return RAMP_OUT;
     k -= RAMP_CYCLES;
     if (k < RESET_CYCLES) return k < RESET_CYCLES - 1 ? SHR_OUT : SEL_OUT;
     return INTEGRATE_OUT;
   endfunction
 
-  function automatic logic [6:0] expected_out(int n);
+  function automatic logic [7:0] expected_out(int n);
     if (n < SYNC_CYCLES) return ASLEEP_OUT;
     if (n < SYNC_CYCLES + WAKE_CYCLES) return WAKE_OUT;
     return row_out((n - SYNC_CYCLES - WAKE_CYCLES) % ROW_CYCLES);
   endfunction
 
-  function automatic bit legal_step(logic [6:0] from, logic [6:0] to);
+  function automatic bit legal_step(logic [7:0] from, logic [7:0] to);
     case (from)
       ASLEEP_OUT:    return to == WAKE_OUT;
       WAKE_OUT:      return to == SHS_OUT;
       SHS_OUT:       return to == SEL_OUT;
-      SEL_OUT:       return to == PRECHARGE_OUT || to == SHR_OUT || to == INTEGRATE_OUT;
+      SEL_OUT:       return to == PRECHARGE_OUT || to == INTEGRATE_OUT;
       PRECHARGE_OUT: return to == SETTLE_OUT;
-      SETTLE_OUT:    return to == SEL_OUT;
+      SETTLE_OUT:    return to == RAMP_OUT;
+      RAMP_OUT:      return to == SHR_OUT;
       SHR_OUT:       return to == SEL_OUT;
       INTEGRATE_OUT: return to == SHS_OUT;
       default:       return 1'b0;
     endcase
   endfunction
 
-  function automatic int longest_run(logic [6:0] value);
+  function automatic int longest_run(logic [7:0] value);
     case (value)
       ASLEEP_OUT:    return SYNC_CYCLES - 1;
       WAKE_OUT:      return WAKE_CYCLES;
       SHS_OUT:       return SIGNAL_CYCLES - 1;
-      SEL_OUT:       return RAMP_CYCLES > 1 ? RAMP_CYCLES : 1;
+      SEL_OUT:       return 1;
       PRECHARGE_OUT: return PRECHARGE_CYCLES;
       SETTLE_OUT:    return SETTLE_CYCLES;
+      RAMP_OUT:      return RAMP_CYCLES;
       SHR_OUT:       return RESET_CYCLES - 1;
       INTEGRATE_OUT: return INTEGRATE_CYCLES;
       default:       return 0;
     endcase
   endfunction
 
-  function automatic bit legal_out(logic [6:0] value);
+  function automatic bit legal_out(logic [7:0] value);
     case (value)
-      ASLEEP_OUT, WAKE_OUT, SHS_OUT, SEL_OUT, PRECHARGE_OUT, SETTLE_OUT, SHR_OUT, INTEGRATE_OUT:
+      ASLEEP_OUT, WAKE_OUT, SHS_OUT, SEL_OUT, PRECHARGE_OUT, SETTLE_OUT, RAMP_OUT, SHR_OUT,
+          INTEGRATE_OUT:
         return 1'b1;
       default: return 1'b0;
     endcase
@@ -171,7 +178,7 @@ module kr_seq_tb #(
     end
   endtask
 
-  task automatic check_outputs(input string label, input logic [6:0] wanted);
+  task automatic check_outputs(input string label, input logic [7:0] wanted);
     checks++;
     if (outputs !== wanted) begin
       failures++;
@@ -212,7 +219,7 @@ module kr_seq_tb #(
                 run_length <= longest_run(outputs));
       end
 
-      for (int i = 0; i < 7; i++) begin
+      for (int i = 0; i < OUTS; i++) begin
         if (outputs[i] && !previous[i] && rises[i] < MAX_EDGES) begin
           rise_at[i][rises[i]] = edges;
           rises[i]++;
@@ -228,7 +235,7 @@ module kr_seq_tb #(
 
   // BENCH TASKS
   task automatic clear_edges();
-    for (int i = 0; i < 7; i++) begin
+    for (int i = 0; i < OUTS; i++) begin
       rises[i] = 0;
       falls[i] = 0;
     end
@@ -240,7 +247,7 @@ module kr_seq_tb #(
 
   // Drops en after a delay from the current time and checks the outputs
   // just before and just after, well ahead of the next clock edge.
-  task automatic sleep_after(input string label, input logic [6:0] wanted, input int delay);
+  task automatic sleep_after(input string label, input logic [7:0] wanted, input int delay);
     #(delay);
     check_outputs({label, " before en low"}, wanted);
     en = 1'b0;
@@ -282,12 +289,17 @@ module kr_seq_tb #(
       check_equal($sformatf("row %0d precharge", r), fall_at[PRE][r+1] - rise_at[PRE][r],
                   PRECHARGE_CYCLES);
       check_equal($sformatf("row %0d pre with clear", r), rise_at[PRE][r], rise_at[CLEAR][r]);
+      check_equal($sformatf("row %0d loop with clear", r), rise_at[LOOP][r], rise_at[CLEAR][r]);
       check_equal($sformatf("row %0d settle", r), fall_at[CLEAR][r] - fall_at[PRE][r+1],
                   SETTLE_CYCLES);
       check_equal($sformatf("row %0d clear width", r), fall_at[CLEAR][r] - rise_at[CLEAR][r],
                   PRECHARGE_CYCLES + SETTLE_CYCLES);
       check_equal($sformatf("row %0d ramp", r), rise_at[SHR][r] - fall_at[CLEAR][r],
                   RAMP_CYCLES);
+      check_equal($sformatf("row %0d loop width", r), fall_at[LOOP][r] - rise_at[LOOP][r],
+                  PRECHARGE_CYCLES + SETTLE_CYCLES + RAMP_CYCLES);
+      check_equal($sformatf("row %0d loop fall to reset sample", r),
+                  rise_at[SHR][r] - fall_at[LOOP][r], 0);
       check_equal($sformatf("row %0d shr width", r), fall_at[SHR][r] - rise_at[SHR][r],
                   RESET_CYCLES - 1);
       check_equal($sformatf("row %0d reset sample", r), fall_at[SEL][r] - rise_at[SHR][r],
@@ -322,7 +334,7 @@ module kr_seq_tb #(
     wake_now(30);
     wait_edges(SYNC_CYCLES + WAKE_CYCLES + ROWS * ROW_CYCLES + 2);
     if (rises[SEL] > ROWS && falls[SEL] >= ROWS && falls[PRE] > ROWS && rises[READY] > 0 &&
-        rises[WAKE] > 0 && rises[SHS] >= ROWS && rises[SHR] >= ROWS)
+        rises[WAKE] > 0 && rises[SHS] >= ROWS && rises[SHR] >= ROWS && falls[LOOP] >= ROWS)
       check_rows();
     else
       check("edges of every row recorded", 1'b0);

@@ -23,16 +23,21 @@ ALTERNATE_LENGTHS = {
 
 COSIM_FIGURES = ["measures_failed", "ready_us", "sel_width_us", "clear_width_us", "pre_width_ns",
                  "shs_to_clear_ns", "shr_to_sel_ns", "integrate_us", "sleep_sel_ns",
-                 "sleep_pre_ns"]
+                 "sleep_pre_ns", "loop_width_us", "clear_to_loop_ns", "loop_to_shr_ns",
+                 "sleep_loop_ns"]
 
 # Edges are found at analog time steps, so a digital edge may land a few
-# tenths of a nanosecond late.
+# tenths of a nanosecond late. loop is closed for precharge, settle and ramp,
+# 5 + 60 + 56 cycles, rising with clear and falling as shr rises.
 COSIM_EXPECTED = {
     "sel_width_us": (12.7, 0.002),
     "clear_width_us": (6.5, 0.002),
     "pre_width_ns": (500.0, 1.0),
     "shs_to_clear_ns": (100.0, 1.0),
     "shr_to_sel_ns": (100.0, 1.0),
+    "loop_width_us": (12.1, 0.002),
+    "clear_to_loop_ns": (0.0, 1.0),
+    "loop_to_shr_ns": (0.0, 1.0),
 }
 
 
@@ -182,6 +187,7 @@ def check_row(figures, log):
         assert abs(figures[name] - wanted) <= tolerance, f"{name} = {figures[name]}\n{log}"
     assert 0 < figures["sleep_sel_ns"] < 5, log
     assert 0 < figures["sleep_pre_ns"] < 5, log
+    assert 0 < figures["sleep_loop_ns"] < 5, log
 
 
 def test_cosim_deck(built):

@@ -10,14 +10,15 @@ ven en 0 PWL(0 0 1.05u 0 1.051u {vdd} 35.05u {vdd} 35.051u 0)
 
 * SEQUENCER
 abridge_in [en clk] [en_d clk_d] bridge_in
-aseq [en_d clk_d] [ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
-abridge_out [ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
-+ [ready_o shr_o shs_o clear_o pre_o sel_o wake_o] bridge_out
+aseq [en_d clk_d] [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
+abridge_out [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
++ [loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] bridge_out
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model kr_seq d_cosim simulation="build/seq/kr_seq_cosim.so"
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * OUTPUT LOADS
+rloop loop_o loop 2k
 rready ready_o ready 2k
 rshr shr_o shr 2k
 rshs shs_o shs 2k
@@ -25,6 +26,7 @@ rclear clear_o clear 2k
 rpre pre_o pre 2k
 rsel sel_o sel 2k
 rwake wake_o wake 2k
+cloop loop 0 20f
 cready ready 0 20f
 cshr shr 0 20f
 cshs shs 0 20f
@@ -35,7 +37,7 @@ cwake wake 0 20f
 
 .control
 set num_threads=1
-save en ready sel clear pre shs shr
+save en ready sel clear pre shs shr loop
 tran 1n 40u 0 10n
 
 * EDGES
@@ -49,10 +51,14 @@ let t_clear_fall = -1
 let t_pre_rise = -1
 let t_pre_fall = -1
 let t_shs_fall = -1
+let t_shr_rise = -1
 let t_shr_fall = -1
+let t_loop_rise = -1
+let t_loop_fall = -1
 let t_sleep = -1
 let t_sleep_sel = -1
 let t_sleep_pre = -1
+let t_sleep_loop = -1
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_sel_rise when v(sel)=0.9 rise=1
@@ -63,10 +69,14 @@ meas tran t_clear_fall when v(clear)=0.9 fall=1
 meas tran t_pre_rise when v(pre)=0.9 rise=1 td=$&t_sel_rise
 meas tran t_pre_fall when v(pre)=0.9 fall=1 td=$&t_pre_rise
 meas tran t_shs_fall when v(shs)=0.9 fall=1
+meas tran t_shr_rise when v(shr)=0.9 rise=1
 meas tran t_shr_fall when v(shr)=0.9 fall=1
+meas tran t_loop_rise when v(loop)=0.9 rise=1
+meas tran t_loop_fall when v(loop)=0.9 fall=1
 meas tran t_sleep when v(en)=0.9 fall=1
 meas tran t_sleep_sel when v(sel)=0.9 fall=1 td=$&t_sleep
 meas tran t_sleep_pre when v(pre)=0.9 rise=1 td=$&t_sleep
+meas tran t_sleep_loop when v(loop)=0.9 fall=1 td=$&t_sleep
 
 * MEASURE CHECK
 let measures_failed = 0
@@ -100,7 +110,16 @@ end
 if t_shs_fall < 0
   let measures_failed = measures_failed + 1
 end
+if t_shr_rise < 0
+  let measures_failed = measures_failed + 1
+end
 if t_shr_fall < 0
+  let measures_failed = measures_failed + 1
+end
+if t_loop_rise < 0
+  let measures_failed = measures_failed + 1
+end
+if t_loop_fall < 0
   let measures_failed = measures_failed + 1
 end
 if t_sleep < 0
@@ -110,6 +129,9 @@ if t_sleep_sel < 0
   let measures_failed = measures_failed + 1
 end
 if t_sleep_pre < 0
+  let measures_failed = measures_failed + 1
+end
+if t_sleep_loop < 0
   let measures_failed = measures_failed + 1
 end
 
@@ -123,6 +145,10 @@ let shr_to_sel_ns = (t_sel_fall - t_shr_fall) / 1n
 let integrate_us = (t_sel_rise2 - t_sel_fall) / 1u
 let sleep_sel_ns = (t_sleep_sel - t_sleep) / 1n
 let sleep_pre_ns = (t_sleep_pre - t_sleep) / 1n
+let loop_width_us = (t_loop_fall - t_loop_rise) / 1u
+let clear_to_loop_ns = (t_loop_rise - t_clear_rise) / 1n
+let loop_to_shr_ns = (t_shr_rise - t_loop_fall) / 1n
+let sleep_loop_ns = (t_sleep_loop - t_sleep) / 1n
 echo "measures_failed = $&measures_failed"
 echo "ready_us = $&ready_us"
 echo "sel_width_us = $&sel_width_us"
@@ -133,5 +159,9 @@ echo "shr_to_sel_ns = $&shr_to_sel_ns"
 echo "integrate_us = $&integrate_us"
 echo "sleep_sel_ns = $&sleep_sel_ns"
 echo "sleep_pre_ns = $&sleep_pre_ns"
+echo "loop_width_us = $&loop_width_us"
+echo "clear_to_loop_ns = $&clear_to_loop_ns"
+echo "loop_to_shr_ns = $&loop_to_shr_ns"
+echo "sleep_loop_ns = $&sleep_loop_ns"
 .endc
 .end
