@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, vdd, vss);
-  inout vref, col, fb, rg, pd, wake, sel, pre, vdd, vss;
-  electrical vref, col, fb, rg, pd, wake, sel, pre, vdd, vss;
+module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, loop, vdd, vss);
+  inout vref, col, fb, rg, pd, wake, sel, pre, loop, vdd, vss;
+  electrical vref, col, fb, rg, pd, wake, sel, pre, loop, vdd, vss;
   electrical inner, slow;  // input behind the inner pole, low-pass noise; 1 V per A through 1 ohm
 
   // RESET DEVICE
@@ -30,6 +30,7 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, vdd, vss);
 
   // PIXEL
   parameter real cpix = 17e-15 from [0:inf);  // pixel's own capacitance at pd, the bench adds the photodiode
+  parameter real cn = 5e-15 from [0:inf);     // neutralising capacitance from fb to pd
   parameter real vpd0 = 1.0;                  // photodiode level of the linearisation
   parameter real vcol0 = 0.45;                // column level at vpd0
   parameter real asf = 0.85 from (0:inf);     // follower gain
@@ -37,6 +38,8 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, vdd, vss);
   parameter real isink = 5e-6 from (0:inf);   // column sink with the row deselected
 
   // AMPLIFIER
+  // Its current and output resistance reach fb only while loop closes the output switch.
+  // cbl stays on fb, where the cell's capacitor is.
   parameter real gma = 60e-6 from (0:inf);    // transconductance
   parameter real roa = 120e3 from (0:inf);    // output resistance, gain gma*roa
   parameter real cbl = 40e-15 from [0:inf);   // own capacitance at fb, the bench adds the fb line
@@ -54,7 +57,7 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, vdd, vss);
   parameter real ecorner = 1e6 from (0:inf);
 
   real ut, vdd_level, uf, ur, qf, qr, g_avg, i_ch, u_gate, cf, cr, q_pd, q_fb;
-  real s_wake, s_sel, s_pre, v_in, i_amp, v_follow;
+  real s_wake, s_sel, s_pre, s_loop, v_in, i_amp, v_follow;
 
   analog function real ekv_q;   // normalised inversion charge, the slope of ln^2(1 + e^(u/2))
     input u;
@@ -116,6 +119,7 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, vdd, vss);
     I(rg, pd) <+ cov * ddt(V(rg, pd));
     I(rg, fb) <+ cov * ddt(V(rg, fb));
     I(pd, vss) <+ cpix * ddt(V(pd, vss));
+    I(fb, pd) <+ cn * ddt(V(fb, pd));
 
     // FOLLOWER AND COLUMN
     s_sel = level(V(sel, vss), vdd_level);
@@ -126,6 +130,7 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, vdd, vss);
     // AMPLIFIER
     s_wake = level(V(wake, vss), vdd_level);
     s_pre = level(V(pre, vss), vdd_level);
+    s_loop = level(V(loop, vss), vdd_level);
     v_in = V(vref, vss) + vos - V(col, vss);
     I(inner) <+ V(inner) - v_in + ddt(V(inner)) / (2 * `M_PI * finner);
     I(inner) <+ white_noise(enoise, "amplifier");
@@ -133,9 +138,9 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, vdd, vss);
     I(inner) <+ -V(slow);
     I(slow) <+ V(slow) + ddt(V(slow)) / (2 * `M_PI * ecorner);
     I(slow) <+ white_noise(eslow, "amplifier_slow");
-    i_amp = s_wake * itail * tanh(gma * V(inner) / itail);
+    i_amp = s_wake * s_loop * itail * tanh(gma * V(inner) / itail);
     I(fb, vss) <+ -i_amp;
-    I(fb, vss) <+ s_wake * (V(fb, vss) - vpd0) / roa;
+    I(fb, vss) <+ s_wake * s_loop * (V(fb, vss) - vpd0) / roa;
     I(fb, vss) <+ cbl * ddt(V(fb, vss));
     I(fb, vss) <+ s_pre * gpre * V(fb, vss);
   end

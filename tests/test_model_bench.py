@@ -116,11 +116,43 @@ def test_transcapacitance_known_answer():
     assert fit["gain"] == pytest.approx(0.98, rel=1e-6)
 
 
-def test_transcapacitance_of_a_left_half_plane_zero_is_zero():
+def test_transcapacitance_of_a_left_half_plane_zero_is_negative():
     frequency = np.logspace(3, 8, 101)
     s = 2j * math.pi * frequency
     fit = bench.fit_transcapacitance(frequency, (1 + s * 1e-7) / (1 + s * 2e-6))
-    assert fit["taut"] == 0.0
+    assert fit["taut"] == pytest.approx(-1e-7, rel=1e-3)
+
+
+def test_coupling_known_answer():
+    frequency = np.logspace(4, 6, 11)
+    current = 2e-12 + 2j * math.pi * frequency * 5.3e-15
+    assert bench.fit_coupling(frequency, current) == pytest.approx(5.3e-15, rel=1e-3)
+
+
+def test_coupling_of_a_bare_device_is_none():
+    frequency = np.logspace(4, 6, 11)
+    assert bench.fit_coupling(frequency, -2j * math.pi * frequency * 7e-21) == 0.0
+
+
+@pytest.mark.parametrize("current", [
+    lambda f: -2j * math.pi * f * 5.3e-15,
+    lambda f: 2j * math.pi * f * 5.3e-15 + 1j * 1e-9,
+])
+def test_coupling_of_the_wrong_sign_or_form_fails(current):
+    frequency = np.logspace(4, 6, 11)
+    with pytest.raises(bench.ModelBenchError):
+        bench.fit_coupling(frequency, current(frequency))
+
+
+def test_channel_capacitances_take_cn_off_the_pole_and_the_zero():
+    frequency = np.logspace(3, 8, 101)
+    s = 2j * math.pi * frequency
+    g, leak, node, cn, own, across = 5e-9, 0.02e-9, 37e-15, 5e-15, 0.8e-15, 1.5e-15
+    path = (g + s * (cn - across)) / (g + leak + s * (node + cn + own))
+    fit = bench.fit_transcapacitance(frequency, path)
+    assert fit["taut"] < 0
+    found = bench.channel_capacitances(fit, g, node, cn)
+    assert found == pytest.approx((own, across), rel=1e-3)
 
 
 def test_charge_levels_known_answer():
@@ -159,6 +191,16 @@ def test_loop_margin_known_answer():
     x = math.sqrt((-101 + math.sqrt(101 ** 2 + 4 * 99 * 100)) / 2 * 100) / 10
     assert crossover == pytest.approx(x * 1e5, rel=1e-3)
     assert margin == pytest.approx(180 - math.degrees(math.atan(x) + math.atan(x / 10)), abs=0.05)
+
+
+def test_model_loop_with_a_bare_line_is_a_two_pole_amplifier():
+    frequency = np.logspace(3, 8, 51)
+    s = 2j * math.pi * frequency
+    params = {"gma": 120e-6, "roa": 70e3, "finner": 35e6}
+    cbl, path = 22e-15, 0.86 / (1 + s * 1e-6)
+    loop = bench.model_loop(params, frequency, path, s * cbl)
+    expected = 120e-6 * 70e3 * path / ((1 + s * 70e3 * (cbl + bench.C_FB)) * (1 + s / (2 * math.pi * 35e6)))
+    assert np.allclose(loop, expected, rtol=1e-9)
 
 
 def test_integral_and_decimation():

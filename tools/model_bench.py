@@ -20,6 +20,7 @@ PROBE_STEP = 1e-3           # drain to photodiode in the conductance probe
 G_RANGE = 1e-3              # the conductance fit spans g0 down to g0 times this, well above gmin
 NOISE_START = 10.0          # noise spectra are fitted over the .noise bench's band up to the poles
 NOISE_STOP = 3e6
+COUPLING_FLOOR = 1e-18      # fb to pd, below any drawn capacitance
 
 # ARRAY LOADS
 # lines of the undrawn array, as in the benches
@@ -41,7 +42,7 @@ T_EDGE = 1e-9
 PD_START = 1.0
 
 MODEL_PARAMS = ["ispec", "vto", "nslope", "cov", "qspec", "vtoc", "nslopec", "mside", "qpart", "gnoise",
-                "cpix", "vpd0", "vcol0", "asf", "gsf", "isink", "gma", "roa", "cbl", "vos", "itail", "gpre",
+                "cpix", "cn", "vpd0", "vcol0", "asf", "gsf", "isink", "gma", "roa", "cbl", "vos", "itail", "gpre",
                 "finner", "enoise", "eflicker", "eslow", "ecorner"]
 
 
@@ -271,7 +272,9 @@ def charge_levels(own, trans, rg, vdd, level, temp_c, qspec, vtoc, nslopec):
 def fit_transcapacitance(frequency, path):
     """Fit gain (1 - s taut) / (1 + s tau) to the photodiode's response to fb at g0/10.
 
-    The kit's devices add a doublet near 10 MHz, so the fit stops at 30 times the pole."""
+    The kit's devices add a doublet near 10 MHz, so the fit stops at 30 times the pole. taut
+    keeps its sign, because the neutralising capacitance can move the zero into the left half
+    plane."""
     frequency, path = sorted_sweep(frequency, path, 10)
     s = 2j * math.pi * frequency
     pole = math.exp(crossing(np.log(frequency), np.abs(path / path[0]), 1 / math.sqrt(2)))
@@ -283,8 +286,40 @@ def fit_transcapacitance(frequency, path):
     (tau, gain, product), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
     if tau <= 0 or gain <= 0:
         raise ModelBenchError(f"the photodiode path came out at tau {tau:g}, gain {gain:g}")
-    return {"taut": float(max(product / gain, 0.0)), "tau": float(tau), "pole": 1 / (2 * math.pi * tau),
+    return {"taut": float(product / gain), "tau": float(tau), "pole": 1 / (2 * math.pi * tau),
             "gain": float(gain)}
+
+
+def channel_capacitances(path, conductance, node, cn):
+    """The channel's capacitance at pd to pd's own level and to fb's, from a fitted pixel path.
+
+    node is pd's capacitance with the device off, less cn. cn adds to the pole and cancels
+    part of the zero, so it is taken off both. A share below zero is taken as none, because
+    the model's gate charge holds none (qpart from 0 to 1)."""
+    own = path["tau"] * conductance / path["gain"] - node - cn
+    across = path["taut"] * conductance + cn
+    return max(own, 0.0), max(across, 0.0)
+
+
+def fit_coupling(frequency, current):
+    """Capacitance behind the current into a held node for 1 V AC on the other node.
+
+    The current is fitted as G + j 2 pi f C over the sweep, and it must read as a capacitance
+    to within 5 % of its own reactive part. The schematic draws no cn, and there the device's
+    own coupling of a few zF can come out either side of zero, so anything within 1 aF of zero
+    is taken as none."""
+    frequency, current = sorted_sweep(frequency, current, 3)
+    omega = 2 * math.pi * frequency
+    terms = np.column_stack([np.ones_like(omega), 1j * omega])
+    matrix = np.vstack([terms.real, terms.imag])
+    (conductance, capacitance), *_ = np.linalg.lstsq(
+        matrix, np.concatenate([current.real, current.imag]), rcond=None)
+    if not capacitance > -COUPLING_FLOOR:
+        raise ModelBenchError(f"the coupling came out at {capacitance:g} F, not positive")
+    error = current - terms @ np.array([conductance, capacitance])
+    if np.max(np.abs(error)) > 0.05 * np.min(omega) * max(capacitance, COUPLING_FLOOR):
+        raise ModelBenchError("the coupling current does not read as a capacitance")
+    return max(float(capacitance), 0.0)
 
 
 def fit_spectrum(frequency, density):
@@ -434,6 +469,14 @@ Vqfb qfb 0 {level}
 Vqpd qpd 0 {level}
 Vqrg qrg 0 pwl(0 0 0.2u 0 4.2u {vdd})
 Vqcol qcol 0 {VREF}
+
+* COUPLING PROBE
+* reset device off, fb driven and pd held, so the current into pd is the fixed capacitance
+Xc cfb cpd crg sel ccol vdd 0 kr_pixel
+Vcfb cfb 0 dc {level} ac 0
+Vcpd cpd 0 {level}
+Vcrg crg 0 {vdd}
+Vccol ccol 0 {VREF}
 """ + control(capacitance("Vppd", "cnode_ff") + f"""
 alter @Icol[acmag] = 1
 ac lin 1 100k 100k
@@ -448,6 +491,11 @@ let gprobe = (i(Vgpd) - i(Vhpd))/{2 * PROBE_STEP}
 wrdata conductance.txt gprobe
 tran 5n 4.4u 0 5n
 wrdata charge.txt -i(Vqpd) v(qrg)
+alter @Vcfb[acmag] = 1
+ac dec 5 10k 1meg
+let coupling_re = real(i(Vcpd))
+let coupling_im = imag(i(Vcpd))
+wrdata coupling.txt coupling_re coupling_im
 """)
 
 
@@ -457,9 +505,10 @@ def amplifier_head(title, header, netlist, vdd, level, vin):
 Vdd vdd 0 {vdd}
 Vwake wake 0 {vdd}
 Vpre pre 0 0
+Vloop loop 0 {vdd}
 Vref vref 0 {VREF}
 Xbias wake vbp vbn vdd 0 kr_bias
-Xamp vref col fb wake pre vbp vdd 0 kr_colamp
+Xamp vref col fb wake pre loop vbp vdd 0 kr_colamp
 Vcol col 0 {vin}
 Vfb fb 0 dc {level} ac 0
 """
@@ -469,9 +518,10 @@ def amplifier_deck(header, netlist, vdd, level):
     return amplifier_head("kavel-reset model parameters: column amplifier", header, netlist, vdd, level,
                           VREF) + f"""
 * PRECHARGE SWITCH, AMPLIFIER ASLEEP
+* the output switch is open, so fb sees the precharge switch alone
 Vsleep sleep 0 0
 Vhigh high 0 {vdd}
-Xpre vref pcol pfb sleep high vbp vdd 0 kr_colamp
+Xpre vref pcol pfb sleep high sleep vbp vdd 0 kr_colamp
 Vpcol pcol 0 {VREF}
 Vpfb pfb 0 0.1
 """ + control("""
@@ -502,6 +552,7 @@ def open_loop_deck(header, netlist, vdd, level, vin, col_level):
 Vdd vdd 0 {vdd}
 Vwake wake 0 {vdd}
 Vpre pre 0 0
+Vloop loop 0 {vdd}
 Vsel sel 0 {vdd}
 Vref vref 0 {VREF}
 Xbias wake vbp vbn vdd 0 kr_bias
@@ -516,7 +567,7 @@ Vprg prg 0 {vdd}
 Xload col vbn 0 kr_load
 Ccol col 0 {C_COL}
 Vinj amp_in col dc {vin - col_level} ac 0
-Xamp vref amp_in fb wake pre vbp vdd 0 kr_colamp
+Xamp vref amp_in fb wake pre loop vbp vdd 0 kr_colamp
 Cfb fb 0 {C_FB}
 """ + control(f"""
 noise v(fb) Vinj dec 10 {NOISE_START} {NOISE_STOP}
@@ -539,13 +590,14 @@ Vref vrefs 0 {VREF}
 Rref vrefs vref 1k
 Vwake wake 0 {vdd}
 Vpre pre 0 0
+Vloop loop 0 {vdd}
 Vsel sel 0 {vdd}
 Vrg rg 0 0
 Xbias wake vbp vbn vdd 0 kr_bias
 Xpix fb pd rg sel colp vdd 0 kr_pixel
 Xload colp vbn 0 kr_load
 Vinj colo colp dc 0 ac 1
-Xamp vref colo fb wake pre vbp vdd 0 kr_colamp
+Xamp vref colo fb wake pre loop vbp vdd 0 kr_colamp
 Cpd pd 0 {C_PD}
 Ccol colp 0 {C_COL}
 Cfb fb 0 {C_FB}
@@ -567,9 +619,15 @@ Xtload tcol vbn 0 kr_load
 Ctcol tcol 0 {C_COL}
 """ + control(f"""
 op
+echo "pd_g0 = $&v(pd)"
 let vpdm = v(pd) - {PROBE_STEP}
 set vpd_s = "$&v(pd)"
 set vpdm_s = "$&vpdm"
+ac dec 20 1k 100meg
+let loop = -v(colp)/v(colo)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_g0.txt loop_re loop_im
 alter Vpfb dc = $vpd_s
 alter Vppd dc = $vpdm_s
 dc Vprg 0 0.8 1m
@@ -597,8 +655,9 @@ wrdata path_transistors.txt path_re path_im
 """)
 
 
-def pixel_path_deck(vdd, temp_c, params, level, rg):
-    return f"""kavel-reset model parameters: the model's pixel path at g0/10
+def pixel_path_deck(vdd, temp_c, params, level, rg, name):
+    """The model asleep with fb driven: the path to col, and the admittance that fb sees."""
+    return f"""kavel-reset model parameters: the model's pixel path
 .option sparse reltol=1e-6
 .temp {temp_c}
 Vdd vdd 0 {vdd}
@@ -606,9 +665,10 @@ Vref vref 0 {VREF}
 Vwake wake 0 0
 Vsel sel 0 {vdd}
 Vpre pre 0 0
+Vloop loop 0 0
 Vrg rg 0 {rg:.9g}
 Vfb fb 0 dc {level:.9g} ac 1
-Ncol vref col fb rg pd wake sel pre vdd 0 kr_column_model
+Ncol vref col fb rg pd wake sel pre loop vdd 0 kr_column_model
 {model_card(params)}
 Ccol col 0 {C_COL}
 Cpd pd 0 {C_PD}
@@ -618,8 +678,19 @@ pre_osdi {OSDI}
 ac dec 20 1k 100meg
 let path_re = real(v(col))
 let path_im = imag(v(col))
-wrdata path.txt path_re path_im
+let load_re = real(-i(Vfb))
+let load_im = imag(-i(Vfb))
+wrdata {name}.txt path_re path_im load_re load_im
 """)
+
+
+def model_loop(params, frequency, path, load):
+    """The model's loop gain, broken at the amplifier's input, from its pixel path.
+
+    load is the admittance of the asleep model at fb, cbl and the pixel's own included."""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    admittance = 1 / params["roa"] + s * C_FB + load
+    return params["gma"] * path / (admittance * (1 + s / (2 * math.pi * params["finner"])))
 
 
 def inner_pole(frequency, gain, outer):
@@ -651,11 +722,13 @@ def controls(vdd):
 Vsel sel_drive 0 pwl(0 0 {T_PRECHARGE} 0 {T_PRECHARGE + T_EDGE} {vdd})
 Vpre pre_drive 0 pwl(0 {vdd} {T_SETTLE} {vdd} {T_SETTLE + T_EDGE} 0)
 Vclear clear_drive 0 pwl(0 0 {T_PRECHARGE} 0 {T_PRECHARGE + T_EDGE} {vdd} {T_RAMP} {vdd} {T_RAMP + T_EDGE} 0)
+Vloop loop_drive 0 pwl(0 0 {T_PRECHARGE} 0 {T_PRECHARGE + T_EDGE} {vdd} {T_SAMPLE} {vdd} {T_SAMPLE + T_EDGE} 0)
 Vshr shr 0 pwl(0 0 {T_SAMPLE} 0 {T_SAMPLE + T_EDGE} {vdd} {T_STROBE} {vdd} {T_STROBE + T_EDGE} 0)
 Rwake wake_drive wake 2k
 Rsel sel_drive sel 2k
 Rpre pre_drive pre 2k
 Rclear clear_drive clear 2k
+Rloop loop_drive loop 2k
 """
 
 
@@ -696,7 +769,7 @@ Vref vrefs 0 {VREF}
 Rref vrefs vref 1k
 {controls(vdd)}
 .include {ROOT / 'cells' / 'kr_column.spice'}
-Xcol vref col fb rg pd wake sel pre clear vdd 0 kr_column
+Xcol vref col fb rg pd wake sel pre clear loop vdd 0 kr_column
 Ccol col 0 {C_COL}
 Cfb fb 0 {C_FB}
 Crg rg 0 {C_RG}
@@ -724,7 +797,7 @@ Rref vrefs vref 1k
 {controls(vdd)}
 * rg from the ramp block's run
 Vrg rg 0 pwl({pwl(rg_times, rg_values)})
-Ncol vref col fb rg pd wake sel pre vdd 0 kr_column_model
+Ncol vref col fb rg pd wake sel pre loop vdd 0 kr_column_model
 {model_card(params)}
 Ccol col 0 {C_COL}
 Cfb fb 0 {C_FB}
@@ -746,8 +819,8 @@ def extract(folder, header, netlist, vdd, temp_c):
     closed loop sets."""
     params = {}
 
-    found = run_deck(folder, "loop", loop_deck(header, netlist, vdd), ("rg_loop", "pd_loop", "g_loop"))
-    level, rg_loop, g_loop = found["pd_loop"], found["rg_loop"], found["g_loop"]
+    found = run_deck(folder, "loop", loop_deck(header, netlist, vdd), ("rg_loop", "pd_loop", "g_loop", "pd_g0"))
+    level, rg_loop, g_loop, level_g0 = found["pd_loop"], found["rg_loop"], found["g_loop"], found["pd_g0"]
     params["vpd0"] = level
 
     run_deck(folder, "follower", follower_deck(header, netlist, vdd))
@@ -770,7 +843,10 @@ def extract(folder, header, netlist, vdd, temp_c):
     t, current, rg_ramp = read_table(folder / "charge.txt", 2)
     charge = fit_gate_charge(rg_ramp, cumulative(t, current), vdd, level, temp_c)
     params.update(cov=charge["cov"], qspec=charge["qspec"], vtoc=charge["vtoc"], nslopec=charge["nslopec"])
-    params["cpix"] = found["cnode_ff"] * 1e-15 - charge["cov"]
+    # the node capacitance holds fb at AC ground, so it counts cn too
+    frequency, coupling_re, coupling_im = read_table(folder / "coupling.txt", 2)
+    params["cn"] = fit_coupling(frequency, coupling_re + 1j * coupling_im)
+    params["cpix"] = found["cnode_ff"] * 1e-15 - charge["cov"] - params["cn"]
     if found["zcol"] <= 0:
         raise ModelBenchError("bad column output impedance")
     params["gsf"] = 1 / found["zcol"]
@@ -780,10 +856,9 @@ def extract(folder, header, netlist, vdd, temp_c):
     # bias point carries the photodiode's leakage, which the path's gain below 1 shows.
     frequency, path_re, path_im = read_table(folder / "path_transistors.txt", 2)
     path = fit_transcapacitance(frequency, path_re + 1j * path_im)
-    own = max(path["tau"] * g_probe / path["gain"] - (C_PD + params["cpix"] + params["cov"]), 0.0)
+    own, across = channel_capacitances(path, g_probe, C_PD + params["cpix"] + params["cov"], params["cn"])
     params["mside"], params["qpart"] = charge_levels(
-        own, path["taut"] * g_probe, rg_loop, vdd, level, temp_c,
-        params["qspec"], params["vtoc"], params["nslopec"])
+        own, across, rg_loop, vdd, level, temp_c, params["qspec"], params["vtoc"], params["nslopec"])
 
     found = run_deck(folder, "amplifier", amplifier_deck(header, netlist, vdd, level), ("ipre",))
     vin, iout = read_table(folder / "amplifier.txt", 1)
@@ -810,15 +885,20 @@ def extract(folder, header, netlist, vdd, temp_c):
         if not params[name] > 0:
             raise ModelBenchError(f"{name} came out at {params[name]:g}, not positive")
 
-    # loop gain of the transistors, and of the model through its own pixel path
-    frequency, loop_re, loop_im = read_table(folder / "loop.txt", 2)
-    crossover, margin = loop_margin(frequency, loop_re + 1j * loop_im)
-    run_deck(folder, "path", pixel_path_deck(vdd, temp_c, params, level, rg_loop))
-    model_frequency, model_re, model_im = read_table(folder / "path.txt", 2)
-    amplifier = params["gma"] * params["roa"] / (
-        (1 + 2j * math.pi * model_frequency * params["roa"] * (params["cbl"] + C_FB))
-        * (1 + 1j * model_frequency / params["finner"]))
-    model_crossover, model_margin = loop_margin(model_frequency, amplifier * (model_re + 1j * model_im))
+    # LOOP GAIN
+    # the transistors', and the model's through its own pixel path, at g0/10 and at g0
+    margins = []
+    for loop_name, path_name, at_level, at_rg in (("loop", "path", level, rg_loop),
+                                                  ("loop_g0", "path_g0", level_g0, 0.0)):
+        frequency, loop_re, loop_im = read_table(folder / f"{loop_name}.txt", 2)
+        transistors = loop_margin(frequency, loop_re + 1j * loop_im)
+        run_deck(folder, path_name, pixel_path_deck(vdd, temp_c, params, at_level, at_rg, path_name))
+        frequency, path_re, path_im, load_re, load_im = read_table(folder / f"{path_name}.txt", 4)
+        model = loop_margin(frequency, model_loop(params, frequency, path_re + 1j * path_im,
+                                                  load_re + 1j * load_im))
+        margins.append((transistors, model))
+    ((crossover, margin), (model_crossover, model_margin)), \
+        ((crossover_g0, margin_g0), (model_crossover_g0, model_margin_g0)) = margins
 
     g_model = float(ekv_conductance(rg_loop, vdd, level, temp_c, params["ispec"], params["vto"], params["nslope"]))
     derived = {
@@ -833,17 +913,22 @@ def extract(folder, header, netlist, vdd, temp_c):
         "released_fc": charge["released"] * 1e15,
         "cov_ff": params["cov"] * 1e15,
         "cpix_ff": params["cpix"] * 1e15,
+        "cn_ff": params["cn"] * 1e15,
+        "channel_share_ff": across * 1e15,
         "vos_mv": params["vos"] * 1e3,
         "a0": params["gma"] * params["roa"],
         "amp_bw_mhz": 1 / (2 * math.pi * params["roa"] * (params["cbl"] + C_FB)) / 1e6,
         "inner_pole_mhz": params["finner"] / 1e6,
         "isink_ua": params["isink"] * 1e6,
         "l0": params["gma"] * params["roa"] * params["asf"],
-        "rhp_zero_mhz": 1 / (2 * math.pi * path["taut"]) / 1e6 if path["taut"] > 0 else 0.0,
         "f_cross_khz": model_crossover / 1e3,
         "f_cross_tr_khz": crossover / 1e3,
         "pm_deg": model_margin,
         "pm_tr_deg": margin,
+        "f_cross_g0_khz": model_crossover_g0 / 1e3,
+        "f_cross_g0_tr_khz": crossover_g0 / 1e3,
+        "pm_g0_deg": model_margin_g0,
+        "pm_g0_tr_deg": margin_g0,
     }
     return params, derived
 

@@ -56,8 +56,9 @@ Vref vref 0 {bench.VREF}
 Vwake wake 0 {vdd}
 Vsel sel 0 {vdd}
 Vpre pre 0 0
+Vloop loop 0 {vdd}
 Vrg rg 0 dc {rg_bias:.9g} ac 0
-Ncol vref col fb rg pd wake sel pre vdd 0 kr_column_model
+Ncol vref col fb rg pd wake sel pre loop vdd 0 kr_column_model
 {bench.model_card(params)}
 Ccol col 0 {bench.C_COL}
 Cfb fb 0 {line:.6g}
@@ -140,6 +141,7 @@ def lag_deck(data, light, state, settle_cycles=SETTLE_CYCLES):
     sel = pulses(starts, phases["reset"][1], vdd, edge)
     pre = pulses(starts + phases["precharge"][0], PRECHARGE_CYCLES * CYCLE, vdd, edge)
     clear = pulses(starts + phases["precharge"][0], phases["settle"][1] - phases["precharge"][0], vdd, edge)
+    loop = pulses(starts + phases["precharge"][0], phases["ramp"][1] - phases["precharge"][0], vdd, edge)
     shr = pulses(starts + phases["reset"][0], (RESET_CYCLES - 1) * CYCLE, vdd, edge)
     photo = [(0.0, 0.0)]
     for start, share in zip(starts, light):
@@ -171,10 +173,11 @@ Vwake wake 0 {vdd}
 Vsel sel 0 pwl({source(sel)})
 Vpre pre 0 pwl({source(pre)})
 Vclear clear 0 pwl({source(clear)})
+Vloop loop 0 pwl({source(loop)})
 Vshr shr 0 pwl({source(shr)})
 Vrg rg 0 pwl({source(rg)})
 Iph pd 0 pwl({source(photo)})
-Ncol vref col fb rg pd wake sel pre vdd 0 kr_column_model
+Ncol vref col fb rg pd wake sel pre loop vdd 0 kr_column_model
 {bench.model_card(params)}
 Ccol col 0 {bench.C_COL}
 Cfb fb 0 {bench.C_FB}

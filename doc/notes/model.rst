@@ -2,10 +2,10 @@ Column model
 ============
 
 The column has a continuous-time Verilog-A model, ``models/kr_column.va``, which OpenVAF compiles
-into ``build/model/kr_column.osdi`` (``make model``). It takes rg, wake, sel and pre as control
-voltages, and the bench attaches the photodiode, the column line and the fb line as it does to
-the transistors. These notes give the model, how its parameters are taken, the long records
-that run on it, and the failures met while it was built. Each figure names its command.
+into ``build/model/kr_column.osdi`` (``make model``). It takes rg, wake, sel, pre and loop as
+control voltages, and the bench attaches the photodiode, the column line and the fb line as it
+does to the transistors. These notes give the model, how its parameters are taken, the long
+records that run on it, and the failures met while it was built. Each figure names its command.
 
 The model
 ---------
@@ -17,15 +17,20 @@ The model
   releases this charge. It moves with the sides' levels by ``mside``, and the share ``qpart``
   follows the other side's level, so pd falls as fb rises. That share is the right-half-plane
   zero that the kit's charge model puts in the loop.
+- Neutralising capacitance. ``cn`` is a fixed capacitance from fb to pd. It cancels the zero of
+  the channel's share and couples fb into pd while fb floats.
 - Pixel. ``cpix`` is the pixel's own capacitance at pd with the reset device off, and the
   follower is a gain ``asf`` about the reset level ``vpd0``, ``vcol0``, with output conductance
   ``gsf``. With sel low the column sinks ``isink``.
 - Amplifier. A transconductance ``gma`` with an input offset ``vos`` at fb = ``vpd0``, limited
   to ``itail``, drives its output resistance ``roa`` and its own capacitance ``cbl``. An inner
-  pole ``finner`` sits ahead of it. The precharge switch is a conductance ``gpre``. Its input
-  noise is white, flicker and a low-pass part (``enoise``, ``eflicker``, ``eslow``,
-  ``ecorner``). It is referred to the amplifier's input with the follower, the sink and both bias
-  lines in the same run, so their correlation through the bias is kept.
+  pole ``finner`` sits ahead of it. The current and ``roa`` reach fb only while loop is high,
+  which stands for the output switch. ``cbl`` stays on fb, where the cell's capacitor is, and
+  fb holds its level on it while loop is low. The precharge switch is a conductance ``gpre``,
+  which acts on fb whatever loop is. The amplifier's input noise is white, flicker and a
+  low-pass part (``enoise``, ``eflicker``, ``eslow``, ``ecorner``). It is referred to the
+  amplifier's input with the follower, the sink and both bias lines in the same run, so their
+  correlation through the bias is kept.
 
 The model holds no cross, timer, transition, idtmod or absdelay, because OpenVAF compiles them
 wrongly.
@@ -44,16 +49,33 @@ it simulates the five blocks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`
 - The pixel at ``vpd0``, which gives ``cpix``, ``gsf``, the channel noise, and the conductance
   against rg. The conductance comes from two probes 1 mV below and above the drain, and the
   fit runs from g0 down to g0/1000. The gate charge comes from the current into held ends while
-  rg ramps to vdd.
+  rg ramps to vdd. ``cn`` is the AC current into a held pd for a drive on fb, with rg at vdd so
+  the device is off. It is taken off ``cpix`` and off the pixel path's pole and zero, so
+  ``qpart`` and ``mside`` keep the channel's share alone. The schematic draws no neutralising
+  capacitance, so there ``cn`` comes out as none.
 - The amplifier with fb held at ``vpd0``. Its offset is where the output current is zero, and
   this run also gives ``gma``, ``roa``, ``cbl``, ``itail`` and ``gpre``. The open loop gives
   the input noise and the inner pole.
 - The ramp into a pixel's gate and the row line. Its rg waveform drives the model.
 
 It then runs the transistor column and the model through the same reset, with the phase times
-of the sigma bench, and prints ``reset_err_mv``. It also prints the model's own loop, through
-an AC run of the model's pixel path, next to the transistors' loop. Its Python has tests in
-``tests/test_model_bench.py``.
+of the sigma bench, and prints ``reset_err_mv``. As in the sequencer, loop is high from the
+start of the precharge to the end of the ramp. The bench also prints the model's own loop,
+through an AC run of the model's pixel path, next to the transistors' loop. It does so at g0/10
+(``pm_deg``, ``pm_tr_deg``) and at g0 with rg at 0 V, where the settle runs (``pm_g0_deg``,
+``pm_g0_tr_deg``). Its Python has tests in ``tests/test_model_bench.py``.
+
+At g0 the model's margin reads 4 to 8 degrees below the transistors' on the extracted blocks,
+for example 45.3 against 49.6 degrees at ss, 85 C. The channel's share to fb is fitted at g0/10,
+and towards g0 it grows with the slope of the gate charge. On the schematic at tt, 27 C it grows
+2.7 times in the model and 1.7 times in the kit. The model's g0 also comes out 7 to 12 % low,
+because the conductance fit is weighted evenly over three decades. Both leave the model's pixel
+path with less of the lead that ``cn`` gives.
+
+The model leaves out the charge that the output switch puts on fb as it opens, and that is now
+most of its reset error. At tt, 27 C on the extracted blocks, fb steps up 4.7 mV when loop
+falls in the transistors, and col follows by 0.54 mV through ``cn``, out of an error of
+0.59 mV. Just before the switch opens, model and transistors agree within 0.05 mV.
 
 Run by hand before CI:
 ``signoff sim signoff/kavel_reset.toml model --corner CORNER -j 2 --out build/ds/model_CORNER``.
@@ -120,7 +142,8 @@ The blocks were extracted.
      - 0.51
 
 The model's release step is 0.2 to 0.8 mV short of the transistors' at every point. That is
-most of its error.
+most of its error. These figures were taken before the output switch and the neutralising
+capacitance were added to the cells.
 
 Lag over 1000 frames
 --------------------
