@@ -14,9 +14,9 @@ Cen en 0 10f
 
 * SEQUENCER
 abridge_seq_in [en clk] [en_d clk_d] kr_seq_bridge_in
-aseq [en_d clk_d] [ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
-abridge_seq_out [ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
-+ [ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
+aseq [en_d clk_d] [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
+abridge_seq_out [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
++ [loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
 .model kr_seq_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model kr_seq d_cosim simulation="$ROOT/build/seq/kr_seq_cosim.so"
 .model kr_seq_bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -24,6 +24,7 @@ Rwake wake_o wake 2k
 Rsel sel_o sel 2k
 Rclr clear_o clear 2k
 Rpre pre_o pre 2k
+Rloop loop_o loop 2k
 Rshs shs_o shs 2k
 Rshr shr_o shr 2k
 Rrdy ready_o ready 2k
@@ -36,15 +37,15 @@ Crdy ready 0 20f
 * BRIGHT COLUMN
 * each column carries the lines of the undrawn array, which no extraction holds:
 * column line, fb line to the reset drains and rg row line
-Xbright vref colb fbb rgb pdb wake sel pre clear vdd 0 kr_column
+Xbright vref colb fbb rgb pdb wake sel pre clear loop vdd 0 kr_column
 Ccolb colb 0 1p
 Cfbb fbb 0 0.5p
 Crgb rgb 0 50f
 Cpdb pdb 0 20f
-Iph pdb 0 pwl(0 0 17u 0 17.01u 1.04n 26u 1.04n 26.01u 0)
+Iph pdb 0 pwl(0 0 17u 0 17.01u 1.26n 26u 1.26n 26.01u 0)
 
 * DARK COLUMN
-Xdark vref cold fbd rgd pdd wake sel pre clear vdd 0 kr_column
+Xdark vref cold fbd rgd pdd wake sel pre clear loop vdd 0 kr_column
 Ccold cold 0 1p
 Cfbd fbd 0 0.5p
 Crgd rgd 0 50f

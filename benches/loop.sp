@@ -1,4 +1,4 @@
-kavel-reset loop gain at g0/10, broken at the amplifier input
+kavel-reset loop gain at g0 and g0/10, broken at the amplifier input
 .option sparse
 
 * SUPPLY AND REFERENCE
@@ -7,6 +7,7 @@ Vref vrefs 0 0.45
 Rref vrefs vref 1k
 Vwake wake 0 {vdd}
 Vpre pre 0 0
+Vloop loop 0 {vdd}
 Vsel sel 0 {vdd}
 Vrg rg 0 0
 
@@ -17,7 +18,7 @@ Xbias wake vbp vbn vdd 0 kr_bias
 Xpix fb pd rg sel colp vdd 0 kr_pixel
 Xload colp vbn 0 kr_load
 Vinj colo colp dc 0 ac 1
-Xamp vref colo fb wake pre vbp vdd 0 kr_colamp
+Xamp vref colo fb wake pre loop vbp vdd 0 kr_colamp
 Cpd pd 0 20f
 
 * ARRAY LOADS
@@ -39,6 +40,32 @@ Cpcol pcol 0 1p
 
 .control
 set num_threads=1
+
+* LOOP GAIN AT G0
+* the settle runs with rg at 0 V, where the photodiode pole is highest
+op
+let vpdm = v(pd) - 1m
+set vpd_s = "$&v(pd)"
+set vpdm_s = "$&vpdm"
+alter Vpfb dc = $vpd_s
+alter Vppd dc = $vpdm_s
+op
+let g0_settle = i(Vppd)/1m*1e9
+echo "g0_settle_ns = $&g0_settle"
+echo "pd_g0_v = $&v(pd)"
+echo "col_g0_v = $&v(colp)"
+ac dec 40 1k 1g
+let tl = -v(colp)/v(colo)
+let mag = db(tl)
+let ph = 180/pi*cph(tl)
+meas ac l0_g0_db find mag at=1k
+meas ac f_cross_g0 when mag=0
+meas ac ph_cross_g0 find ph when mag=0
+let pm_g0 = 180 + ph_cross_g0
+let l0_g0 = 10^(l0_g0_db/20)
+echo "pm_g0_deg = $&pm_g0"
+echo "l0_g0 = $&l0_g0"
+echo "f_cross_g0_hz = $&f_cross_g0"
 
 * BIAS POINT AT G0/10
 op

@@ -7,6 +7,7 @@ Vref vrefs 0 0.45
 Rref vrefs vref 1k
 Vwake wake 0 {vdd}
 Vpre pre 0 0
+Vloop loop 0 {vdd}
 Vsel sel 0 {vdd}
 Vrg rg 0 0
 
@@ -17,7 +18,7 @@ Xbias wake vbp vbn vdd 0 kr_bias
 Xpix fb pd rg sel colp vdd 0 kr_pixel
 Xload colp vbn 0 kr_load
 Vinj colo colp dc 0 ac 1
-Xamp vref colo fb wake pre vbp vdd 0 kr_colamp
+Xamp vref colo fb wake pre loop vbp vdd 0 kr_colamp
 Cpd pd 0 20f
 
 * ARRAY LOADS

@@ -29,13 +29,17 @@ Crg rg 0 50f
 
 * BIAS USERS
 * The amplifier's tail is the other load on vbp; the pixel's load above is on vbn.
-Xamp vref amp_col amp_fb wake pre vbp vdd 0 kr_colamp
+Xamp vref amp_col amp_fb wake pre loop vbp vdd 0 kr_colamp
 Vref vref_drive 0 0.45
 Rref vref_drive vref 1k
 Vamp_col amp_col_drive 0 0.45
 Ramp_col amp_col_drive amp_col 1k
 Vpre pre_drive 0 0
 Rpre pre_drive pre 2k
+* loop as the sequencer drives it: open asleep and waking, closed from the clear pulse, which
+* stands for the precharge, through the ramp
+Vloop loop_drive 0 pwl(0 0 4u 0 4.001u {vdd})
+Rloop loop_drive loop 2k
 Cfb amp_fb 0 0.5p
 
 .control

@@ -15,15 +15,17 @@ Vwake wake_drive 0 pwl(0 0 {t_wake} 0 {t_wake+t_edge} {vdd})
 Vsel sel_drive 0 pwl(0 0 {t_precharge} 0 {t_precharge+t_edge} {vdd})
 Vpre pre_drive 0 pwl(0 {vdd} {t_settle} {vdd} {t_settle+t_edge} 0)
 Vclear clear_drive 0 pwl(0 0 {t_precharge} 0 {t_precharge+t_edge} {vdd} {t_ramp} {vdd} {t_ramp+t_edge} 0)
+Vloop loop_drive 0 pwl(0 0 {t_precharge} 0 {t_precharge+t_edge} {vdd} {t_sample} {vdd} {t_sample+t_edge} 0)
 Vshr shr 0 pwl(0 0 {t_sample} 0 {t_sample+t_edge} {vdd} {t_strobe} {vdd} {t_strobe+t_edge} 0)
 Rwake wake_drive wake 2k
 Rsel sel_drive sel 2k
 Rpre pre_drive pre 2k
 Rclear clear_drive clear 2k
+Rloop loop_drive loop 2k
 
 * COLUMN
 .include $ROOT/cells/kr_column.spice
-Xcol vref col fb rg pd wake sel pre clear vdd 0 kr_column
+Xcol vref col fb rg pd wake sel pre clear loop vdd 0 kr_column
 
 * ARRAY LOADS
 * lines of the undrawn array, which no extraction holds: column line, fb line to

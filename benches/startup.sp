@@ -17,13 +17,16 @@ Xbias wake vbp vbn vdd_bias 0 kr_bias
 
 * USERS
 * The amplifier's tail and the ramp load vbp, and the column load loads vbn.
-Xamp vref amp_col amp_fb wake pre vbp vdd 0 kr_colamp
+Xamp vref amp_col amp_fb wake pre loop vbp vdd 0 kr_colamp
 Vref vref_drive 0 0.45
 Rref vref_drive vref 1k
 Vamp_col amp_col_drive 0 0.45
 Ramp_col amp_col_drive amp_col 1k
 Vpre pre_drive 0 0
 Rpre pre_drive pre 2k
+* sel, pre and clear low while awake is the integrate phase, where the sequencer opens loop
+Vloop loop_drive 0 0
+Rloop loop_drive loop 2k
 Cfb amp_fb 0 0.5p
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 * one pixel's reset gate, and Crg for the rg row line of the undrawn array
@@ -42,7 +45,8 @@ Rcol col_drive col 1k
 * bench replicas of the bias units that read the reference current, not part of the column
 XMunit_p unit_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 Vunit_p unit_p 0 {vdd/2}
-XMunit_n unit_n vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMunit_n unit_n vbn unit_degen 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XRunit_n unit_degen 0 0 sky130_fd_pr__res_high_po w=0.35 l=45
 Vunit_n vdd unit_n {vdd/2}
 
 .control

@@ -1,11 +1,26 @@
-.subckt kr_colamp vref col fb wake pre vbp vdd vss
+.subckt kr_colamp vref col fb wake pre loop vbp vdd vss
 * CONTROL BUFFERS
 XMwn wakeb wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage asleep
 XMwp wakeb wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width for even edges
 XMpn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage asleep
 XMpp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width for even edges
-XMqn preg preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage asleep
+XMqn preg preb pregs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage asleep
 XMqp preg preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width for even edges
+
+* SOFT RELEASE OF THE PRECHARGE
+* With the neutralising capacitance, fb snapping from 0 V to the top of its swing kicks every
+* photodiode up while the reset device charges it hard, and a bright pixel overshoots its level.
+* The loop then holds that pd through the capacitance, and the charge drains only through the
+* subthreshold reset device, which takes longer than the settle at ff, -20 C. The precharge gate
+* therefore falls at a current-starved slope, so Mpre lets go of fb over about half a microsecond.
+XMqr qbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few tens of nA from vbp, off asleep with vbp at vdd
+XMqd qbias qbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode
+XMqs pregs qbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starves the fall of preg only, its rise stays fast
+XCpg vss preg vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 25 um2 of gate sets the slope, W 4 left 0.08 mV of lag at ff -20 C and W 6 0.17 mV
+XMln loopb loop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage asleep
+XMlp loopb loop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width for even edges
+XMkn loopg loopb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage asleep
+XMkp loopg loopb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width for even edges
 
 * TAIL
 XMgate tsrc wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drops about 10 mV at 20 uA, so the tail keeps its headroom at 1.7 V
@@ -14,16 +29,25 @@ XMtail tail vbp tsrc vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=6.38 as=6.38 
 * INPUT PAIR
 * The pair's bulk is tied to the tail, which gains about 70 mV of tail headroom at ss, 1.7 V, -20 C.
 XMin1 mir vref tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 um^2 for a 2 mV offset sigma, W/L 100 for gm/ID near 16
-XMin2 fb col tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XMin1
+XMin2 out col tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XMin1
 
 * MIRROR
 XMm1 mir mir vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=8 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ strong inversion puts VGS near the pd reset level, W set to centre it from -20 to 85 C
-XMm2 fb mir vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=8 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ as XMm1
+XMm2 out mir vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=8 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ as XMm1
 
 * GAIN SETTING
-* About 120 kohm from the output to the mirror node holds the gain near 6, so the output pole stays
-* well above the photodiode pole at g0/10. It carries no current at balance.
-XRgain fb mir vss sky130_fd_pr__res_high_po w=0.35 l=130 $ 371 squares of 325 ohm
+* About 165 kohm from the output to the mirror node sets L0 near 9 to 10. It carries no
+* current at balance. The gain stops where the margin at g0, with the neutralising capacitance in
+* the pixel, falls to 47 degrees at ss, 85 C.
+XRgain out mir vss sky130_fd_pr__res_high_po w=0.35 l=175 $ 500 squares of 325 ohm
+
+* OUTPUT SWITCH
+* fb couples into every photodiode on the line through the neutralising capacitance, so the
+* amplifier lets go of fb after the ramp and fb holds its reset level through the samples and
+* the integration. Both halves are LVT because fb sits near 1 V, where a standard pair barely
+* conducts at ss, 1.7 V, -20 C.
+XMon out loopg fb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm against the 150 kohm output, no added pole
+XMop out loopb fb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shortest LVT pfet, carries the top of the fb range
 
 * BANDLIMIT AND PRECHARGE
 XCbl fb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ smallest that sets the output pole, wire is 0.5 pF more

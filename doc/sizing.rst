@@ -307,6 +307,6 @@ inversion, which keeps its saturation voltage under 0.15 V at the bottom of the 
           kr_colamp XMm1/2      nfet_01v8       8     5.5       10          1.82    0.897          5.3
    kr_colamp XMtail finger      pfet_01v8       2       4        2           0.5    1.152         10.4
              kr_pixel XMsf  nfet_01v8_lvt    0.35      24        5         0.208    0.542         24.2
-            kr_load XMsink      nfet_01v8       4      10        5           0.5    0.672         13.9
+            kr_load XMsink      nfet_01v8       2       5        5             1    0.683         13.9
    =======================  =============  ======  ======  =======  ============  =======  ===========
 

@@ -151,7 +151,7 @@ class Row:
 def mos_row(block, x0, y0, kind, w, l, gates, strip_contacts=True):
     """A row of gates across one diffusion strip, gate length along x.
 
-    kind is "n", "p" or "nlvt". gates lists, for each gate, "top" or "bottom":
+    kind is "n", "p", "nlvt" or "plvt". gates lists, for each gate, "top" or "bottom":
     the side of the poly bar that joins it to the others of that side. Every
     source or drain strip gets licons, li, mcons and a met1 strip, unless its
     index is left out of strip_contacts (a list of booleans).
@@ -164,11 +164,11 @@ def mos_row(block, x0, y0, kind, w, l, gates, strip_contacts=True):
     row.diff = block.box("diff", x0, y0, x1, y1)
 
     # implants and wells
-    implant = "psdm" if kind == "p" else "nsdm"
+    implant = "psdm" if kind.startswith("p") else "nsdm"
     block.box(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    if kind == "p":
+    if kind.startswith("p"):
         block.box("nwell", x0 - NWELL_ENCLOSE, y0 - NWELL_ENCLOSE, x1 + NWELL_ENCLOSE, y1 + NWELL_ENCLOSE)
-    if kind == "nlvt":
+    if kind.endswith("lvt"):
         block.box("lvtn", x0 - LVT_ENCLOSE, y0 - LVT_ENCLOSE, x1 + LVT_ENCLOSE, y1 + LVT_ENCLOSE)
 
     # source and drain strips
@@ -308,6 +308,21 @@ def poly_resistors(block, x0, y0, w, l, count, space=0.48):
     block.box("rpm", x0 - 0.46, y0 - 0.2, x1 + 0.46, y0 + l + 2 * head + 0.2)
     block.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y0 + l + 2 * head + 0.11)
     return heads
+
+
+def poly_resistors_horizontal(block, x0, y0, w, l, count, space=0.48):
+    """poly_resistors on its side: bodies along x from x0, stacked upwards from y0.
+
+    Returns the met1 head boxes as a list of (left, right) per body.
+    """
+    class Turned:
+        name = block.name
+        cuts = Block.cuts
+
+        def box(self, layer, u0, v0, u1, v1):
+            return block.box(layer, v0, u0, v1, u1)
+
+    return poly_resistors(Turned(), y0, x0, w, l, count, space)
 
 
 def mim(block, x0, y0, w, l):

@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import draw as drawing
-from draw import mos_row, poly_resistors, ring, row_width, snap, tap
+from draw import mos_row, poly_resistors, poly_resistors_horizontal, ring, row_width, snap, tap
 
 RING = 0.125                # outer edge of the guard ring, so the ring's implant starts at 0
 RING_INNER = RING + drawing.TAP_WIDTH
@@ -29,11 +29,14 @@ DECAP_GATE_X = 19.4
 DECAP_X = 20.2
 DECAP_W = 10
 DECAP_L = 10
+NC_BODY = 9.0               # five in series give 45 um, each the unit of the load's XRs
+NC_BODIES = 5
 
 # LOGIC BAND
 TRACKS = ["inject", "sense", "wake", "vbn", "vn", "vbp", "wake_b", "wake_on", "sense_supply"]
 TRACK_PITCH = 0.6
 ROW_GAP = 0.7
+N_BAND = 4.0                # n row height over its rail, which XRnc's bodies fill as well
 
 
 class Channel:
@@ -102,6 +105,8 @@ def wire_device(block, device, channel, rail):
         if net is None:
             continue
         centre, y0, y1 = row.strips[index]
+        if net == "vdegen":        # joined to XRnc in draw_block
+            continue
         if net in ("vss", "vdd"):
             if up:
                 block.box("met1", centre - 0.115, rail, centre + 0.115, y0 + 0.1)
@@ -249,7 +254,7 @@ def strap(block, x0, y0, x1, y1, left_ring=False, right_ring=False):
 
 N_ROW = [
     # gate net, strip nets, w, l
-    ("vbn", ["vbn", "vss"], 4, 4),                       # XMnc
+    ("vbn", ["vbn", "vdegen"], 2, 2),                    # XMnc
     ("wake_b", ["vn", "vss", "vbn"], 0.42, 0.5),         # XMcln, XMclb
     ("vbn", ["sense", "vss"], 1, 1),                     # XMsn
     None,                                                # spines pass here
@@ -311,7 +316,7 @@ def draw_block(name="kr_bias"):
 
     # LOGIC BAND
     rail_y = decap_taps[1]
-    n_top = snap(rail_y + drawing.TAP_WIDTH + 0.4 + max(entry[2] for entry in N_ROW if entry))
+    n_top = snap(rail_y + drawing.TAP_WIDTH + 0.4 + max([N_BAND] + [entry[2] for entry in N_ROW if entry]))
     channel = Channel(block, n_top + 1.2)
     p_bottom = snap(channel.y[TRACKS[-1]] + 1.2)
     n_devices, n_end = place_row(block, N_ROW, ARRAY_X, n_top, None, "n", "top")
@@ -325,6 +330,27 @@ def draw_block(name="kr_bias"):
     for net in ("vbp", "vn", "vbn"):
         channel.drop(net, SPINE_X[net], min(spines[net]) - 0.16, SPINE)
 
+    # vbn diode degeneration, below the channel right of the n row
+    nc_x = snap(n_end + 1.0)
+    nc_y = snap(rail_y + drawing.TAP_WIDTH + 0.77)
+    nc_heads = poly_resistors_horizontal(block, nc_x, nc_y, 0.35, NC_BODY, NC_BODIES)
+    for index in range(NC_BODIES - 1):
+        side = 1 if index % 2 == 0 else 0
+        lower, upper = nc_heads[index][side], nc_heads[index + 1][side]
+        block.box("met1", lower[0], lower[1], lower[2], upper[3])
+
+    # XMnc's source to the first head, under the n row in met2
+    source_x, source_y0, _ = n_devices[0].row.strips[1]
+    head = nc_heads[0][0]
+    head_y = snap((head[1] + head[3]) / 2)
+    head_x = snap(head[0] + 0.6)
+    block.box("met1", source_x - 0.115, head_y, source_x + 0.115, source_y0 + 0.1)
+    for x in (source_x, head_x):
+        block.via(x, head_y, "met1", "met2")
+    block.box("met2", source_x - TRACK / 2, head_y - TRACK / 2, head_x + TRACK / 2, head_y + TRACK / 2)
+    vss_head = nc_heads[-1][1]
+    nc_x1 = vss_head[2]         # the last head joins the ring's right side
+
     # vbp decoupling above the n-tap
     pdecap_y = snap(ntap_y + drawing.TAP_WIDTH + 0.4)
     pdecap = mos_row(block, 1.2, pdecap_y, "p", DECAP_W, DECAP_L, ["top"] * 3)
@@ -333,11 +359,12 @@ def draw_block(name="kr_bias"):
     pdecap_x1 = 1.2 + row_width(3, DECAP_L)
 
     # RING, TAPS AND WELL
-    right_inner = odd(max(decap_x1 + 0.6, p_end + 0.8, n_end + 0.6, pdecap_x1 + 0.8))
+    right_inner = odd(max(decap_x1 + 0.6, p_end + 0.8, n_end + 0.6, pdecap_x1 + 0.8, nc_x1 + 0.6))
     top_inner = odd(pdecap.bars["top"][3] + 0.5)
     ring_x1 = right_inner + drawing.TAP_WIDTH
     ring_y1 = top_inner + drawing.TAP_WIDTH
     ring(block, RING, RING, ring_x1, ring_y1, "p")
+    block.box("met1", vss_head[2] - 0.1, vss_head[1], right_inner + 0.1, vss_head[3])
     strap(block, odd(DECAP_X - 0.2), decap_taps[0], right_inner, decap_taps[0] + drawing.TAP_WIDTH, right_ring=True)
     strap(block, RING_INNER, rail_y, odd(CORRIDOR[0]), rail_y + drawing.TAP_WIDTH, left_ring=True)
     strap(block, odd(CORRIDOR[1] - 0.6), rail_y, right_inner, rail_y + drawing.TAP_WIDTH, right_ring=True)

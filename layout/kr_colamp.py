@@ -67,7 +67,9 @@ def draw_block():
 
     # FLOOR PLAN
     resistor_y = 1.2
-    mirror_y = 19.6
+    gain_body = 17.5            # ten bodies in series make XRgain's 175 um
+    heads_y = resistor_y + 2.08 + gain_body
+    mirror_y = heads_y + 3.32
     dummy_l = 2.0
     dummy_len = shapes.row_width(1, dummy_l)
     main_len = shapes.row_width(2, 8.0)
@@ -78,39 +80,41 @@ def draw_block():
     # The ring height is set so that its side cuts centre exactly on the 5 nm grid.
     height = shapes.snap(round(pair_y + 14.5, 2) + 0.005)
     port_y0, port_y1 = height - 1.1, height - 0.5
-    fb_x, mir_x = 1.5, 2.0
+    out_x, mir_x = 1.5, 2.0
+    fb_x = 12.4                 # fb rises between the pair's tap and the tail's
     vref_x, col_x = 9.95, 10.75
     vss_x = 10.2
 
     shapes.ring(block, LEFT + shapes.IMPLANT, shapes.IMPLANT, RIGHT - shapes.IMPLANT, height, "p")
 
     # GAIN RESISTOR
-    heads = shapes.poly_resistors(block, 1.9, resistor_y, 0.35, 13.0, 10)
+    heads = shapes.poly_resistors(block, 1.9, resistor_y, 0.35, gain_body, 10)
     for index in range(len(heads) - 1):
         side = 0 if index % 2 == 0 else 1
         a, b = heads[index][side], heads[index + 1][side]
         block.box("met1", a[0], a[1], b[2], a[3])
-    fb_head = heads[0][1]
+    out_head = heads[0][1]
     mir_head = heads[-1][1]
-    fb_route_y = 17.0
-    fb_head_x = (fb_head[0] + fb_head[2]) / 2
+    out_route_y = heads_y + 0.72
+    out_head_x = (out_head[0] + out_head[2]) / 2
     mir_head_x = (mir_head[0] + mir_head[2]) / 2
-    block.via(fb_head_x, fb_route_y, "met1", "met2")
-    block.via(mir_head_x, 17.8, "met1", "met2")
+    block.via(out_head_x, out_route_y, "met1", "met2")
+    block.via(mir_head_x, heads_y + 1.52, "met1", "met2")
 
     # BANDLIMIT CAPACITOR
     # The plates leave through short tabs beside the capm, so no via2 sits under it.
+    # The top plate's tab runs over the resistor to fb at the output switch.
     bottom, top = shapes.mim(block, 3.5, 11.0, 4.0, 4.0)
     block.box("met3", 2.5, bottom[1], bottom[0], bottom[1] + 0.8)
     block.via(2.85, bottom[1] + 0.4, "met2", "met3")
     hline(block, "met2", 2.85, 0.98, bottom[1] + 0.4, 0.32)
     block.via(0.98, bottom[1] + 0.4, "met1", "met2")
-    block.box("met4", 5.25, top[3] - 0.2, 5.75, 16.95)
-    block.via(5.5, 16.7, "met2", "met4")
-    vline(block, "met2", 5.5, 16.7, fb_route_y, 0.32)
+    tab_y = 14.6
+    hline(block, "met4", top[2] - 0.2, fb_x, tab_y, 0.5)
+    block.via(fb_x, tab_y, "met2", "met4")
 
     # MIRROR
-    # Two columns of W 2.75 fingers in a cross (mir-A-vss-B-fb, then fb-B-vss-A-mir),
+    # Two columns of W 2.75 fingers in a cross (mir-A-vss-B-out, then out-B-vss-A-mir),
     # each capped by a shorted dummy on its own diffusion, because the mirror's
     # outer strips are drains and can't be shared with a dummy.
     left_x, right_x = 2.0, 6.45
@@ -122,13 +126,13 @@ def draw_block():
     block.box("met1", left.strips[0][2] - 0.02, y_a - 0.115, bar_x0 + 0.1, y_a + 0.115)
     block.box("met1", bar_x1 - 0.1, y_c - 0.115, right.strips[2][1] + 0.02, y_c + 0.115)
 
-    block.box("met1", fb_x - LINE / 2, y_a - 0.16, fb_x + LINE / 2, y_c + 0.16)
-    hline(block, "met1", fb_x, left.strips[2][1] + 0.02, y_c)
-    block.via(fb_x, y_a, "met1", "met2")
-    block.via(fb_x, y_c, "met1", "met2")
+    block.box("met1", out_x - LINE / 2, y_a - 0.16, out_x + LINE / 2, y_c + 0.16)
+    hline(block, "met1", out_x, left.strips[2][1] + 0.02, y_c)
+    block.via(out_x, y_a, "met1", "met2")
+    block.via(out_x, y_c, "met1", "met2")
     block.via(7.8, y_a, "met1", "met2")
-    hline(block, "met2", fb_x, 7.8, y_a, 0.32)
-    vline(block, "met2", fb_x, fb_route_y, y_a, 0.32)
+    hline(block, "met2", out_x, 7.8, y_a, 0.32)
+    vline(block, "met2", out_x, out_route_y, y_a, 0.32)
 
     block.via(3.4, y_b, "met1", "met2")
     block.via(7.8, y_b, "met1", "met2")
@@ -144,10 +148,10 @@ def draw_block():
         for strip in dummy.strips:
             hline(block, "met1", dummy.bars["bottom"][0], vss_x, strip[0])
 
-    # mir rises from the resistor beside the mirror, clear of the fb crossing at y_a
+    # mir rises from the resistor beside the mirror, clear of the out crossing at y_a
     mir_bar_x = (bar_x0 + bar_x1) / 2
     block.box("met1", right.strips[2][2] - 0.02, y_c - 0.115, mir_head_x + 0.16, y_c + 0.115)
-    vline(block, "met2", mir_head_x, 17.8, y_c, 0.32)
+    vline(block, "met2", mir_head_x, heads_y + 1.52, y_c, 0.32)
     block.via(mir_head_x, y_c, "met1", "met2")
 
     # nsdm fills the 0.27 um gaps to the dummies, which are under the 0.38 um implant spacing
@@ -158,10 +162,7 @@ def draw_block():
     pre_row = shapes.mos_row(block, 10.85, 16.0, "n", 0.84, 0.15, ["bottom"])
     vss_strip, fb_strip = pre_row.strips
     block.box("met1", vss_x, 16.3, vss_strip[0] + 0.115, 16.6)
-    fb_via_y = (fb_strip[1] + fb_strip[2]) / 2
-    block.via(fb_strip[0], fb_via_y, "met1", "met2")
-    vline(block, "met2", fb_strip[0], fb_via_y, fb_route_y, 0.32)
-    hline(block, "met2", fb_x, fb_strip[0], fb_route_y, 0.32)
+    hline(block, "met1", fb_strip[0], fb_x, 16.5)
     pre_bar = pre_row.bars["bottom"]
     preg_gate = ((pre_bar[0] + pre_bar[2]) / 2, (pre_bar[1] + pre_bar[3]) / 2)
     block.via(*preg_gate, "met1", "met2")
@@ -184,12 +185,12 @@ def draw_block():
     block.box("nwell", 1.9, pair_y - 0.18, tap_x0 + shapes.TAP_WIDTH + 0.18, upper_y + 5.18)
 
     for row_y, order, row in rows:
-        drains = {"A": "mir", "B": "fb"}
+        drains = {"A": "mir", "B": "out"}
         nets = ["tail"] * 11
         for index in range(1, 9, 2):
             nets[index + 1] = drains[order[index]]
-        bus = {"tail": row_y + 0.8, "mir": row_y + 2.5, "fb": row_y + 4.2}
-        ends = {"tail": [tap_x], "mir": [mir_x], "fb": [fb_x]}
+        bus = {"tail": row_y + 0.8, "mir": row_y + 2.5, "out": row_y + 4.2}
+        ends = {"tail": [tap_x], "mir": [mir_x], "out": [out_x]}
         for index, net in enumerate(nets):
             block.via(row.strips[index][0], bus[net], "met1", "met2")
             ends[net].append(row.strips[index][0])
@@ -197,7 +198,7 @@ def draw_block():
             hline(block, "met2", min(xs), max(xs), bus[net], 0.32)
         block.via(tap_x, bus["tail"], "met1", "met2")
         block.via(mir_x, bus["mir"], "met1", "met2")
-        block.via(fb_x, bus["fb"], "met1", "met2")
+        block.via(out_x, bus["out"], "met1", "met2")
 
     lower, upper = rows[0][2], rows[1][2]
     vref_top, vref_bottom = upper.bars["top"], lower.bars["bottom"]
@@ -213,11 +214,11 @@ def draw_block():
     block.via(col_x, col_join_y, "met1", "met2")
     vline(block, "met1", col_x, col_join_y, port_y0 + 0.3)
 
-    # fb and mir climb from the mirror in met2 over its dummies, then in met1 beside the pair
+    # out and mir climb from the mirror in met2 over its dummies, then in met1 beside the pair
     step_y = mirror_top + 0.6
-    vline(block, "met2", fb_x, y_c, step_y, 0.32)
-    block.via(fb_x, step_y, "met1", "met2")
-    vline(block, "met1", fb_x, step_y, port_y0 + 0.3)
+    vline(block, "met2", out_x, y_c, step_y, 0.32)
+    block.via(out_x, step_y, "met1", "met2")
+    vline(block, "met1", out_x, step_y, upper_y + 4.2)
     block.via(mir_bar_x, y_c - 0.5, "met1", "met2")
     vline(block, "met2", mir_bar_x, y_c - 0.5, step_y, 0.32)
     hline(block, "met2", mir_bar_x, mir_x, step_y, 0.32)
@@ -261,26 +262,27 @@ def draw_block():
     shapes.tap(block, 12.2, rail_y0, 18.2, rail_y0 + shapes.TAP_WIDTH, "n")
     block.box("nwell", 12.0, 3.9, 18.38, rail_y0 + shapes.TAP_WIDTH + 0.18)
     for stage in (pre_stage, preb_stage, wake_stage):
-        source = stage["nrow"].strips[0]
-        block.box("met1", source[0] - 0.115, 0.2, source[0] + 0.115, source[1] + 0.05)
+        if stage is not preb_stage:     # XMqn's source is pregs
+            source = stage["nrow"].strips[0]
+            block.box("met1", source[0] - 0.115, 0.2, source[0] + 0.115, source[1] + 0.05)
         source = stage["prow"].strips[0]
         block.box("met1", source[0] - 0.115, source[2] - 0.05, source[0] + 0.115, rail_y0 + 0.2)
 
-    out_x, _, _ = pre_stage["output"]
+    stage_x, _, _ = pre_stage["output"]
     in_x, in_y = preb_stage["input"]
-    hline(block, "met2", out_x, in_x, in_y, 0.32)
+    hline(block, "met2", stage_x, in_x, in_y, 0.32)
 
-    out_x, out_y, _ = preb_stage["output"]
-    vline(block, "met2", out_x, out_y, preg_gate[1], 0.32)
-    hline(block, "met2", out_x, preg_gate[0], preg_gate[1], 0.32)
+    stage_x, stage_y, _ = preb_stage["output"]
+    vline(block, "met2", stage_x, stage_y, preg_gate[1], 0.32)
+    hline(block, "met2", stage_x, preg_gate[0], preg_gate[1], 0.32)
 
     wake_bar = power.bars["top"]
     wakeb_gate = ((wake_bar[0] + wake_bar[2]) / 2, (wake_bar[1] + wake_bar[3]) / 2)
     block.via(*wakeb_gate, "met1", "met2")
-    out_x, out_y, _ = wake_stage["output"]
+    stage_x, stage_y, _ = wake_stage["output"]
     turn_y = gate_y - 0.7
-    vline(block, "met2", out_x, out_y, turn_y, 0.32)
-    hline(block, "met2", out_x, wakeb_gate[0], turn_y, 0.32)
+    vline(block, "met2", stage_x, stage_y, turn_y, 0.32)
+    hline(block, "met2", stage_x, wakeb_gate[0], turn_y, 0.32)
     vline(block, "met2", wakeb_gate[0], turn_y, wakeb_gate[1], 0.32)
 
     vdd_x = 15.6
@@ -288,8 +290,113 @@ def draw_block():
     block.via(vdd_x, power.strips[1][0], "met1", "met2")
     vline(block, "met2", vdd_x, 0.4, power.strips[1][0], 0.32)
 
+    # SOFT RELEASE OF THE PRECHARGE
+    # XCpg sits level with Mpre, so its gate bar lies under the corner of the
+    # preg route and preg gains no wire.
+    preg_x = preb_stage["output"][0]
+    cap = shapes.mos_row(block, 12.9, pre_row.diff[1], "n", 5.0, 5.0, ["bottom"])
+    block.via(preg_x, preg_gate[1], "met1", "met2")
+    # both strips join the ring through a strap over the gate's far end
+    left_strip, right_strip = cap.strips
+    strap_y0, strap_y1 = left_strip[2] - 0.05, left_strip[2] + 0.33
+    block.box("met1", left_strip[0] - 0.115, strap_y0, RIGHT - shapes.IMPLANT - 0.3, strap_y1)
+
+    # XMqs and XMqd share their vss strip, both gates on the qbias bar
+    starve = column_row(block, 16.05, 21.7, "n", 0.42, 4.0, ["top", "top"])
+    pregs_strip, vss_strip, qbias_strip = starve.strips
+    qbias_bar = starve.bars["top"]
+    block.box("met1", qbias_strip[2] - 0.02, qbias_bar[3] - 0.3, qbias_bar[2], qbias_strip[0] + 0.115)
+    side_vss_x = 15.3
+    hline(block, "met1", side_vss_x, vss_strip[1] + 0.02, vss_strip[0])
+    vline(block, "met1", side_vss_x, strap_y1, vss_strip[0] + 0.115)
+
+    # XMqr lines up with the tail, so vbp comes down the right edge over the ring
+    feed = column_row(block, tail_x + 4.0 - 0.42, 22.7, "p", 0.42, 8.0, ["top"])
+    # The well is widened to the 0.84 um minimum and runs up into the tail's,
+    # whose tap ties it to vdd.
+    block.box("nwell", 17.27, feed.diff[1] - 0.18, tail_x + 4.18, gate_y)
+    qbias_y = feed.strips[0][0]
+    block.box("met1", qbias_bar[2] - 0.1, qbias_y - 0.115, feed.strips[0][1] + 0.02, qbias_y + 0.115)
+    source_y = feed.strips[1][0]
+    hline(block, "met1", vdd_x, feed.strips[1][1] + 0.02, source_y)
+    block.via(vdd_x, source_y, "met1", "met2")
+    vbp_bar_x = (feed.bars["top"][0] + feed.bars["top"][2]) / 2
+    edge_x, low_y, high_y = 19.0, 30.0, tail.bars["top"][1] + 0.35
+    block.via(vbp_bar_x, low_y, "met1", "met2")
+    block.via(vbp_x, high_y, "met1", "met2")
+    block.wire("met2", [(vbp_bar_x, low_y), (edge_x, low_y), (edge_x, high_y), (vbp_x, high_y)], 0.32)
+
+    # pregs runs down beside the vdd spine and under it to XMqn
+    pregs_x, pregs_y = 16.1, 1.2
+    source = preb_stage["nrow"].strips[0]
+    block.box("met1", source[0] - 0.115, pregs_y - 0.115, source[0] + 0.115, source[1] + 0.05)
+    hline(block, "met1", source[0], pregs_x, pregs_y)
+    block.via(pregs_x, pregs_y, "met1", "met2")
+    vline(block, "met2", pregs_x, pregs_y, pregs_strip[0], 0.32)
+    block.via(pregs_x, pregs_strip[0], "met1", "met2")
+
+    # LOOP BUFFERS
+    # A second row above the first, with its own well rail, which the output
+    # switch's pfet shares.
+    loop_n_y, loop_p_y = 7.0, 9.3
+    loop_stage, loopb_stage = (buffer(block, x, loop_n_y, loop_p_y) for x in (11.2, 13.0))
+    loop_rail_y0 = loop_p_y + 1.3
+    shapes.tap(block, 11.0, loop_rail_y0, 15.8, loop_rail_y0 + shapes.TAP_WIDTH, "n")
+    block.via(vdd_x, loop_rail_y0 + shapes.TAP_WIDTH / 2, "met1", "met2")
+    block.box("nwell", 10.82, loop_p_y - 0.4, 15.98, loop_rail_y0 + shapes.TAP_WIDTH + 0.18)
+    sources = [stage["nrow"].strips[0] for stage in (loop_stage, loopb_stage)]
+    block.box("met1", sources[0][0] - 0.115, 0.2, sources[0][0] + 0.115, sources[0][1] + 0.05)
+    hline(block, "met1", sources[0][0], sources[1][0], loop_n_y - 0.35)
+    block.box("met1", sources[1][0] - 0.115, loop_n_y - 0.35, sources[1][0] + 0.115, sources[1][1] + 0.05)
+    for stage in (loop_stage, loopb_stage):
+        source = stage["prow"].strips[0]
+        block.box("met1", source[0] - 0.115, source[2] - 0.05, source[0] + 0.115, loop_rail_y0 + 0.2)
+
+    # OUTPUT SWITCH
+    # XMop's two fingers sit over the rail in the buffers' well, XMon's one above
+    # them, under one LVTN. Strips reach out on the left, and fb leaves through
+    # their middle.
+    switch_x = 11.45
+    switch_p = column_row(block, switch_x, 11.3, "plvt", 2.0, 0.35, ["top", "top"])
+    switch_n = column_row(block, switch_x, 13.4, "nlvt", 2.0, 0.15, ["top"])
+    block.box("nwell", switch_x - 0.18, loop_rail_y0, switch_x + 2.18, switch_p.diff[3] + 0.18)
+    block.box("lvtn", switch_x - 0.18, 11.12, switch_x + 2.18, 14.31)
+    switch_out_x = 10.66
+    outs = [switch_p.strips[0], switch_p.strips[2], switch_n.strips[0]]
+    for y, _, _ in outs:
+        hline(block, "met1", switch_out_x, switch_x, y)
+        block.via(switch_out_x, y, "met1", "met2")
+    vline(block, "met2", switch_out_x, outs[0][0], out_route_y, 0.32)
+    hline(block, "met2", out_x, switch_out_x, out_route_y, 0.32)
+    for y, _, _ in (switch_p.strips[1], switch_n.strips[1]):
+        block.via(fb_x, y, "met1", "met2")
+    fb_step_y = 15.0
+    vline(block, "met2", fb_x, switch_p.strips[1][0], fb_step_y, 0.32)
+    block.via(fb_x, fb_step_y, "met1", "met2")
+    vline(block, "met1", fb_x, fb_step_y, port_y0 + 0.3)
+
+    # loopb feeds the second stage and XMop, loopg comes round the right to XMon
+    stage_x, _, stage_y = loop_stage["output"]
+    in_x, in_y = loopb_stage["input"]
+    hline(block, "met2", stage_x, in_x, in_y, 0.32)
+    bar = switch_p.bars["top"]
+    gate = ((bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    block.via(*gate, "met1", "met2")
+    turn_y = loop_rail_y0 + 0.5
+    vline(block, "met2", stage_x, stage_y, turn_y, 0.32)
+    hline(block, "met2", stage_x, gate[0], turn_y, 0.32)
+    vline(block, "met2", gate[0], turn_y, gate[1], 0.32)
+    stage_x, _, stage_y = loopb_stage["output"]
+    bar = switch_n.bars["top"]
+    gate = ((bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    block.via(*gate, "met1", "met2")
+    side_x = 14.6
+    hline(block, "met2", stage_x, side_x, stage_y, 0.32)
+    vline(block, "met2", side_x, stage_y, gate[1], 0.32)
+    hline(block, "met2", side_x, gate[0], gate[1], 0.32)
+
     # PORTS
-    for name, stage in (("pre", pre_stage), ("wake", wake_stage)):
+    for name, stage in (("pre", pre_stage), ("wake", wake_stage), ("loop", loop_stage)):
         x, y = stage["input"]
         vline(block, "met2", x, 0.4, y, 0.32)
         block.port("met2", name, x - 0.3, 0.1, x + 0.3, 0.7)

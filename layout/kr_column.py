@@ -7,31 +7,27 @@ import draw
 
 # FLOOR PLAN
 # The column's own blocks stack in one 20 um pitch, the amplifier at the
-# bottom. The bias and ramp sit at the array's edge to the right, the bias
-# with its vbp units beside the amplifier's tail.
-PLACES = {
-    "kr_colamp": (0.0, 0.0),
-    "kr_load": (0.0, 60.0),
-    "kr_pixel": (0.0, 71.0),
+# bottom, each 1.7 um above the one below. The bias and ramp sit at the
+# array's edge to the right, the bias with its vbp units beside the
+# amplifier's tail.
+EDGE_PLACES = {
     "kr_bias": (22.0, -8.0),
     "kr_ramp": (22.6, 67.0),
 }
+STACK_GAP = 1.7
 
 # ROUTING TRACKS
 # Vertical runs are met3 and horizontal runs met4, so two nets cross freely.
+# The tracks between the stacked blocks follow the blocks' places.
 VDD_LEFT_X = -0.6
 VSS_RIGHT_X = 19.75
 RG_X = 20.75
 VBP_X = 21.6
 COL_X = 8.5
-COL_JOG_Y = 58.2           # between the amplifier and vbn
 VBN_X = 66.3
 EDGE_WAKE_X, EDGE_VSS_X, EDGE_VDD_X = 67.0, 68.5, 70.0
-VDD_RAIL_Y, VSS_RAIL_Y, WAKE_RAIL_Y, PRE_END_Y = -10.0, -11.5, -14.0, -12.5
-VBN_Y = 59.2                # between the amplifier and the load
-FB_Y = 70.5                 # between the load and the pixel
+VDD_RAIL_Y, VSS_RAIL_Y, WAKE_RAIL_Y, CONTROL_END_Y = -10.0, -11.5, -14.0, -12.5
 RG_LOW_Y = 66.5             # between the bias and the ramp
-RG_HIGH_Y = 88.0            # above the pixel
 WIDE = 0.3
 
 
@@ -67,10 +63,25 @@ def label(block, layer, name, x, y):
     block.port(layer, name, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
+def places(blocks):
+    """Where each block sits: the stack from its blocks' heights, the edge blocks fixed."""
+    spots = {"kr_colamp": (0.0, 0.0)}
+    y = 0.0
+    for below, name in (("kr_colamp", "kr_load"), ("kr_load", "kr_pixel")):
+        y = draw.snap(y + blocks[below].bbox()[3] + STACK_GAP)
+        spots[name] = (0.0, y)
+    spots.update(EDGE_PLACES)
+    return spots
+
+
 def draw_block(blocks):
     column = draw.Block("kr_column")
+    spots = places(blocks)
+    col_jog_y = spots["kr_load"][1] - 1.8      # between the amplifier and vbn
+    vbn_y = spots["kr_load"][1] - 0.8          # between the amplifier and the load
+    fb_y = spots["kr_pixel"][1] - 0.5          # between the load and the pixel
     pins = {}
-    for name, (x, y) in PLACES.items():
+    for name, (x, y) in spots.items():
         column.place(blocks[name], x, y)
         for port, (_, box) in blocks[name].ports.items():
             pins[name, port] = (draw.snap(x + (box[0] + box[2]) / 2), draw.snap(y + (box[1] + box[3]) / 2))
@@ -91,34 +102,37 @@ def draw_block(blocks):
     pixel_y += 1.0
     column.wire("met2", [(pixel_x, pixel_y - 1.0), (pixel_x, pixel_y)], 0.3)
     column.via(pixel_x, pixel_y, "met2", "met4")
-    column.wire("met3", [(amp_x, amp_y), (amp_x, COL_JOG_Y), (load_x, COL_JOG_Y)], 0.5)
-    vertical(column, load_x, COL_JOG_Y, load_y)
+    column.wire("met3", [(amp_x, amp_y), (amp_x, col_jog_y), (load_x, col_jog_y)], 0.5)
+    vertical(column, load_x, col_jog_y, load_y)
     route(column, [(load_x, load_y), (COL_X, load_y), (COL_X, pixel_y), (pixel_x, pixel_y)])
     label(column, "met3", "col", COL_X, (load_y + pixel_y) / 2)
+    rg_high_y = pixel_y + 1.15                 # above the pixel and col's jog
 
     # FEEDBACK LINE
     amp_x, amp_y = drop("kr_colamp", "fb", "met3")
     pixel_x, pixel_y = drop("kr_pixel", "fb", "met3")
-    route(column, [(amp_x, amp_y), (amp_x, FB_Y), (pixel_x, FB_Y), (pixel_x, pixel_y)])
-    label(column, "met3", "fb", amp_x, (amp_y + FB_Y) / 2)
+    route(column, [(amp_x, amp_y), (amp_x, fb_y), (pixel_x, fb_y), (pixel_x, pixel_y)])
+    label(column, "met3", "fb", amp_x, (amp_y + fb_y) / 2)
 
     # RESET GATE
     ramp_x, ramp_y = drop("kr_ramp", "rg", "met3")
     pixel_x, pixel_y = drop("kr_pixel", "rg", "met3")
-    route(column, [(ramp_x, ramp_y), (ramp_x, RG_LOW_Y), (RG_X, RG_LOW_Y), (RG_X, RG_HIGH_Y),
-                   (pixel_x, RG_HIGH_Y), (pixel_x, pixel_y)])
-    label(column, "met3", "rg", RG_X, (RG_LOW_Y + RG_HIGH_Y) / 2)
+    route(column, [(ramp_x, ramp_y), (ramp_x, RG_LOW_Y), (RG_X, RG_LOW_Y), (RG_X, rg_high_y),
+                   (pixel_x, rg_high_y), (pixel_x, pixel_y)])
+    label(column, "met3", "rg", RG_X, (RG_LOW_Y + rg_high_y) / 2)
 
     # BIAS LINES
     amp_x, amp_y = drop("kr_colamp", "vbp", "met4")
     bias_x, bias_y = drop("kr_bias", "vbp", "met3")
     ramp_x, ramp_y = drop("kr_ramp", "vbp", "met4")
     route(column, [(amp_x, amp_y), (VBP_X, amp_y), (VBP_X, ramp_y), (ramp_x, ramp_y)])
+    if bias_y < amp_y:
+        vertical(column, VBP_X, bias_y, amp_y)
     column.wire("met3", [(VBP_X, bias_y), (bias_x, bias_y)], 0.5)
     bias_x, bias_y = drop("kr_bias", "vbn", "met3")
     load_x, load_y = drop("kr_load", "vbn", "met3")
     column.wire("met3", [(bias_x, bias_y), (VBN_X, bias_y)], WIDE)
-    route(column, [(VBN_X, bias_y), (VBN_X, VBN_Y), (load_x, VBN_Y), (load_x, load_y)])
+    route(column, [(VBN_X, bias_y), (VBN_X, vbn_y), (load_x, vbn_y), (load_x, load_y)])
 
     # WAKE AND CONTROLS
     amp_x, amp_y = drop("kr_colamp", "wake", "met3")
@@ -129,9 +143,10 @@ def draw_block(blocks):
     route(column, [(bias_x, bias_y), (EDGE_WAKE_X, bias_y)])
     corner(column, EDGE_WAKE_X, bias_y)
     label(column, "met4", "wake", (amp_x + EDGE_WAKE_X) / 2, WAKE_RAIL_Y)
-    amp_x, amp_y = drop("kr_colamp", "pre", "met3")
-    vertical(column, amp_x, PRE_END_Y, amp_y)
-    label(column, "met3", "pre", amp_x, PRE_END_Y)
+    for port in ("pre", "loop"):
+        amp_x, amp_y = drop("kr_colamp", port, "met3")
+        vertical(column, amp_x, CONTROL_END_Y, amp_y)
+        label(column, "met3", port, amp_x, CONTROL_END_Y)
     for block_name, port in (("kr_colamp", "vref"), ("kr_pixel", "pd"), ("kr_pixel", "sel"), ("kr_ramp", "clear")):
         x, y = drop(block_name, port, "met3")
         label(column, "met3", port, x, y)
@@ -172,9 +187,3 @@ def draw_block(blocks):
     vertical(column, EDGE_VDD_X, VDD_RAIL_Y, pins["kr_ramp", "vdd"][1])
     vertical(column, EDGE_VSS_X, VSS_RAIL_Y, pins["kr_ramp", "vss"][1])
     return column
-
-
-if __name__ == "__main__":
-    import kr_layout
-
-    kr_layout.main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -6,10 +7,59 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw
 from kr_load import EDGE, PITCH, pad
 
+NEUTRALISING_LENGTH = 17.45      # um of pd finger in all, about 0.29 fF to fb for each um
+FINGER_WIDTH = 0.14
+FINGER_SPACE = 0.14
+SPINE = 0.32
+
+
+def neutralising_capacitor(block, pd_x, spine_x, y0, total, shield):
+    """met2 fingers of pd, from the wire at pd_x, between fb fingers from a spine at spine_x.
+
+    The pd fingers share the total length equally, as few as fit, and the outer
+    fingers are fb. Under every pd finger lies a met1 strip on fb, from shield's
+    left edge to the spine, with a slot under each inner fb finger to keep the
+    met1 off the wide-metal spacing rules. shield is (x0, y0, y1) of the strips.
+    """
+    pitch = FINGER_WIDTH + FINGER_SPACE
+    spine_x0 = spine_x - SPINE / 2
+    count, length = finger_count(pd_x, spine_x, total)
+    for index in range(2 * count + 1):
+        y = y0 + index * pitch
+        if index % 2 == 0:
+            block.box("met2", pd_x + FINGER_SPACE, y, spine_x0, y + FINGER_WIDTH)
+        else:
+            block.box("met2", pd_x, y, pd_x + length, y + FINGER_WIDTH)
+    y1 = y0 + 2 * count * pitch + FINGER_WIDTH
+    shield_x0, shield_y0, shield_y1 = shield
+    for finger in range(count):
+        below = y0 + 2 * finger * pitch + FINGER_WIDTH
+        above = below + 2 * pitch - FINGER_WIDTH
+        block.box("met1", shield_x0, shield_y0 if finger == 0 else below,
+                  spine_x0, shield_y1 if finger == count - 1 else above)
+    for layer in ("met1", "met2"):
+        block.box(layer, spine_x0, y0, spine_x0 + SPINE, max(y1, shield_y1))
+    for index in range(count + 1):
+        block.via(spine_x, y0 + index * 2 * pitch + FINGER_WIDTH / 2, "met1", "met2")
+
+
+def finger_count(pd_x, spine_x, total):
+    longest = spine_x - SPINE / 2 - FINGER_SPACE - pd_x
+    count = math.ceil(total / longest - 1e-6)
+    return count, draw.snap(total / count)
+
 
 def draw_block():
     block = draw.Block("kr_pixel")
-    height = 15.6
+    capacitor_y = 8.64                  # the lowest fb finger runs over the follower's gate bar
+    shield_y0, shield_y1 = 8.815, 12.14   # fb strips clear of the gate bar and the reset source
+    pd_x, spine_x = 2.56, 5.33          # the pd wire's right edge, and clear of the vdd strap
+    count, _ = finger_count(pd_x, spine_x, NEUTRALISING_LENGTH)
+    capacitor_top = capacitor_y + 2 * count * (FINGER_WIDTH + FINGER_SPACE) + FINGER_WIDTH
+    # Everything above the capacitor rises with it once the fingers outgrow the
+    # gap under the reset device.
+    lift = draw.snap(max(0.0, capacitor_top - shield_y1))
+    height = 15.6 + lift
     top = height - 0.75
 
     # READOUT
@@ -27,22 +77,23 @@ def draw_block():
     block.wire("met2", [(follower.strips[0][0], 7.5), (supply_x, 7.5)])
 
     # RESET DEVICE
-    reset = draw.mos_row(block, 2.0, 12.3, "p", 0.42, 4.0, ["top"])
+    reset = draw.mos_row(block, 2.0, 12.3 + lift, "p", 0.42, 4.0, ["top"])
 
     # ROW DRIVER
-    first = draw.inverter(block, 11.0, 9.9, 12.3)
-    second = draw.inverter(block, 13.5, 9.9, 12.3)
+    first = draw.inverter(block, 11.0, 9.9 + lift, 12.3 + lift)
+    second = draw.inverter(block, 13.5, 9.9 + lift, 12.3 + lift)
 
     # WELLS AND TAPS
-    block.box("nwell", 1.5, 11.9, 18.6, 14.6)
-    draw.tap(block, 1.9, 13.9, 18.2, 14.31, "n")
-    draw.tap(block, 10.0, 9.1, PITCH - EDGE - draw.TAP_WIDTH, 9.51, "p")
+    rail_y = 14.1 + lift
+    block.box("nwell", 1.5, 11.9 + lift, 18.6, 14.6 + lift)
+    draw.tap(block, 1.9, 13.9 + lift, 18.2, 14.31 + lift, "n")
+    draw.tap(block, 10.0, 9.1 + lift, PITCH - EDGE - draw.TAP_WIDTH, 9.51 + lift, "p")
     draw.ring(block, EDGE, EDGE, PITCH - EDGE, height, "p")
     for layer in ("li", "met1"):
-        block.box(layer, PITCH - EDGE - 0.6, 9.14, PITCH - EDGE - 0.3, 9.47)
+        block.box(layer, PITCH - EDGE - 0.6, 9.14 + lift, PITCH - EDGE - 0.3, 9.47 + lift)
     for stage in (first, second):
-        block.wire("met1", [(stage.vss_x, stage.vss_y + 0.2), (stage.vss_x, 9.3)], 0.23)
-        block.wire("met1", [(stage.vdd_x, stage.vdd_y - 0.2), (stage.vdd_x, 14.1)], 0.23)
+        block.wire("met1", [(stage.vss_x, stage.vss_y + 0.2), (stage.vss_x, 9.3 + lift)], 0.23)
+        block.wire("met1", [(stage.vdd_x, stage.vdd_y - 0.2), (stage.vdd_x, rail_y)], 0.23)
 
     # PHOTODIODE NODE
     gate_bar = follower.bars["top"]
@@ -55,8 +106,17 @@ def draw_block():
     block.wire("met2", [(1.4, 10.5), (2.4, 10.5)])
     pad(block, "pd", 1.4, 10.5, "met2")
 
-    # FEEDBACK AND RAMP
+    # NEUTRALISING CAPACITOR
+    # The pd wire and pad lie over the fb strips too, so the fingers add little
+    # to pd but their coupling to fb.
+    shield = (1.21, shield_y0, shield_y1 + lift)
+    neutralising_capacitor(block, pd_x, spine_x, capacitor_y, NEUTRALISING_LENGTH, shield)
     reset_drain = reset.strips[1]
+    join_y = shield[2] - SPINE / 2
+    block.wire("met1", [(spine_x, join_y), (reset_drain[0], join_y)], SPINE)
+    block.wire("met1", [(reset_drain[0], join_y), (reset_drain[0], reset_drain[1] + 0.1)], 0.23)
+
+    # FEEDBACK AND RAMP
     block.via(reset_drain[0], reset_y, "met1", "met2")
     block.wire("met2", [(reset_drain[0], reset_y), (reset_drain[0], top)])
     pad(block, "fb", reset_drain[0], top, "met2")
@@ -84,9 +144,9 @@ def draw_block():
 
     # SUPPLIES
     block.via(supply_x, 7.5, "met1", "met2")
-    block.wire("met2", [(supply_x, 7.5), (supply_x, 14.1)])
-    block.via(supply_x, 14.1, "met1", "met2")
-    pad(block, "vdd", 17.0, 14.1, "met1")
+    block.wire("met2", [(supply_x, 7.5), (supply_x, rail_y)])
+    block.via(supply_x, rail_y, "met1", "met2")
+    pad(block, "vdd", 17.0, rail_y, "met1")
     pad(block, "vss", 17.0, EDGE + 0.205, "met1")
     return block
 

@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 import draw  # noqa: E402
+import kr_column  # noqa: E402
 import kr_layout  # noqa: E402
+import kr_pixel  # noqa: E402
 
 LEAVES = ["kr_pixel", "kr_load", "kr_colamp", "kr_ramp", "kr_bias"]
 
@@ -96,3 +98,27 @@ def test_column_blocks_fit_the_pitch(drawn, cell):
     top = next(item for item in library.top_level() if item.name == cell)
     (x0, _), (x1, _) = top.bounding_box()
     assert x0 >= 0.5 - 1e-6 and x1 <= 19.5 + 1e-6
+
+
+# FLOOR PLAN
+
+def test_the_column_stack_keeps_its_gaps(drawn):
+    blocks = {}
+    for cell in LEAVES:
+        library = gdstk.read_gds(str(drawn / f"{cell}.gds"))
+        block = draw.Block(cell)
+        block.cell = next(item for item in library.top_level() if item.name == cell)
+        blocks[cell] = block
+    places = kr_column.places(blocks)
+    for below, above in (("kr_colamp", "kr_load"), ("kr_load", "kr_pixel")):
+        top = places[below][1] + blocks[below].bbox()[3]
+        bottom = places[above][1] + blocks[above].bbox()[1]
+        assert bottom - top >= kr_column.STACK_GAP - 1e-6
+
+
+def test_a_larger_neutralising_capacitor_only_grows_the_pixel_upwards(monkeypatch):
+    x0, y0, x1, y1 = kr_pixel.draw_block().bbox()
+    monkeypatch.setattr(kr_pixel, "NEUTRALISING_LENGTH", 2 * kr_pixel.NEUTRALISING_LENGTH)
+    grown = kr_pixel.draw_block().bbox()
+    assert grown[:3] == (x0, y0, x1)
+    assert grown[3] > y1

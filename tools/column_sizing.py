@@ -11,7 +11,7 @@ COLUMN = [
     ("kr_colamp XMm1/2", "nfet_01v8", 8.0, 0.0, 10e-6, 5.5),
     ("kr_colamp XMtail finger", "pfet_01v8", 2.0, 0.0, 2e-6, 4.0),
     ("kr_pixel XMsf", "nfet_01v8_lvt", 0.35, 0.45, 5e-6, 24.0),
-    ("kr_load XMsink", "nfet_01v8", 4.0, 0.0, 5e-6, 10.0),
+    ("kr_load XMsink", "nfet_01v8", 2.0, 0.0, 5e-6, 5.0),
 ]
 
 

@@ -2,12 +2,13 @@ Layout
 ======
 
 The column is drawn by one gdstk script, ``layout/kr_layout.py``, with one module for each leaf
-block and a few drawing functions in ``layout/draw.py``: a row of gates on one diffusion, taps
-and guard rings, res_high_po bodies with the kit's heads, a cap_mim_m3_1, an inverter and via
-stacks. ``make layout`` writes build/gds/, one GDS for each leaf block and one for kr_column.
-Nothing of it is committed but the scripts. Each leaf block passes DRC (KLayout and Magic's full
-rules) and LVS (netgen) on its own in signoff/kavel_reset_drawn.toml, and the assembled column
-passes again in signoff/kavel_reset_column.toml.
+block, ``layout/kr_column.py`` for the assembly, and a few drawing functions in
+``layout/draw.py``: a row of gates on one diffusion, taps and guard rings, res_high_po bodies
+with the kit's heads, a cap_mim_m3_1, an inverter and via stacks. ``make layout`` writes
+build/gds/, one GDS for each leaf block and one for kr_column. Nothing of it is committed but
+the scripts. Each leaf block passes DRC (KLayout and Magic's full rules) and LVS (netgen) on its
+own in signoff/kavel_reset_drawn.toml, and the assembled column passes again in
+signoff/kavel_reset_column.toml.
 
 Floor plan
 ----------
@@ -15,8 +16,10 @@ Floor plan
 The pixel, the load and the amplifier repeat at a column pitch of 20 um. Each keeps its shapes
 at least 0.5 um inside the pitch and its nwells further in, so that sixteen copies can abut; the
 width rows of the drawn configuration hold each block to 19 um. Inside kr_column they stack from
-the bottom as amplifier, load and pixel, so col and fb run straight up the column. The bias and
-the ramp are blocks at the array's edge, to the right.
+the bottom as amplifier, load and pixel, each 1.7 um above the top of the one below, so col and
+fb run straight up the column. The places and the routing tracks between the blocks follow the
+blocks' heights, so a block can grow without edits to kr_column. The bias and the ramp are
+blocks at the array's edge, to the right.
 
 .. list-table::
    :header-rows: 1
@@ -28,22 +31,27 @@ the ramp are blocks at the array's edge, to the right.
      - 18.85 x 15.15
      - li, met1, met2
    * - kr_load
-     - 18.85 x 9.45
+     - 18.85 x 6.95
      - li, met1, met2
    * - kr_colamp
-     - 18.70 x 58.30
-     - li, met1, met2; met3 and met4 only at the MIM
+     - 18.70 x 61.30
+     - li, met1, met2; met3 and met4 only at the MIM and its tab
    * - kr_ramp
      - 24.85 x 33.53
      - li, met1, met2; met3 and met4 only at the MIM
    * - kr_bias
      - 43.67 x 73.54
      - li, met1, met2
+   * - kr_column
+     - 71.10 x 114.65
+     - met3 and met4 between the blocks
 
-Every port of a leaf block is a labelled met2 pad near its edge. kr_column drops via stacks on the
-pads and routes between the blocks with vertical runs in met3 and horizontal runs in met4, so any
-two nets can cross. The lines that stand for the undrawn array (the 1 pF column line, the fb line
-and the rg row line) stay in the benches as capacitors.
+Every port of a leaf block is a labelled met2 pad near its edge. kr_column drops via stacks on
+the pads and routes between the blocks with vertical runs in met3 and horizontal runs in met4,
+so any two nets can cross. The amplifier's controls (pre, loop, wake) leave at its bottom edge,
+and pre and loop end as labelled met3 runs below the supply rails. The lines that stand for the
+undrawn array (the 1 pF column line, the fb line and the rg row line) stay in the benches as
+capacitors.
 
 Matching
 --------
@@ -58,10 +66,107 @@ Matching
   block, whose vbp units (XMpa, XMpb sharing a source, and XMpc) sit at its left edge.
 - Bias core: XMn1 in the centre of a 3 x 3 array with the eight XMn2 around it, inside a ring of
   dummies on vss. XRs is two bodies of 37.6 um, W 0.69 um.
+- Sink and vbn diode: XMsink is two fingers (W 2.5 um, L 2 um) on one diffusion, with col on the
+  shared middle strip and both sources joined in met1 round the sink. XMnc in the bias is one
+  finger of W 2 um, L 2 um, and the sink copies 2.5 of it. Both degenerations are built from one
+  res_high_po unit (W 0.35 um, 11 um long), two bodies for the load's XRs and five for XRnc, so
+  the heads keep the ratio as well. The extracted wiring from degen to vbn is 0.77 fF.
 - Guard rings: a p-tap ring on vss around the amplifier, the bias, the pixel and the load, and an
   n-tap in every nwell. Every diffusion lies within 15 um of a tap of the other type.
-- XRgain is ten res_high_po bodies of 13 um joined head to head, and Cbl a single 4 x 4 um MIM
-  over it.
+- XRgain is ten res_high_po bodies of 16 um joined head to head, and Cbl a single 4 x 4 um MIM
+  over it. The MIM's top plate reaches fb through a met4 tab over the resistor.
+
+At ss, -20 C the extracted readout bench finds 3.52 uA in the sink at the bottom of the swing,
+against 3.68 uA on the schematic and the 3.5 uA lower limit of load_sink. Most of the loss comes
+from the split into fingers, because the models give two fingers of W 2.5 um about 4 % less
+current than the schematic's single device of W 5 um.
+
+Output switch
+-------------
+
+The amplifier's output node out (XMin2, XMm2 and XRgain) runs up its left edge, and fb rises at
+x = 12.4 um, between the pair's n-tap and the tail's, to its port at the top. The transmission
+gate sits right of the resistor: XMop as two fingers of W 2 um over the well rail of the loop
+buffers, XMon as one finger of W 2 um above it, both under one LVTN shape. Their strips reach
+out on the left and fb leaves through their middle in met2. The loop buffers (XMln/XMlp,
+XMkn/XMkp) are a second row of draw.inverter above the pre buffers, and the loop port is at the
+bottom edge next to pre. The extracted coupling from out to fb is 1.1 fF, against the 32 fF of
+Cbl and the 0.5 pF of the fb line.
+
+Soft release of the precharge
+-----------------------------
+
+The four devices of the soft release fill the amplifier's right side between Mpre and the tail,
+so the amplifier keeps its size. XCpg (W 5 um, L 5 um, with drain, source and body on vss) sits
+level with Mpre, right of the fb rise, and its gate bar lies under the corner of the preg route,
+so preg gains no wire. A met1 strap over the far end of its gate joins both strips to the ring.
+Above it, XMqs and XMqd share one diffusion with the vss strip between them and both gates on one
+qbias bar. XMqr runs beside them in line with the tail, and its well is widened to 0.84 um and
+joins the tail's, whose tap ties it to vdd.
+
+- vbp reaches XMqr's gate in met2 down the right edge, over the ring, from the foot of the tail's
+  gate bar. The wake line and the power gate close every other way out of the tail.
+- pregs leaves XMqs in met2 beside the vdd spine and meets XMqn's source in met1 below the
+  buffers. XMqn's source no longer has its own tie to the ring.
+
+The extracted wiring capacitance of the new nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+     - largest parts (fF)
+   * - preg
+     - 7.1
+     - vss 3.1, vdd 2.2
+   * - pregs
+     - 4.5
+     - vdd 2.4
+   * - qbias
+     - 4.2
+     - vss 2.1, vbp 1.2
+
+Before the soft release, preg had 3.8 fF of wiring. Most of the 3.4 fF added lies between XCpg's
+own gate bar and vss, and it is under 2 % of the 0.2 pF of XCpg's gate. qbias sees vbp where its
+gate bar runs beside XMqr's gate, and both are quiet bias nodes.
+
+Neutralising capacitance
+------------------------
+
+The pixel draws Cn between fb and pd as met2 fingers in the gap between the follower's gate bar
+and the reset device. The pd fingers leave the pd wire, the fb fingers a spine at the right, and
+the outer fingers are fb. Every pd finger, and the pd wire and pad, lies over a met1 strip on
+fb, so pd sees fb rather than the substrate. ``NEUTRALISING_LENGTH`` in ``layout/kr_pixel.py``
+is the pd fingers' total length. The pd fingers share it equally, as few as fit, and once they
+outgrow the gap everything above them rises, so the pixel only grows in height.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NEUTRALISING_LENGTH (um)
+     - fb to pd (fF)
+     - pd to other nets (fF)
+     - pixel (um)
+   * - 7.0
+     - 3.07
+     - 2.74
+     - 18.85 x 15.15
+   * - 14.3 (drawn)
+     - 4.99
+     - 2.77
+     - 18.85 x 15.15
+   * - 24.0
+     - 7.97
+     - 2.84
+     - 18.85 x 17.39
+
+The values are the wiring capacitances of ``signoff extract``. Before Cn was drawn, pd had
+3.06 fF of wiring to other nets, so the shield more than pays for its fingers.
+
+The schematic cannot show Cn as a capacitor. ``signoff extract`` drops the ideal C and reports a
+match, but the lvs check of ``signoff run`` fails the pixel with "the schematic holds ideal
+elements, which can't be drawn: Cn". The extracted netlist carries the drawn value instead.
 
 Results of the extraction
 -------------------------
@@ -97,6 +202,22 @@ Failures met while drawing
   it would no longer have been caught once the rows ran on the extraction. Fix: the patch leaves
   the resistor out of the layout too, where only its head pads stay. The loop bench on a patched
   copy, run by hand at ss, 85 C, gives -38 degrees of margin.
+
+- Seen: the first neutralising capacitor put fb under the fingers as one met1 plate of 4.3 x
+  3.3 um, and DRC failed on the wide-metal spacing rules (KLayout m1.3ab, Magic met1.3a and
+  met1.3b) against the ring, the follower's gate bar and the reset device's source strip, all
+  0.14 um away. Fix: one met1 strip under each pd finger, with a slot under each inner fb
+  finger, so no met1 shape is wider than 3 um.
+- Seen: fingers on both metals, with pd in met1 under fb in met2, added 0.5 fF from pd to vss
+  and vdd. Fix: pd keeps to met2 and fb takes the met1 under it, which also shields the pd wire
+  and pad.
+- Seen: the column's LVS found vbp split between the amplifier and the bias once the amplifier
+  grew 3 um for the longer XRgain. Cause: the met3 run at VBP_X started at the amplifier's vbp
+  pad, which now lies above the bias's. Fix: the run reaches down to the bias's pad as well.
+- Seen: a copy with ``tests/faults/sink_width_slip.patch`` applied failed LVS, with col shorted
+  to degen, where only the load_sink row should catch the fault. Cause: the met2 bus that joined
+  the sink's two sources crossed the drain strip at the height of col's via once the fingers were
+  0.5 um wide. Fix: the sources join in met1 round the sink and between the two XRs bodies.
 
 The planted layout fault, ``tests/faults/pair_order_slip.patch``, types one finger of the lower
 pair row as A. The pair then has a col-gated finger on the mir drain, and LVS fails on kr_colamp.
