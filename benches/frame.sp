@@ -47,12 +47,12 @@ Crg rg 0 50f
 * the light is on only during the first integration (pulsed light), 11.3 fC for 0.25 V on the
 * 45 fF that the node holds with sel high, neutralising capacitance included
 Cpd pd 0 20f
-Iph pd 0 pwl(0 0 17u 0 17.01u 1.26n 26u 1.26n 26.01u 0)
+Iph pd 0 pwl(0 0 20u 0 20.01u 1.26n 29u 1.26n 29.01u 0)
 
 .control
 set num_threads=1
 save v(pd) v(col) v(rg) v(sel) v(shs) v(shr) v(ready) v(en) @iph[current]
-tran 5n 39.8u 0 5n
+tran 5n 45.8u 0 5n
 
 * SAMPLES ON THE STROBES' FALLING EDGES
 meas tran t_shr1 when v(shr)=0.9 fall=1

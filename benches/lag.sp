@@ -42,7 +42,7 @@ Ccolb colb 0 1p
 Cfbb fbb 0 0.5p
 Crgb rgb 0 50f
 Cpdb pdb 0 20f
-Iph pdb 0 pwl(0 0 17u 0 17.01u 1.26n 26u 1.26n 26.01u 0)
+Iph pdb 0 pwl(0 0 20u 0 20.01u 1.26n 29u 1.26n 29.01u 0)
 
 * DARK COLUMN
 Xdark vref cold fbd rgd pdd wake sel pre clear loop vdd 0 kr_column
@@ -54,7 +54,7 @@ Cpdd pdd 0 20f
 .control
 set num_threads=1
 save v(pdb) v(pdd) v(clear) v(shr) v(shs)
-tran 5n 39.8u 0 5n
+tran 5n 45.8u 0 5n
 
 * LEVELS
 meas tran t_settle2 when v(clear)=0.9 rise=2

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vref vrefs 0 0.45
 Rref vrefs vref 1k
 Vclk clks 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
-Ven ens 0 pwl(0 0 1.05u 0 1.051u {vdd} 17.05u {vdd} 17.051u 0)
+Ven ens 0 pwl(0 0 1.05u 0 1.051u {vdd} 20.05u {vdd} 20.051u 0)
 Rclk clks clk 1k
 Ren ens en 1k
 Cclk clk 0 10f
@@ -63,7 +63,7 @@ Iph pd 0 0
 .control
 set num_threads=1
 save v(en) v(shr) i(Vdd) i(Vbias_supply) i(Vamp_supply) i(Vramp_supply) i(Vpix_supply) i(Vload_return)
-tran 5n 24.05u 0 5n
+tran 5n 27.05u 0 5n
 
 * SENTINELS
 * a failed meas keeps the value it had, so every result starts out obviously wrong

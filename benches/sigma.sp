@@ -2,7 +2,7 @@ kavel-reset column reset level, one reset cycle from a dark photodiode
 .option sparse
 
 * PHASE TIMES
-.param t_wake=0.1u t_precharge=3.1u t_settle=3.6u t_ramp=9.6u t_sample=15.2u
+.param t_wake=0.1u t_precharge=3.1u t_settle=3.6u t_ramp=12.6u t_sample=18.2u
 .param t_strobe={t_sample+0.1u} t_edge=1n
 
 * SUPPLY AND REFERENCE
@@ -42,7 +42,7 @@ Cpd pd 0 20f
 .control
 set num_threads=1
 save v(col) v(pd) v(clear) v(shr)
-tran 5n 15.35u 0 5n
+tran 5n 18.35u 0 5n
 
 * SAMPLES
 meas tran col_settle find v(col) when v(clear)=0.9 fall=1

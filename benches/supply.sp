@@ -59,12 +59,12 @@ Crg rg 0 50f
 * PHOTODIODE
 * full-scale light in the first integration, so the measured row resets a bright pixel
 Cpd pd 0 20f
-Iph pd 0 pwl(0 0 17u 0 17.01u 1.26n 26u 1.26n 26.01u 0)
+Iph pd 0 pwl(0 0 20u 0 20.01u 1.26n 29u 1.26n 29.01u 0)
 
 .control
 set num_threads=1
 save v(sel) i(Vdd) i(Vbias_supply) i(Vamp_supply) i(Vramp_supply) i(Vpix_supply) i(Vload_return)
-tran 5n 49.6u 0 5n
+tran 5n 56.5u 0 5n
 
 * SENTINELS
 * a failed meas keeps the value it had, so every result starts out obviously wrong

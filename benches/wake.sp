@@ -82,7 +82,7 @@ Cfilt_n filt_n 0 20n
 set num_threads=1
 save v(en) v(ready) v(clear) v(vbp) v(vbn) v(filt_p) v(filt_n)
 + i(Vbias_supply) i(Vamp_supply) i(Vramp_supply) i(Vpix_supply) i(Vload_return)
-tran 5n 22.5u 0 5n
+tran 5n 26u 0 5n
 
 * SENTINELS
 * a failed meas keeps the value it had, so every result starts out obviously wrong
@@ -113,24 +113,24 @@ meas tran t_settle_end when v(clear)=0.9 fall=1
 * FINAL BIAS
 let ip = v(filt_p)
 let in = v(filt_n)
-meas tran ip_final avg ip from=21.5u to=22.5u
-meas tran in_final avg in from=21.5u to=22.5u
-meas tran vbp_final avg v(vbp) from=21.5u to=22.5u
-meas tran vbn_final avg v(vbn) from=21.5u to=22.5u
+meas tran ip_final avg ip from=25u to=26u
+meas tran in_final avg in from=25u to=26u
+meas tran vbp_final avg v(vbp) from=25u to=26u
+meas tran vbn_final avg v(vbn) from=25u to=26u
 
 * BIAS ERROR FROM READY ON
 let err_p = abs(ip/ip_final - 1)
 let err_n = abs(in/in_final - 1)
-meas tran err_p_max max err_p from=$&t_ready to=22.5u
-meas tran err_n_max max err_n from=$&t_ready to=22.5u
+meas tran err_p_max max err_p from=$&t_ready to=26u
+meas tran err_n_max max err_n from=$&t_ready to=26u
 meas tran vbp_ready find v(vbp) at=$&t_ready
 meas tran vbn_ready find v(vbn) at=$&t_ready
 
 * BIAS VOLTAGE KICKS
 let kick_p = abs(v(vbp) - vbp_final)
 let kick_n = abs(v(vbn) - vbn_final)
-meas tran vbp_kick max kick_p from=$&t_ready to=22.5u
-meas tran vbn_kick max kick_n from=$&t_ready to=22.5u
+meas tran vbp_kick max kick_p from=$&t_ready to=26u
+meas tran vbn_kick max kick_n from=$&t_ready to=26u
 
 * BLOCK CURRENTS
 * last microsecond of the settle phase, where every block draws its running current

@@ -12,11 +12,11 @@ XMqp preg preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 * photodiode up while the reset device charges it hard, and a bright pixel overshoots its level.
 * The loop then holds that pd through the capacitance, and the charge drains only through the
 * subthreshold reset device, which takes longer than the settle at ff, -20 C. The precharge gate
-* therefore falls at a current-starved slope, so Mpre lets go of fb over about half a microsecond.
-XMqr qbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few tens of nA from vbp, off asleep with vbp at vdd
+* therefore falls at a current-starved slope, so Mpre lets go of fb over about a microsecond.
+XMqr qbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few tens of nA from vbp, off asleep with vbp at vdd. L 11.5 left 0.01 mV of lag at ff -20 C with res and cap high, L 8 6.0 mV
 XMqd qbias qbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode
 XMqs pregs qbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starves the fall of preg only, its rise stays fast
-XCpg vss preg vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 25 um2 of gate sets the slope, W 4 left 0.08 mV of lag at ff -20 C and W 6 0.17 mV
+XCpg vss preg vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 25 um2 of gate, with XMqr, sets the slope
 XMln loopb loop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage asleep
 XMlp loopb loop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width for even edges
 XMkn loopg loopb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for low leakage asleep

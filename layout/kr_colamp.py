@@ -311,10 +311,14 @@ def draw_block():
     vline(block, "met1", side_vss_x, strap_y1, vss_strip[0] + 0.115)
 
     # XMqr lines up with the tail, so vbp comes down the right edge over the ring
-    feed = column_row(block, tail_x + 4.0 - 0.42, 22.7, "p", 0.42, 8.0, ["top"])
+    feed = column_row(block, tail_x + 4.0 - 0.42, 22.7, "p", 0.42, 11.5, ["top"])
     # The well is widened to the 0.84 um minimum and runs up into the tail's,
     # whose tap ties it to vdd.
-    block.box("nwell", 17.27, feed.diff[1] - 0.18, tail_x + 4.18, gate_y)
+    # The tail's tap sits over 15 um from XMqr's drain once the gain resistor is 175 um,
+    # so the well gets a tap of its own just below the device.
+    feed_tap_y = shapes.snap(feed.diff[1] - 0.3 - 0.42)
+    shapes.tap(block, tail_x + 4.0 - 0.42, feed_tap_y, tail_x + 4.0, feed_tap_y + 0.42, "n")
+    block.box("nwell", 17.27, feed_tap_y - 0.18, tail_x + 4.18, gate_y)
     qbias_y = feed.strips[0][0]
     block.box("met1", qbias_bar[2] - 0.1, qbias_y - 0.115, feed.strips[0][1] + 0.02, qbias_y + 0.115)
     source_y = feed.strips[1][0]

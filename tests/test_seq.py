@@ -12,7 +12,7 @@ DEFAULT_LIBRARY = "build/seq/kr_seq_cosim.so"
 SHORT_LIBRARY = "build/seq/kr_seq_cosim_i20.so"
 
 POWER_UP_SEEDS = list(range(1, 17))
-LOCK_BOUND = 3 + 25 + 227  # synchroniser, wake and one row cycle
+LOCK_BOUND = 3 + 25 + 257  # synchroniser, wake and one row cycle
 
 ALTERNATE_LENGTHS = {
     "shortest": dict(WAKE_CYCLES=2, SIGNAL_CYCLES=2, PRECHARGE_CYCLES=1, SETTLE_CYCLES=1,
@@ -28,14 +28,14 @@ COSIM_FIGURES = ["measures_failed", "ready_us", "sel_width_us", "clear_width_us"
 
 # Edges are found at analog time steps, so a digital edge may land a few
 # tenths of a nanosecond late. loop is closed for precharge, settle and ramp,
-# 5 + 60 + 56 cycles, rising with clear and falling as shr rises.
+# 5 + 90 + 56 cycles, rising with clear and falling as shr rises.
 COSIM_EXPECTED = {
-    "sel_width_us": (12.7, 0.002),
-    "clear_width_us": (6.5, 0.002),
+    "sel_width_us": (15.7, 0.002),
+    "clear_width_us": (9.5, 0.002),
     "pre_width_ns": (500.0, 1.0),
     "shs_to_clear_ns": (100.0, 1.0),
     "shr_to_sel_ns": (100.0, 1.0),
-    "loop_width_us": (12.1, 0.002),
+    "loop_width_us": (15.1, 0.002),
     "clear_to_loop_ns": (0.0, 1.0),
     "loop_to_shr_ns": (0.0, 1.0),
 }
