@@ -5,8 +5,10 @@ kavel-reset is one column of a low-light image sensor on SKY130: a pixel with a 
 device, a column reset amplifier, a ramp generator, a column sink and a bias, run by a row
 sequencer. During reset the pixel's follower, the column line and the bandlimited amplifier
 form a loop that drives the reset device's drain and holds the column on the 0.45 V
-reference. The loop keeps regulating while a 0.5 V/us ramp tapers the reset gate off, so the
-reset noise frozen on the photodiode is about half of kT/C of the node, with no lag.
+reference. A 6 fF metal capacitance from the drain line to the photodiode neutralises the
+reset device's channel charge. The loop keeps regulating while a 0.5 V/us ramp tapers the reset
+gate off, so the reset noise frozen on the photodiode is about 0.3 of kT/C of the node in rms,
+25 e- at 27 C, with no lag.
 
 Pins
 ----
@@ -41,9 +43,9 @@ Pins
    * - en
      - input
      - enable; low puts the column asleep and resets the sequencer asynchronously
-   * - wake, sel, pre, clear
+   * - wake, sel, pre, clear, loop
      - sequencer outputs
-     - bias and amplifier on, row select, precharge, ramp clear
+     - bias and amplifier on, row select, precharge, ramp clear, amplifier output switch
    * - shs, shr, ready
      - sequencer outputs
      - signal and reset sample strobes, column ready after wake-up
@@ -63,11 +65,13 @@ The times are at the 10 MHz clock.
      - sel
      - pre
      - clear
+     - loop
      - strobe
    * - signal sample
      - 4
      - 0.4
      - high
+     - low
      - low
      - low
      - shs for the first 3 cycles
@@ -77,12 +81,14 @@ The times are at the 10 MHz clock.
      - high
      - high
      - high
+     - high
      -
    * - settle
-     - 60
-     - 6.0
+     - 90
+     - 9.0
      - high
      - low
+     - high
      - high
      -
    * - ramp
@@ -91,11 +97,13 @@ The times are at the 10 MHz clock.
      - high
      - low
      - low
+     - high
      -
    * - reset sample
      - 2
      - 0.2
      - high
+     - low
      - low
      - low
      - shr for the first cycle
@@ -105,10 +113,12 @@ The times are at the 10 MHz clock.
      - low
      - low
      - low
+     - low
      -
 
-The row cycle is 227 cycles, 22.7 us. The integration length is the sequencer's parameter
-INTEGRATE_CYCLES.
+The row cycle is 257 cycles, 25.7 us. The integration length is the sequencer's parameter
+INTEGRATE_CYCLES. While loop is low the amplifier lets go of fb, which holds its reset level, so
+the neutralising capacitance moves no photodiode through the samples and the integration.
 
 Operating conditions
 --------------------
@@ -165,11 +175,11 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - limit
      - run
    * - reset level less 0.45 V, after a full-scale frame (mV)
-     - 1.73
-     - 1.96
-     - 14.1
+     - 0.71
+     - 3.40
+     - 10.5
      - 25
-     - M, DS
+     - M, T
    * - lag, after full scale against after dark (mV)
      - 0
      - 0
@@ -178,21 +188,33 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - M, T
    * - lag over 1000 random frames, worst step (mV)
      -
-     - 0.0001
+     - @DS:lag@
      -
      - 0.2
      - model, ``make model-lag``
    * - reset noise at pd, g0/10, 10 Hz to 100 MHz (uV rms)
-     - 169 (ff 85 C)
-     - 149
-     - 187 (ss 85 C)
+     - 96.4 (ff 85 C)
+     - 88.6
+     - 106 (ss 85 C)
      - 250 at 85 C
      - M at 85 C, T
+   * - reset noise as charge on the node (e- rms)
+     - 27.3 (ff 85 C)
+     - 24.96
+     - 29.8 (ss 85 C)
+     - 30 at 85 C, 25 at tt 27 C
+     - M
    * - loop phase margin at g0/10 (deg)
-     - 66.3
-     - 78.2
-     - 87.1
+     - 123
+     - 148
+     - 154
      - 50
+     - M, T
+   * - loop phase margin at g0, rg at 0 V (deg)
+     - 47.0 (ss 85 C)
+     - 86.9
+     - 129
+     - 45
      - M, T
    * - wake-up, en to ready (us)
      - 2.79
@@ -201,35 +223,35 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 3
      - M, T
    * - bias error after ready (%)
-     - 3.65
-     - 3.90
-     - 4.16
+     - 0.93
+     - 1.66
+     - 2.21 (tt -20 C)
      - 5
      - M, T
    * - active supply current (uA)
-     - 23.6 (tt -20 C)
+     - 23.8 (tt -20 C)
      - 26.7
-     - 30.4 (tt 85 C)
+     - 30.6 (tt 85 C)
      - 40 at tt
      - M, T
    * - power-down current (uA)
      -
      - 0.0004
-     - 0.002 (ff 85 C)
+     - 0.0017 (ff 85 C)
      - 0.5 at ff 85 C
      - M, T
    * - reset-level sigma over 20 seeds (mV)
-     - 2.26
-     - 2.53
-     - 2.87
+     - 1.65
+     - @DS:sigma@
+     - 1.79
      - 6
      - M, DS
    * - model less transistors, reset level (mV)
-     - 0.25
-     - 0.45
-     - 0.81
+     - 0.26
+     - 0.58
+     - 0.80
      - 4
-     - model and M, ``make model-lag``
+     - model and M, T
    * - bias start-up current (uA)
      - 1.53
      - 1.97
@@ -237,21 +259,21 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - at least 0.5
      - M, T
    * - photodiode swing of the full-scale frame (mV)
-     - 233
-     - 235
-     - 237
+     - 247
+     - 249
+     - 251
      - 225 to 275
-     - M, DS
+     - M, T
    * - follower gain between the samples
-     - 0.852
-     - 0.857
-     - 0.861
+     - 0.846
+     - 0.854
+     - 0.859
      - at least 0.8
-     - M, DS
+     - M, T
    * - ramp slope, 0.1 to 1.0 V (V/us)
-     - 0.335
+     - 0.334
      - 0.470
-     - 0.639
+     - 0.638
      - 0.325 to 0.675
      - M, T
    * - ramp reach to 1.6 V (us)
@@ -262,7 +284,7 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - M, T
    * - reset level less 0.45 V on the drawn column (mV)
      -
-     - 1.70
+     - 3.45
      -
      - 25
      - drawn column, ``signoff run signoff/kavel_reset_column.toml``
@@ -274,9 +296,9 @@ Noise in electrons
 ------------------
 
 The specification's noise figure of 250 uV is set against kT/C of the 20 fF photodiode, 497 uV
-at 85 C. While sel is high, the follower and the wiring add to the node. The noise bench
-measures the node, and its script converts the noise to electrons. These figures come from run M
-at 85 C.
+at 85 C. While sel is high, the follower, the wiring and the 6 fF neutralising capacitance add
+to the node. The noise bench measures the node, and its script converts the noise to electrons.
+These figures come from run M.
 
 .. list-table::
    :header-rows: 1
@@ -285,33 +307,42 @@ at 85 C.
      - ss 85 C
      - tt 85 C
      - ff 85 C
+     - tt 27 C
    * - photodiode node, sel high (fF)
-     - 39.1
-     - 39.4
-     - 39.7
+     - 44.8
+     - 45.1
+     - 45.4
+     - 45.1
    * - conversion gain at the column (uV/e-)
-     - 3.50
-     - 3.49
-     - 3.47
+     - 3.06
+     - 3.05
+     - 3.03
+     - 3.06
    * - reset noise (uV rms)
-     - 187
-     - 177
-     - 169
+     - 106
+     - 101
+     - 96.4
+     - 88.6
    * - reset noise (e- rms)
-     - 45.7
-     - 43.6
-     - 41.9
-   * - reset noise over kT/C of the node
-     - 0.53
-     - 0.50
-     - 0.48
+     - 29.8
+     - 28.3
+     - 27.3
+     - 24.96
+   * - reset noise over kT/C of the node, rms
+     - 0.32
+     - 0.30
+     - 0.29
+     - 0.29
    * - reset noise over the 497 uV of the specification
-     - 0.38
-     - 0.36
-     - 0.34
+     - 0.21
+     - 0.20
+     - 0.19
+     -
 
-The stretch goal of 170 uV is missed at ss and tt, 85 C. The reset device gives 142 uV of the
-187 uV at ss, 85 C.
+The stretch goal of 170 uV is met at every corner. At tt, 27 C the noise power is kT/11.7C of
+the node, against kT/18C and 15 e- on 25.3 fF in the reference (Low Noise Readout using Active
+Reset for CMOS APS, Measured Results). The parts of the noise are in the note on reset noise in
+charge.
 
 Sequencer
 ---------
@@ -327,16 +358,16 @@ Liberty. It routes with no DRC or antenna violation.
      - slow
      - fast
    * - worst setup slack (ns)
-     - 9.48
-     - 9.75
+     - 9.31
+     - 9.71
    * - worst hold slack (ns)
-     - 0.65
+     - 0.63
      - 0.16
    * - power, the flow's default activity (uW)
-     - 22.1
-     - 31.1
+     - 25.2
+     - 35.3
 
-It has 108 cells without fill and taps, on 1139 um^2. The worst setup path is the 10 ns bound
+It has 121 cells without fill and taps, on 1242 um^2. The worst setup path is the 10 ns bound
 on the asynchronous en. The power uses the flow's default switching activity, not the row
 cycle.
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, by reading only, against the specification and the
 locked limits. A second reading added three cases (S1 to S3), and the review of the first
-landing four more (L1 to L4). Each row gives the failing case, its severity, what was done and
+landing four more (L1 to L4). The review of the release added L5 to L8, and the review of the
+plan beyond it N1 to N5, of which N1 and N2 concern the noise step and stand here. Each row gives the failing case, its severity, what was done and
 the run that covers it. Results of R1 to R12 and S1 to S3 are from ``signoff sim`` runs of the
 schematic at the corners named, unless the row says otherwise.
 
@@ -171,3 +172,57 @@ schematic at the corners named, unless the row says otherwise.
        of loose kit devices and a 15 fF gate estimate.
      - every deck in benches/, simulated on the extracted blocks and column by the three
        configurations in signoff/.
+   * - L5
+     - ss, 85 C. The settle runs with rg at 0 V, where g0 is 185 nS and the loop's margin was
+       15.6 degrees, so the column rang for about 1 us after the loop closed. The locked row at
+       g0/10 did not show it.
+     - serious
+     - The loop bench also runs the loop at g0 with rg at 0 V and prints its margin, the reset
+       level and g0. Own row phase_margin_g0, at least 45 degrees at every point.
+     - loop bench in run M, six points: 47.0 degrees at ss, 85 C and 62 to 129 degrees elsewhere.
+       The locked margin at g0/10 is 123 to 154 degrees.
+   * - L6
+     - ss, 85 C. The bias, the sink, the follower and the colamp gave 122 of the 187 uV, as much
+       as the loop-suppressed reset device.
+     - serious
+     - The sink is degenerated, which halves its gm and with it the vbn noise that it passes.
+       The noise bench prints each block's part, and the budget is in the note on reset noise
+       in charge.
+     - noise bench in run M, ss, 85 C: bias 42.0, sink 22.6, follower 40.0, colamp 41.3 uV,
+       106 uV in all.
+   * - L7
+     - Every corner. The reset noise was 0.53 of the node's kT/C, 45.7 e- at ss, 85 C, and the
+       stretch of 170 uV was missed.
+     - minor
+     - Own rows noise_electrons (30 e- at 85 C) and noise_electrons_tt (25 e- at tt, 27 C) on the
+       noise bench's charge figure.
+     - noise bench in run M: 27.3 to 29.8 e- at 85 C, 25.0 e- at tt, 27 C, 106 uV at worst
+       against the stretch of 170 uV.
+   * - L8
+     - ss, 85 C. The reset device's channel charge splits between pd and fb, a right-half-plane
+       zero about twenty times the photodiode pole that capped L0 near 7.
+     - serious
+     - A 6 fF neutralising capacitance from fb to pd is drawn as metal in the pixel. fb is held
+       still outside the reset by an output switch that the sequencer's loop output drives, and
+       the precharge is released at a slope so that a bright pixel does not overshoot. L0 is
+       now 9.2 to 10.0.
+     - loop bench at g0 and g0/10 and noise bench in run M, six points, as in L5 and L7. lag
+       0 at every point and signal_pd_swing 247 to 251 mV in run M, lag 0.01 mV at worst at the
+       crossings (run by hand). The model bench fits the
+       capacitance as cn_ff.
+   * - N1
+     - ss, 85 C. A smaller follower at the same current raises its VGS and with it the reset
+       level, so g0 rises several times and the margin at g0/10 falls.
+     - high
+     - The follower is unchanged. The loop and noise benches print the reset level, g0 and the
+       node's capacitance.
+     - loop and noise benches in run M: g0 19 to 186 nS as at the release, node 44.8 to 45.4 fF.
+   * - N2
+     - Wake-up. A filter on vbn that still lets the bias settle within the wake removes only a
+       part of the bias noise, and a filter must not slow the wake-up.
+     - high
+     - No filter was drawn, because ideal filters on vbn and vbp lowered the noise by 3 % in a
+       probe on the schematic, the bias part being mostly flicker. The sink's degeneration
+       lowers the vbn part instead. With no filter there is no bypass to open. The array's
+       common noise is for the array step.
+     - wake bench in run M: wake_time 2.79 us and wake_bias 2.2 % at worst, read from ready on.

@@ -28,13 +28,13 @@ blocks at the array's edge, to the right.
      - size (um)
      - routing inside
    * - kr_pixel
-     - 18.85 x 15.15
+     - 18.85 x 16.27
      - li, met1, met2
    * - kr_load
      - 18.85 x 6.95
      - li, met1, met2
    * - kr_colamp
-     - 18.70 x 61.30
+     - 18.70 x 62.80
      - li, met1, met2; met3 and met4 only at the MIM and its tab
    * - kr_ramp
      - 24.85 x 33.53
@@ -69,17 +69,22 @@ Matching
 - Sink and vbn diode: XMsink is two fingers (W 2.5 um, L 2 um) on one diffusion, with col on the
   shared middle strip and both sources joined in met1 round the sink. XMnc in the bias is one
   finger of W 2 um, L 2 um, and the sink copies 2.5 of it. Both degenerations are built from one
-  res_high_po unit (W 0.35 um, 11 um long), two bodies for the load's XRs and five for XRnc, so
+  res_high_po unit (W 0.35 um, 9 um long), two bodies for the load's XRs and five for XRnc, so
   the heads keep the ratio as well. The extracted wiring from degen to vbn is 0.77 fF.
 - Guard rings: a p-tap ring on vss around the amplifier, the bias, the pixel and the load, and an
   n-tap in every nwell. Every diffusion lies within 15 um of a tap of the other type.
-- XRgain is ten res_high_po bodies of 16 um joined head to head, and Cbl a single 4 x 4 um MIM
+- XRgain is ten res_high_po bodies of 17.5 um joined head to head, and Cbl a single 4 x 4 um MIM
   over it. The MIM's top plate reaches fb through a met4 tab over the resistor.
 
-At ss, -20 C the extracted readout bench finds 3.52 uA in the sink at the bottom of the swing,
-against 3.68 uA on the schematic and the 3.5 uA lower limit of load_sink. Most of the loss comes
-from the split into fingers, because the models give two fingers of W 2.5 um about 4 % less
-current than the schematic's single device of W 5 um.
+With 11 um units the extracted readout bench found 3.52 uA in the sink at the bottom of the
+swing at ss, -20 C, against the 3.5 uA lower limit of load_sink. The kit's model of the drawn
+0.35 um bodies gives about 16 % more resistance than the generic res_high_po, and two fingers of
+W 2.5 um about 4 % less current than one device of W 5 um. With 9 um units and nf=2 in the
+schematic the sink keeps 3.59 uA there (run D).
+
+When XRgain grew from 160 to 175 um, Magic's LU.3 failed in kr_colamp: XMqr's drain lay over
+15 um from the tail's n-tap, which had moved up with the resistor. XMqr's well now has a tap of
+its own just below the device.
 
 Output switch
 -------------
@@ -152,10 +157,14 @@ outgrow the gap everything above them rises, so the pixel only grows in height.
      - 3.07
      - 2.74
      - 18.85 x 15.15
-   * - 14.3 (drawn)
+   * - 14.3
      - 4.99
      - 2.77
      - 18.85 x 15.15
+   * - 17.45 (drawn)
+     - 6.00
+     - 2.80
+     - 18.85 x 16.27
    * - 24.0
      - 7.97
      - 2.84

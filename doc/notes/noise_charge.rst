@@ -1,0 +1,231 @@
+Reset noise in charge
+=====================
+
+The release left 45.7 e- rms at ss, 85 C on a 39 fF node, 0.53 of the node's kT/C. These notes
+give the changes that bring it to 29.8 e- rms, the noise budget before and after, the trade
+between loop gain and the margin where the settle runs, and the failures met on the way. Every
+figure is from the extracted blocks unless it says otherwise. The figures of the final design
+are those of run M (``signoff run signoff/kavel_reset.toml``).
+
+The design
+----------
+
+The loop gain was held near 7 by the right-half-plane zero of the reset device's channel
+charge. That charge splits between pd and fb, so pd falls as fb rises, and the zero sits near
+twenty times the photodiode pole at any g. Raising the gain made the loop at g0 unstable.
+
+- **Neutralising capacitance.** The pixel draws 6.0 fF from fb to pd as met1 and met2 fingers
+  (``NEUTRALISING_LENGTH`` in ``layout/kr_pixel.py``, extracted value in the column 6.0 fF).
+  It cancels the zero, and beyond that it lets fb steer pd capacitively while the ramp turns
+  the reset device off. The capacitor has no device line in ``cells/kr_pixel.spice``, because
+  LVS refuses an ideal capacitor, so every bench runs on the extraction, which carries it.
+- **Output switch.** The capacitance couples every move of fb into pd. The amplifier now drives
+  fb through an LVT transmission gate that the sequencer's new ``loop`` output closes from the
+  start of the precharge to the end of the ramp. Through the samples and the integration fb
+  floats on the line and holds its reset level.
+- **Soft release of the precharge.** The precharge gate falls at a current-starved slope, so
+  Mpre lets go of fb over about a microsecond, and the settle phase is 90 cycles (9 us) in place
+  of 60 (see Lag after a bright frame, below).
+- **Gain.** The gain resistor is 175 um (about 165 kohm), which sets L0 at 9.2 to 10.0.
+- **Sink and vbn.** The sink has 18 um of res_high_po (about 21 kohm) in its source and is
+  W 5 um, L 2 um. The vbn diode is W 2 um, L 2 um with 45 um in its source, so the sink still
+  copies 2.5 units. The degeneration halves the sink's gm for its current, which cuts both its
+  own noise and the noise of vbn at the photodiode.
+
+The follower is unchanged, so the reset level and g0 (19 to 186 nS) are the release's. The
+node with sel high is 45.1 fF, the release's 39 fF with the neutralising capacitance on top.
+
+Noise budget
+------------
+
+Each part is the root sum of squares of the devices in that block, from the noise bench's post
+script. The release's figures are those of its review, the final ones are from run M.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part (uV rms at pd)
+     - release, ss 85 C
+     - final, ss 85 C
+     - final, tt 27 C
+   * - reset device
+     - 142
+     - 74.1
+     - 59.0
+   * - follower
+     - 58
+     - 40.0
+     - 34.3
+   * - row select
+     - 22, the rest of the pixel's 155
+     - 13.9
+     - 10.2
+   * - bias
+     - 74
+     - 42.0
+     - 35.7
+   * - sink
+     - 63
+     - 22.6
+     - 19.3
+   * - colamp
+     - 41
+     - 41.3
+     - 37.3
+   * - total
+     - 187
+     - 106.4
+     - 88.6
+   * - node with sel high (fF)
+     - 39.1
+     - 44.8
+     - 45.1
+   * - charge (e- rms)
+     - 45.7
+     - 29.8
+     - 25.0
+
+The reset device's share fell most, because the capacitive path corrects pd over the
+amplifier's bandwidth and not only over the photodiode pole's. The colamp's share did not fall,
+because its output noise now reaches pd through the neutralising capacitance too. The bias part
+is mostly flicker of the core that reaches the amplifier's tail on vbp, which no filter that
+fits the wake-up can remove (see Bias filters, below).
+
+Loop gain against the margin at g0
+----------------------------------
+
+The margin at g0, where the settle runs, binds the loop gain. The locked margin at g0/10 is
+above 120 degrees once the zero is neutralised. The release step is the column's move from the
+end of the settle to the reset sample, the mean over the sigma bench's 20 seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - L0
+     - margin at g0, ss 85 C (deg)
+     - margin at g0/10, worst (deg)
+     - noise, ss 85 C
+     - release step (mV)
+   * - release
+     - 7.2 to 7.6
+     - 15.6
+     - 66.3
+     - 187 uV, 45.7 e-
+     - 9.7 at tt 27 C
+   * - 6 fF, gain resistor 160 um
+     - 8.6 to 9.3
+     - 49.9
+     - 123.9
+     - 107.6 uV, 30.1 e-
+     - 4.6 to 6.7
+   * - 6 fF, gain resistor 175 um (final)
+     - 9.2 to 10.0
+     - 47.0
+     - 123.2
+     - 106.4 uV, 29.8 e-
+     - 4.5 to 6.5
+
+The release's step is from the Column loop note, the others from the sigma bench
+(``signoff sim signoff/kavel_reset.toml sigma``, run by hand for the 160 um design and in run M
+for the final one). The capacitance also halves the step, because it keeps control of pd after
+the reset device's channel has gone.
+
+Probe runs on a scratch copy of the schematic, with an ideal capacitor, show where the trade
+goes at ss, 85 C. These are not the project's figures.
+
+- Gain resistor 190 um with 6 fF: margin at g0 47 degrees on the schematic, which reads about
+  3 degrees above the extraction, so near 44 degrees there. The noise fell by 1.4 %.
+- 7 fF with a gain resistor of 190 um: margin 52 degrees, but the larger node takes back what the
+  lower voltage noise gives, 31.9 against 31.7 e- for 6 fF at 160 um.
+- A larger Cbl (up to 0.58 pF) lowers the colamp's share but raises the reset device's, and the
+  total rose from 108.6 to 110.4 uV.
+
+Rows missed on the way
+----------------------
+
+- Attempt 1, gain resistor 160 um (``signoff sim signoff/kavel_reset.toml loop noise``, all
+  points, run by hand): noise_electrons 30.11 e- at ss, 85 C and noise_electrons_tt 25.33 e-,
+  both missed. Margin at g0 49.9 degrees.
+- Attempt 2, gain resistor 175 um: 29.75 and 24.96 e-, both met, margin at g0 47.0 degrees
+  (run M). The margins to the limits are 0.8 % and 0.2 %.
+
+Failures met
+------------
+
+Lag after a bright frame
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: with the neutralising capacitance, lag at ff, -20 C was 7.0 mV on the schematic (lag
+  bench), with an overshoot of 149 mV after the bright frame. Without the capacitance the
+  overshoot was 209 mV and the lag 0.
+- Cause: at the end of the precharge fb snaps from 0 V to the top of its swing, which kicks pd
+  up through the capacitance while the reset device charges it hard, so a bright pixel
+  overshoots. The loop then holds pd at its level through the capacitance with fb far below
+  pd, and the excess charge drains only through the subthreshold reset device at its level,
+  about 0.6 nA at ff, -20 C. That takes longer than the 6 us settle.
+- Fix: the precharge gate falls at a current-starved slope (XMqr, XMqd, XMqs and a 25 um^2 gate
+  on preg in kr_colamp). With a 1 us RC on preg in a probe the lag was 0.005 mV. With XMqr at
+  L 8 um and the 60-cycle settle, the lag was 0.018 mV at ff, -20 C and under 0.001 mV at the
+  other locked points (run M of the 60-cycle design). A gate of W 4 um left 0.08 mV and W 6 um
+  0.17 mV at ff, -20 C on the schematic.
+- Seen next, at the crossings: 5.96 mV at ff with res and cap high, -20 C, where g0 is 14.9 nS
+  and the bias current is low (crossings run on the extraction). On the schematic no gate fitted
+  the 60-cycle settle there: W 4 um left 6.8 mV of overshoot still draining, W 5 um 6.0 mV of a
+  release too slow.
+- Fix: the settle phase is 90 cycles (SETTLE_CYCLES in rtl/kr_seq.sv), and XMqr is L 11.5 um,
+  which slows the release by the ratio that a 36 um^2 gate would have given. On the schematic
+  this left 0.01 mV at that crossing and 0 at tt, ss and ff, -20 C. The row cycle grows from
+  22.7 to 25.7 us, and the benches' light and windows moved with it. Run M gives 0 lag at every
+  locked point.
+
+Full-scale swing
+~~~~~~~~~~~~~~~~
+
+- Seen: signal_pd_swing fell to 204.5 to 207.7 mV, under its 225 mV.
+- Cause: the frame bench's light took 9.36 fC off the photodiode, which was 0.25 V on the
+  release's node but 0.21 V on the 45 fF node.
+- Fix: the light in the frame, lag and supply benches is 1.26 nA for 9 us (11.3 fC), so the
+  full-scale frame is 0.25 V again. This makes the lag bench's bright frame harder.
+
+Bias kicked through the sink's source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: wake_bias 5.56 % at tt, -20 C with the degenerated sink at W 10 um, L 4 um, all of it on
+  vbn (wake bench).
+- Cause: while no row is selected col sits at 0 V and the sink carries nothing. When sel first
+  rises, degen steps up by 0.1 V and couples into vbn through the sink's 230 fF of gate to
+  source. The degenerated diode also holds vbn with about four times its former impedance.
+- Fix: the sink and the vbn diode are L 2 um at the same W/L, which cuts the gate four times.
+  wake_bias is now 2.2 % at worst (run M). A vbn branch at twice the current only brought it to 3.7 to
+  4.5 % (schematic, run by hand).
+- The wake bench's vbn replica now carries the same degeneration as the unit, as it reads the
+  bias that the sink sees. Without it the schematic read 8.1 %.
+
+Sink headroom
+~~~~~~~~~~~~~
+
+- Seen: load_sink 3.516 uA at ss, -20 C against its 3.5 uA (run D's readout bench) with 22 um of
+  degeneration drawn. The kit's model of the drawn 0.35 um bodies gives 16 % more resistance
+  than the generic res_high_po, and two W 2.5 um fingers 4 % less current than one W 5 um
+  device.
+- Fix: 18 um of degeneration, and the sink's netlist has nf=2 as drawn.
+
+Not adopted
+-----------
+
+Bias filters
+~~~~~~~~~~~~
+
+A probe on the schematic at tt, 27 C put an ideal 1 Mohm on vbn and an ideal 10 Mohm with 10 pF
+on the amplifier's vbp. Together they lowered the noise from 90.9 to 88.3 uV, 3 %, because the
+bias part is mostly flicker below any corner that the wake-up allows. No filter was drawn, so
+the wake bench needs no bypass.
+
+A gain switched between the settle and the taper
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The margin at g0/10 is over 120 degrees, so the taper could carry a higher gain than the
+settle. The ramp starts at rg = 0 V, where g is still g0, so a gain switched at the end of the
+settle would run the loop at g0 with the higher gain for the first 0.3 us of the ramp. It was
+not built.

@@ -5,7 +5,10 @@ figure is photodiode reset noise well below kT/C with no added lag. During reset
 source follower, the column line and a bandlimited column amplifier form a loop that drives the
 drain of the PMOS reset device. The loop holds the photodiode at the level that puts the column on
 the 0.45 V reference, and it keeps regulating while a ramp tapers the reset gate off, so the switch
-noise that kT/C would freeze on the photodiode is divided by the loop gain.
+noise that kT/C would freeze on the photodiode is divided by the loop gain. A 6 fF metal
+capacitance from the drain line to the photodiode cancels the right-half-plane zero of the reset
+device's channel charge and keeps control of the photodiode as the device turns off. Outside the
+reset the amplifier lets go of the drain line, which holds its level.
 
 The column has five analog blocks, each a hand-written ngspice subcircuit in `cells/`, and a
 SystemVerilog sequencer in `rtl/` that runs inside the whole-column transient through d_cosim and
@@ -15,33 +18,36 @@ Verilator.
             vdd                                     vref 0.45 V
              |                                           |
    rg -------+--------------.                  +---------+---------+
-  kr_ramp    |              |                  |     kr_colamp     |<-- wake, pre
+  kr_ramp    |              |                  |     kr_colamp     |<-- wake, pre, loop
   (clear,  fb -[Mrst p]- pd -[Msf n]-[Msel n]--+--(-) 5T OTA, gain  |
-   wake)     |         |                        |   resistor, Cbl   |--> fb
-             |   20 fF + Iph (bench)            +-------------------+
+   wake)     |   |     |                        |   resistor, switch|--> fb
+             |   '-Cn--+  20 fF + Iph (bench)   +-------------------+
              '------------------------------------------------------- fb line
-                                     col --- kr_load (5 uA sink), 1 pF column wire
+                                     col --- kr_load (5 uA degenerated sink), 1 pF column wire
    kr_bias (beta multiplier, start-up) --> vbp, vbn
-   kr_seq (clk, en) --> wake sel pre clear shs shr ready
+   kr_seq (clk, en) --> wake sel pre clear loop shs shr ready
 ```
 
 | block | file | contents |
 |---|---|---|
-| kr_pixel | cells/kr_pixel.spice | PMOS reset device W 0.42 um L 4 um, LVT follower and row select, row-select buffer |
-| kr_colamp | cells/kr_colamp.spice | power-gated PMOS-input OTA, gain-setting res_high_po, cap_mim_m3_1 at the output, NMOS precharge switch |
+| kr_pixel | cells/kr_pixel.spice | PMOS reset device W 0.42 um L 4 um, 6 fF neutralising capacitance from fb to pd drawn as metal, LVT follower and row select, row-select buffer |
+| kr_colamp | cells/kr_colamp.spice | power-gated PMOS-input OTA, gain-setting res_high_po, LVT output switch closed by loop, cap_mim_m3_1 on fb, NMOS precharge switch released at a slope |
 | kr_ramp | cells/kr_ramp.spice | PMOS source into 1.07 pF MIM at 0.5 V/us, NMOS clear switch, PMOS hold switch |
-| kr_load | cells/kr_load.spice | one NMOS sink of 5 uA at L 4 um |
-| kr_bias | cells/kr_bias.spice | weak-inversion beta multiplier on res_high_po, start-up, power-down clamps |
+| kr_load | cells/kr_load.spice | one NMOS sink of 5 uA, W 5 um L 2 um, with about 21 kohm of res_high_po in its source |
+| kr_bias | cells/kr_bias.spice | weak-inversion beta multiplier on res_high_po, degenerated vbn diode, start-up, power-down clamps |
 | kr_column | cells/kr_column.spice | the five blocks, instances only |
 | kr_seq | rtl/kr_seq.sv | row sequencer, en low is its asynchronous reset |
+
+The neutralising capacitance has no device line in cells/kr_pixel.spice, because LVS refuses an
+ideal capacitor. Every bench runs on the extraction, which carries its drawn value.
 
 ## Results
 
 Every figure comes from one of three sign-off runs, as CI makes them:
 
-- run M, `signoff run signoff/kavel_reset.toml`: every locked row, simulated on the extracted
-  leaf blocks joined by the instance-only `cells/kr_column.spice`, with the model bench and the
-  sequencer's flow,
+- run M, `signoff run signoff/kavel_reset.toml`: every locked row and our own rows, simulated on
+  the extracted leaf blocks joined by the instance-only `cells/kr_column.spice`, with the model
+  bench and the sequencer's flow,
 - run D, `signoff run signoff/kavel_reset_drawn.toml`: DRC, LVS and extraction of each leaf block,
   and one row on each block alone, on its extraction,
 - run C, `signoff run signoff/kavel_reset_column.toml`: DRC, LVS and extraction of the whole drawn
@@ -55,49 +61,57 @@ figure, with the plots.
 
 | row | limit | worst | at | run, netlist |
 |---|---|---|---|---|
-| function_tt, column reset level from 0.45 V | 25 mV | 1.96 mV | tt 27 C | M, extracted blocks |
-| function_tt on the drawn column | 25 mV | 1.70 mV | tt 27 C | C, extracted column |
-| function | 25 mV | 14.1 mV | ff 85 C | M, extracted blocks |
+| function_tt, column reset level from 0.45 V | 25 mV | 3.40 mV | tt 27 C | M, extracted blocks |
+| function_tt on the drawn column | 25 mV | 3.45 mV | tt 27 C | C, extracted column |
+| function | 25 mV | 10.5 mV | ss -20 C | M, extracted blocks |
 | lag | 0.2 mV | 0 mV, below the bench's resolution of 0.001 mV | every point | M, extracted blocks |
-| noise at the photodiode, g0/10, 10 Hz to 100 MHz | 250 uV | 187 uV | ss 85 C | M, extracted blocks |
-| noise stretch (gates nothing) | 170 uV | 187 uV, missed | ss 85 C | M, extracted blocks |
-| phase margin at g0/10, 1 pF column | 50 deg | 66.3 deg | ss 85 C | M and D, extracted blocks |
+| noise at the photodiode, g0/10, 10 Hz to 100 MHz | 250 uV | 106 uV rms | ss 85 C | M, extracted blocks |
+| noise stretch (gates nothing) | 170 uV | 106 uV rms, met | ss 85 C | M, extracted blocks |
+| noise_electrons, reset noise in charge at 85 C (own row) | 30 e- rms | 29.8 e- rms | ss 85 C | M, extracted blocks |
+| noise_electrons_tt, reset noise in charge at tt 27 C (own row) | 25 e- rms | 24.96 e- rms | tt 27 C | M, extracted blocks |
+| phase margin at g0/10, 1 pF column | 50 deg | 123 deg | ss 85 C | M, extracted blocks |
+| phase_margin_g0, margin at g0 with rg at 0 V, where the settle runs (own row) | 45 deg | 47.0 deg | ss 85 C | M, extracted blocks |
 | wake time | 3 us | 2.79 us | every point | M, extracted blocks |
-| wake bias error | 5 % | 4.16 % | ss -20 C | M, extracted blocks |
-| active current | 40 uA | 30.4 uA | tt 85 C | M, extracted blocks |
-| power-down current | 0.5 uA | 0.002 uA | ff 85 C | M, extracted blocks |
-| reset-level sigma, 20 seeds | 6 mV | 2.86 mV | ss -20 C | M, extracted blocks |
+| wake bias error | 5 % | 2.21 % | tt -20 C | M, extracted blocks |
+| active current | 40 uA | 30.6 uA | tt 85 C | M, extracted blocks |
+| power-down current | 0.5 uA | 0.00167 uA | ff 85 C | M, extracted blocks |
+| reset-level sigma, 20 seeds | 6 mV | 1.79 mV | ss -20 C | M, extracted blocks |
 | bias start-up current | at least 0.5 uA | 1.53 uA | ss -20 C | M and D, extracted blocks |
-| model agreement, reset level of the model less the transistors | 4 mV | 0.81 mV | tt 85 C | M, Verilog-A model against extracted blocks |
+| model agreement, reset level of the model less the transistors | 4 mV | 0.795 mV | ff 85 C | M, Verilog-A model against extracted blocks |
 | sequencer bench failures | 0 | 0 | Icarus | M, RTL |
 | sequencer routing DRC and antenna violations | 0 | 0 | stock flow | M, routed sky130hd cells |
-| sequencer setup slack, 5 % derate | at least 0 ns | 9.48 ns | slow Liberty | M, routed sky130hd cells |
-| sequencer hold slack, 5 % derate | at least 0 ns | 0.16 ns | fast Liberty | M, routed sky130hd cells |
-| photodiode swing of the full-scale frame | 225 to 275 mV | 233 to 237 mV | own row | M, extracted blocks |
-| follower gain between the samples | at least 0.8 | 0.85 | own row | M, extracted blocks |
-| ramp slope | 0.325 to 0.675 V/us | 0.335 to 0.639 V/us | own row | M and D, extracted blocks |
+| sequencer setup slack, 5 % derate | at least 0 ns | 9.31 ns | slow Liberty | M, routed sky130hd cells |
+| sequencer hold slack, 5 % derate | at least 0 ns | 0.160 ns | fast Liberty | M, routed sky130hd cells |
+| photodiode swing of the full-scale frame | 225 to 275 mV | 247 to 251 mV | own row | M, extracted blocks |
+| follower gain between the samples | at least 0.8 | 0.846 | own row | M, extracted blocks |
+| ramp slope | 0.325 to 0.675 V/us | 0.334 to 0.638 V/us | own row | M and D, extracted blocks |
 | ramp reach to 1.6 V | 5.6 us | 4.95 us | own row | M, extracted blocks |
-| pixel follower gain into the load | at least 0.8 | 0.848 | own row | D, extracted blocks |
-| load sink current at the bottom of the swing | 3.5 to 8.5 uA | 3.83 to 6.61 uA | own row | D, extracted blocks |
+| pixel follower gain into the load | at least 0.8 | 0.842 | own row | D, extracted blocks |
+| load sink current at the bottom of the swing | 3.5 to 8.5 uA | 3.59 to 6.25 uA | own row | D, extracted blocks |
 
-The photodiode is a 20 fF bench capacitor, but the follower and the wiring add to it while sel is
-high. The noise bench measures the node and converts its figure to electrons. These figures are
-printed by run M and judged by no limit:
+The photodiode is a 20 fF bench capacitor, but the follower, the wiring and the neutralising
+capacitance add to it while sel is high. The noise bench measures the node and converts its
+figure to electrons. These figures are printed by run M and judged by no limit but the two rows
+in electrons:
 
-| figure (no row) | ss 85 C | ff 85 C | tt 85 C |
-|---|---|---|---|
-| photodiode node, sel high | 39.1 fF | 39.7 fF | 39.4 fF |
-| conversion gain at the column | 3.50 uV/e- | 3.47 uV/e- | 3.49 uV/e- |
-| reset noise | 187 uV, 45.7 e- rms | 169 uV, 41.9 e- rms | 177 uV, 43.6 e- rms |
-| reset noise over kT/C of the node | 0.53 | 0.48 | 0.50 |
+| figure (no row) | ss 85 C | ff 85 C | tt 85 C | tt 27 C |
+|---|---|---|---|---|
+| photodiode node, sel high | 44.8 fF | 45.4 fF | 45.1 fF | 45.1 fF |
+| conversion gain at the column | 3.06 uV/e- | 3.03 uV/e- | 3.05 uV/e- | 3.06 uV/e- |
+| reset noise | 106 uV, 29.8 e- rms | 96.4 uV, 27.3 e- rms | 101 uV, 28.3 e- rms | 88.6 uV, 24.96 e- rms |
+| reset noise over kT/C of the node, rms | 0.32 | 0.29 | 0.30 | 0.29 |
 
-The frame bench gives the same node as charge over swing, 39.4 to 40.1 fF. On the schematic the
-node was 37 fF; the pixel's own wiring adds the rest, so the full-scale frame now swings the
-photodiode by 233 to 237 mV rather than 250 mV.
+The reference (Low Noise Readout using Active Reset for CMOS APS, Measured Results) measured
+15 e- rms on a 25.3 fF photodiode, kT/18C. The column gives 24.96 e- rms at tt, 27 C on
+45.1 fF, kT/11.7C. Its noise in charge fell from 45.7 to 29.8 e- rms at ss, 85 C since the
+release. doc/notes/noise_charge.rst gives the budget part by part and the trade between the
+loop gain and the margin at g0.
 
-The lag bench prints both reset levels with the seven significant digits that ngspice's meas
-keeps, which sets its resolution. A run by hand with the settle phase cut to 2 cycles shows a
-lag of 34 to 94 mV at tt and ss, -20 and 27 C (Column loop, "Lag below the bench's resolution").
+The frame bench's light is 1.26 nA for 9 us, 11.3 fC, so that the full-scale frame takes 0.25 V
+off the 45 fF node. The lag bench prints both reset levels with the seven significant digits
+that ngspice's meas keeps, which sets its resolution. At the release, a run by hand with the
+settle phase cut to 2 cycles showed a lag of 34 to 94 mV at tt and ss, -20 and 27 C (Column
+loop, "Lag below the bench's resolution").
 
 ![Frame bench at three corners](doc/datasheet/frame_corners.png)
 
@@ -111,17 +125,22 @@ run's frame.txt.
 
 models/kr_column.va is a continuous-time Verilog-A model of the column. The model bench takes
 its parameters from block runs at the corner that it runs at, then resets the model and the
-transistor column side by side. The two agree on the reset level within 0.25 to 0.81 mV, and on
-the loop's phase margin within 0.3 degrees (run M). The long records run on the model.
-Over 1000 frames of random exposure, the reset level moves by 0.12 uV at most (`make
-model-lag`). Reset noise against the bandlimiting capacitance rises from 2 pF up in the
-model as in the transistors, and below 0.5 pF the model reads high (`make model-noise`). doc/notes/model.rst gives the model, its records and their commands.
+transistor column side by side. It fits the neutralising capacitance from the pixel, and the
+amplifier drives fb only while loop is high. The two agree on the reset level within
+0.263 to 0.795 mV (run M). At g0/10 the model's phase margin is within 1.5 degrees of
+the transistors'. At g0 it reads 4.5 to 8.1 degrees low, because the channel's share to fb is
+fitted at g0/10 (doc/notes/model.rst). The long records run on the model. Over 1000 frames of
+random exposure, the reset level moves by @lag_record@ at most (`make model-lag`). Reset noise
+against the bandlimiting capacitance is plotted in the datasheet from `make model-noise`, with
+the transistors at four of the same fb lines. doc/notes/model.rst gives the model, its records
+and their commands.
 
 ### Sequencer
 
 `make flow` takes rtl/kr_seq.sv through the stock OpenROAD flow on sky130hd at 10 MHz, with
-the slow and fast Liberty and a 5 % derate. The routed sequencer has 108 cells on 1139 um^2,
-with no violation, and 9.48 ns of setup slack and 0.16 ns of hold slack (run M).
+the slow and fast Liberty and a 5 % derate. The routed sequencer has 121 cells on 1242 um^2,
+with no violation, and 9.31 ns of setup slack and 0.160 ns of hold slack
+(run M).
 
 ### Layout
 
@@ -131,12 +150,12 @@ the array's edge. The figures are from run D, and from run C for the column.
 
 | block | width | area | wiring capacitance |
 |---|---|---|---|
-| kr_pixel | 18.85 um | 286 um^2 | 25.0 fF |
-| kr_load | 18.85 um | 178 um^2 | 5.2 fF |
-| kr_colamp | 18.70 um | 1090 um^2 | 131 fF |
+| kr_pixel | 18.85 um | 307 um^2 | 33.4 fF, of which 6.0 fF is the neutralising capacitance |
+| kr_load | 18.85 um | 131 um^2 | 6.7 fF |
+| kr_colamp | 18.70 um | 1174 um^2 | 164 fF |
 | kr_ramp | edge | 833 um^2 | 68.6 fF |
-| kr_bias | edge | 3211 um^2 | 233 fF |
-| kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | 536 fF |
+| kr_bias | edge | 3211 um^2 | 239 fF |
+| kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | 586 fF |
 
 ![Drawn column](doc/datasheet/layout.png)
 
@@ -152,13 +171,13 @@ must make a passing row fail.
 
 | fault | slip | caught by |
 |---|---|---|
-| no_gain_resistor | the amplifier's gain resistor left out of schematic and layout | phase_margin, run M |
+| no_gain_resistor | the amplifier's gain resistor left out of schematic and layout; the neutralised loop keeps its margin at g0/10 | phase_margin_g0, run M |
 | shs_strobe_overrun | the signal strobe decoded with <= in the sequencer | sequencer_bench, run M |
 | pair_order_slip | one finger of the input pair's lower row drawn as the other device | LVS, run D |
-| sink_width_slip | the column sink drawn and netlisted at W 0.5 um fingers; the model bench sees g0, the released charge and the offset move | load_sink, run D |
+| sink_width_slip | the column sink drawn and netlisted at W 0.42 um fingers in place of 2.5 um; at tt, 27 C the model bench sees g0 fall from 67.6 to 34.4 nS, the released charge from 0.46 to 0.35 fC and the offset from -9.0 to -5.7 mV (run by hand on a patched copy) | load_sink, run D |
 
-The last line of each of runs M, D and C is SIGNOFF PASS. The missed noise stretch gates
-nothing, and it stands in `signoff/pending`, which CI prints.
+The last line of each of runs M, D and C is SIGNOFF PASS. `signoff/pending`, which CI prints,
+lists the sixteen-column array and the column converter, which are not built yet.
 
 ## Tools
 
