@@ -188,7 +188,7 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - M, T
    * - lag over 1000 random frames, worst step (mV)
      -
-     - @DS:lag@
+     - 0.000026
      -
      - 0.2
      - model, ``make model-lag``
@@ -224,13 +224,13 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - M, T
    * - bias error after ready (%)
      - 0.93
-     - 1.66
+     - 1.61
      - 2.21 (tt -20 C)
      - 5
      - M, T
    * - active supply current (uA)
      - 23.8 (tt -20 C)
-     - 26.7
+     - 26.9
      - 30.6 (tt 85 C)
      - 40 at tt
      - M, T
@@ -242,7 +242,7 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - M, T
    * - reset-level sigma over 20 seeds (mV)
      - 1.65
-     - @DS:sigma@
+     - 1.70
      - 1.79
      - 6
      - M, DS
@@ -384,9 +384,9 @@ it back.
 
 .. image:: datasheet/noise_cbl.png
 
-Reset noise against the bandlimiting capacitance at ss, 85 C. The model reads 25 % high at
-0.12 pF and follows the transistors within 9 % from 0.5 pF up (Column model, "Reset noise
-against Cbl").
+Reset noise against the bandlimiting capacitance at ss, 85 C. The model follows the
+transistors within 12 % from 2 pF up, but reads 43 % high at the design's 0.5 pF line and twice
+the transistors' at 0.1 pF (Column model, "Reset noise against Cbl").
 
 .. image:: datasheet/lag_record.png
 

@@ -290,3 +290,110 @@ Every figure meets its locked limit on the drawn blocks. The ramp slope spans 0.
 0.630 V/us, 4.5 % above the lower limit and 6.7 % below the upper one, and the photodiode swing
 233 to 238 mV on the node of 39.4 to 40.2 fF. The noise stretch is still missed, at up to
 187 uV.
+
+Neutralising capacitance and degenerated sink
+---------------------------------------------
+
+The pixel, the amplifier, the load and the bias changed for the noise step (Reset noise in
+charge), and the sequencer's settle grew to 90 cycles. The crossings ran again on the extracted
+blocks, with the lag, wake and readout benches added to the configuration, because the soft
+release of the precharge, the sink's degeneration and the vbn diode depend on the bias current
+and the passives::
+
+    signoff sim signoff/crossings/kavel_reset_crossings.toml frame noise loop ramp startup \
+        lag wake readout --corner ss_vdd_high,ff_vdd_low,ss_rc_low,ff_rc_high \
+        --at temp=-20,85 -j 4 --out build/crossings/noise_step
+
+The limits are the locked rows' and our own rows' (phase_margin_g0 at least 45 degrees,
+noise_electrons at most 30 e- at 85 C, load_sink 3.5 to 8.5 uA). The -20 C charge figures are
+given for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - reset error (mV)
+     - lag (mV)
+     - margin at g0 (deg)
+     - g0 (nS)
+     - noise (uV, e- rms)
+     - wake bias (%)
+     - sink at the bottom (uA)
+   * - ss_vdd_high, -20 C
+     - 9.70
+     - 0
+     - 114.3
+     - 26.6
+     - 79.5, 22.2
+     - 3.33
+     - 3.67
+   * - ss_vdd_high, 85 C
+     - 0.17
+     - 0
+     - 63.6
+     - 115.6
+     - 100.6, 28.1
+     - 1.50
+     - 4.71
+   * - ff_vdd_low, -20 C
+     - 6.23
+     - 0
+     - 109.2
+     - 39.3
+     - 79.1, 22.5
+     - 1.35
+     - 4.82
+   * - ff_vdd_low, 85 C
+     - 5.40
+     - 0
+     - 59.5
+     - 162.5
+     - 101.1, 28.7
+     - 0.77
+     - 6.14
+   * - ss_rc_low, -20 C
+     - 7.89
+     - 0
+     - 92.1
+     - 68.3
+     - 82.5, 23.1
+     - 1.12
+     - 4.68
+   * - ss_rc_low, 85 C
+     - 3.70
+     - 0
+     - 46.7
+     - 241.8
+     - 107.1, 29.9
+     - 0.89
+     - 5.98
+   * - ff_rc_high, -20 C
+     - 8.32
+     - 0.006
+     - 129.9
+     - 14.9
+     - 72.7, 20.6
+     - 3.70
+     - 3.68
+   * - ff_rc_high, 85 C
+     - 1.67
+     - 0
+     - 80.4
+     - 70.3
+     - 95.6, 27.1
+     - 2.05
+     - 4.72
+
+Every figure meets its limit. The tight ones:
+
+- ss_rc_low, 85 C has the highest g0 (242 nS), so its margin at g0 is the least, 46.7 degrees,
+  and its noise the most, 29.9 e-. Both are within 1 % of those of the locked ss corner at
+  85 C.
+- ff_rc_high, -20 C has the lowest g0 (14.9 nS) and a low bias current, which slows both the
+  reset device and the soft release. It is the point that set the 90-cycle settle and XMqr's
+  L 11.5 um (Reset noise in charge, "Lag after a bright frame"). Its lag is 0.006 mV.
+- The photodiode swing is 246.5 to 250.7 mV, the follower gain 0.843 to 0.860, the phase margin
+  at g0/10 at least 122 degrees, the ramp slope 0.340 to 0.630 V/us with reach at most 4.75 us,
+  and the start-up current at least 1.52 uA.
+
+The supply, power-down, sigma, colamp and model benches were not run at the crossings.

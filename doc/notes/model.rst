@@ -77,9 +77,8 @@ most of its reset error. At tt, 27 C on the extracted blocks, fb steps up 4.7 mV
 falls in the transistors, and col follows by 0.54 mV through ``cn``, out of an error of
 0.59 mV. Just before the switch opens, model and transistors agree within 0.05 mV.
 
-Run by hand before CI:
-``signoff sim signoff/kavel_reset.toml model --corner CORNER -j 2 --out build/ds/model_CORNER``.
-The blocks were extracted.
+The figures below are from run M (``signoff run signoff/kavel_reset.toml``) on the extracted
+blocks.
 
 .. list-table::
    :header-rows: 1
@@ -92,58 +91,64 @@ The blocks were extracted.
      - ff -20 C
      - ff 85 C
    * - g0 (nS)
-     - 29.8
-     - 135
-     - 47.5
+     - 31.4
+     - 133
+     - 50.7
      - 185
-     - 19.4
-     - 98.8
+     - 20.1
+     - 96.6
    * - offset at the reset level (mV)
-     - -16.1
-     - -4.7
-     - -19.4
-     - -8.2
      - -12.8
-     - -0.9
+     - -3.7
+     - -15.4
+     - -6.4
+     - -10.2
+     - -0.6
    * - amplifier gain, bandwidth (MHz)
-     - 8.77, 4.49
-     - 8.71, 4.38
-     - 8.39, 3.99
-     - 8.50, 3.90
-     - 9.08, 5.19
-     - 8.87, 5.04
-   * - charge released, overlap (fC, fF)
-     - 0.32, 0.136
-     - 0.64, 0.137
-     - 0.40, 0.135
-     - 0.76, 0.136
-     - 0.26, 0.137
-     - 0.56, 0.138
-   * - phase margin, model and transistors (deg)
-     - 84.1, 84.3
-     - 70.5, 70.6
-     - 81.4, 81.6
-     - 66.2, 66.3
-     - 86.9, 87.1
-     - 73.9, 74.0
+     - 11.2, 3.33
+     - 10.9, 3.30
+     - 10.8, 2.91
+     - 10.7, 2.89
+     - 11.5, 3.91
+     - 11.1, 3.84
+   * - charge released (fC), cn (fF)
+     - 0.33, 6.00
+     - 0.64, 6.00
+     - 0.41, 6.00
+     - 0.75, 6.00
+     - 0.26, 6.00
+     - 0.55, 6.00
+   * - phase margin at g0/10, model and transistors (deg)
+     - 155.4, 154.0
+     - 133.5, 134.0
+     - 151.4, 151.7
+     - 122.5, 123.2
+     - 145.4, 144.4
+     - 143.0, 143.4
+   * - phase margin at g0, model and transistors (deg)
+     - 105.9, 112.2
+     - 55.8, 62.0
+     - 85.3, 93.3
+     - 42.4, 47.0
+     - 124.0, 128.6
+     - 71.2, 78.4
    * - step at release, model and transistors (mV)
-     - 11.5, 11.7
-     - 12.9, 13.7
-     - 11.9, 12.3
-     - 11.7, 12.1
-     - 10.8, 11.0
-     - 14.4, 15.0
+     - 4.2, 4.7
+     - 5.5, 6.2
+     - 4.7, 4.9
+     - 5.0, 5.7
+     - 3.8, 4.5
+     - 5.7, 6.5
    * - reset level, model less transistors (mV)
-     - 0.25
-     - 0.81
-     - 0.31
-     - 0.43
-     - 0.25
      - 0.51
+     - 0.77
+     - 0.26
+     - 0.71
+     - 0.66
+     - 0.80
 
-The model's release step is 0.2 to 0.8 mV short of the transistors' at every point. That is
-most of its error. These figures were taken before the output switch and the neutralising
-capacitance were added to the cells.
+The model's release step is 0.3 to 0.8 mV short of the transistors' at every point, and that is
+most of its error, the switch's charge included.
 
 Lag over 1000 frames
 --------------------
@@ -154,22 +159,24 @@ lengths. Each frame's exposure is drawn uniformly from dark to twice full scale,
 Each reset level is read on the falling edge of shr, and the record runs in stretches of 40
 rows, each starting from the state the previous one ended in.
 
-- Result: over 999 frame-to-frame steps the worst step is 0.12 uV and the spread 0.13 uV, against
-  the 0.2 mV limit. The slope against the previous exposure is -0.03 uV per full scale, at the
-  level of the simulator's tolerances.
+- Result: over 999 frame-to-frame steps the worst step is 0.026 uV and the spread 0.027 uV,
+  against the 0.2 mV limit. The slope against the previous exposure is 5e-5 uV per full scale,
+  at the level of the simulator's tolerances. The record follows the sequencer's 90-cycle
+  settle and drives loop from the precharge to the end of the ramp.
 - Failure case: the same record with the settle phase cut to 2 cycles
   (``python3 tools/model_records.py lag build/records/params_tt_27/params.json
-  build/records/lag_tt_27_settle2 --settle-cycles 2``) gives a worst step of 60.1 mV and 31.7
-  mV per full scale. The transistors' lag bench gave 34 to 94 mV with the same cut (Column loop,
-  "Lag below the bench's resolution"). The record therefore finds lag where there is some.
+  build/records/lag_tt_27_settle2 --settle-cycles 2``) gives a worst step of 52.6 mV and 16.5
+  mV per full scale. At the release the transistors' lag bench gave 34 to 94 mV with the same
+  cut (Column loop, "Lag below the bench's resolution"). The record therefore finds lag where
+  there is some.
 
 Reset noise against Cbl
 -----------------------
 
 ``make model-noise`` runs the model bench at ss, 85 C, the worst noise point, and then runs
 ``.noise`` on the model at the transistors' g0/10 bias point, for fb lines of 0.1 to 8 pF.
-Here Cbl is the fb line plus the amplifier's own 23 fF. ``make model-noise-check`` runs the
-transistors' noise bench at three of the same lines.
+Here Cbl is the fb line plus the amplifier's own 60 fF as the bench fits it with the switch
+closed. ``make model-noise-check`` runs the transistors' noise bench at four of the same lines.
 
 .. list-table::
    :header-rows: 1
@@ -180,69 +187,68 @@ transistors' noise bench at three of the same lines.
      - transistors (uV rms)
      - model against transistors
    * - 0.1
-     - 0.12
-     - 235.8
-     - 188.2
-     - +25 %
+     - 0.16
+     - 224.0
+     - 111.7
+     - +101 %
    * - 0.25
-     - 0.27
-     - 215.4
+     - 0.31
+     - 180.3
      -
      -
    * - 0.5, the design
-     - 0.52
-     - 203.4
-     - 187.2 (the noise row of CI)
-     - +9 %
+     - 0.56
+     - 152.4
+     - 106.4 (the noise row of CI)
+     - +43 %
    * - 1
-     - 1.02
-     - 197.6
+     - 1.06
+     - 134.5
      -
      -
    * - 2
-     - 2.02
-     - 199.4
-     - 201.0
-     - -1 %
+     - 2.06
+     - 128.0
+     - 114.0
+     - +12 %
    * - 4
-     - 4.02
-     - 209.3
+     - 4.06
+     - 132.6
      -
      -
    * - 8
-     - 8.02
-     - 226.3
-     - 237.9
-     - -5 %
+     - 8.06
+     - 147.9
+     - 145.5
+     - +2 %
 
-From 2 pF up both rise, because the amplifier's pole comes down towards the loop's crossover
-and the margin falls. Below 1 pF the model keeps rising as Cbl falls, while the transistors
-stay near 188 uV, so the model reads 9 % high at the design's 0.52 pF and 25 % high at
-0.12 pF. Its spectrum at
-the design's line follows the transistors' within 10 % up to 1 MHz but is 19 to 22 % high
-from 2 to 5 MHz. In the transistors, the drain-to-photodiode path has a further pole near
-11 MHz and a zero near 17 MHz, so the coupling through the gate charge falls above 10 MHz. The
-model has no such pair. The noise row is judged on the transistors, and the model's sweep is
-a guide to the trend only, which it gives above 0.5 pF.
+With the neutralising capacitance the model no longer follows the transistors below 2 pF. The
+transistors' noise is nearly flat from 0.1 to 2 pF, while the model's falls as Cbl grows, so it
+reads 43 % high at the design's line and twice the transistors' at 0.1 pF. The model carries
+the capacitance and the output switch, but its noise sources stand at the amplifier's input, and
+in the transistors the colamp's output noise also reaches pd through the capacitance. We have not
+established the cause further. Above 2 pF, where the amplifier's pole sets the band, both rise
+together. The noise rows are judged on the transistors, and the model's sweep is a guide to the
+trend above 2 pF only.
 
 Circuit fault that moves the model
 ----------------------------------
 
-``tests/faults/sink_width_slip.patch`` draws and netlists the column sink with fingers of W 0.5
-um instead of 5 um. The layout stays clean in DRC and LVS. The load_sink row of the drawn
-configuration catches it, and its [[fault]] entry is in ``signoff/kavel_reset_drawn.toml``.
+``tests/faults/sink_width_slip.patch`` draws and netlists the column sink with fingers of
+W 0.42 um instead of 2.5 um. The layout stays clean in DRC and LVS. The load_sink row of the
+drawn configuration catches it, and its [[fault]] entry is in ``signoff/kavel_reset_drawn.toml``.
 A copy with the patch applied and its layout redrawn was run by hand with
-``signoff sim signoff/kavel_reset.toml model --corner tt --at temp=27``, and the model bench
-saw the slip:
+``signoff sim signoff/kavel_reset.toml model --corner tt --at temp=27``, against the same run
+on the product, and the model bench saw the slip:
 
-- g0 went from 66.3 to 12.5 nS,
-- the released charge from 0.46 to 0.23 fC,
-- the offset from -11.3 to -1.3 mV,
-- and the model's phase margin from 78.4 to 89.4 degrees.
+- g0 went from 67.6 to 34.4 nS,
+- the released charge from 0.46 to 0.35 fC,
+- the offset from -9.0 to -5.7 mV,
+- and the model's phase margin at g0/10 from 148.1 to 158.4 degrees.
 
-The reset level still agreed within 0.2 mV, which is as it should be, because the model takes
-its parameters from the slipped blocks. The readout bench read a sink of 0.34 to 0.48 uA against
-the row's 3.5 to 8.5 uA.
+The reset level still agreed within 0.49 mV, as it should, because the model takes its
+parameters from the slipped blocks. In run D the readout bench read a sink of 1.22 to 2.58 uA
+against the row's 3.5 to 8.5 uA.
 
 Failures met while building the model
 -------------------------------------

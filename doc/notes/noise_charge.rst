@@ -175,7 +175,8 @@ Lag after a bright frame
   release too slow.
 - Fix: the settle phase is 90 cycles (SETTLE_CYCLES in rtl/kr_seq.sv), and XMqr is L 11.5 um,
   which slows the release by the ratio that a 36 um^2 gate would have given. On the schematic
-  this left 0.01 mV at that crossing and 0 at tt, ss and ff, -20 C. The row cycle grows from
+  this left 0.01 mV at that crossing and 0 at tt, ss and ff, -20 C. On the extraction the
+  crossing gives 0.006 mV (Crossings). The row cycle grows from
   22.7 to 25.7 us, and the benches' light and windows moved with it. Run M gives 0 lag at every
   locked point.
 

@@ -130,7 +130,7 @@ amplifier drives fb only while loop is high. The two agree on the reset level wi
 0.263 to 0.795 mV (run M). At g0/10 the model's phase margin is within 1.5 degrees of
 the transistors'. At g0 it reads 4.5 to 8.1 degrees low, because the channel's share to fb is
 fitted at g0/10 (doc/notes/model.rst). The long records run on the model. Over 1000 frames of
-random exposure, the reset level moves by @lag_record@ at most (`make model-lag`). Reset noise
+random exposure, the reset level moves by 0.026 uV at most (`make model-lag`). Reset noise
 against the bandlimiting capacitance is plotted in the datasheet from `make model-noise`, with
 the transistors at four of the same fb lines. doc/notes/model.rst gives the model, its records
 and their commands.
@@ -224,6 +224,7 @@ While designing, one bench runs at one corner with
 - doc/datasheet.rst is the column's datasheet.
 - doc/design_review.rst holds the review findings and the run that covers each.
 - doc/sizing.rst holds the gm/ID tables and the reset-device sweep.
-- doc/notes/ holds the design failures met so far, with cause and fix, the layout's floor plan
-  and matching, the runs at the crossings of supply and passives against the process, which
-  CI does not run, the Verilog-A model with its long records, and the sequencer's flow.
+- doc/notes/ holds the design failures met so far, with cause and fix, the noise budget in
+  charge with the trade between loop gain and the margin at g0, the layout's floor plan and
+  matching, the runs at the crossings of supply and passives against the process, which CI does
+  not run, the Verilog-A model with its long records, and the sequencer's flow.
