@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work, by reading only, against the specification and the
 locked limits. A second reading added three cases (S1 to S3), and the review of the first
 landing four more (L1 to L4). The review of the release added L5 to L8, and the review of the
-plan beyond it N1 to N5, of which N1 and N2 concern the noise step and stand here. Each row gives the failing case, its severity, what was done and
+plan beyond it N1 to N5. N1 and N2 concern the noise step. N3 to N5 concern the array and the
+converter, which are not built yet and stand in signoff/pending. Each row gives the failing case, its severity, what was done and
 the run that covers it. Results of R1 to R12 and S1 to S3 are from ``signoff sim`` runs of the
 schematic at the corners named, unless the row says otherwise.
 
@@ -226,3 +227,22 @@ schematic at the corners named, unless the row says otherwise.
        lowers the vbn part instead. With no filter there is no bypass to open. The array's
        common noise is for the array step.
      - wake bench in run M: wake_time 2.79 us and wake_bias 2.2 % at worst, read from ready on.
+   * - N3
+     - Ordinary operation of the converter. The row holds each level too briefly for a 12-bit
+       conversion, and kr_cds without wake or bias would run while the column sleeps.
+     - high
+     - kr_cds gets wake and vbp, the comparator is auto-zeroed on the signal sample, the counter
+       runs at 200 MHz and sel stays high through both conversions.
+     - none yet. The converter is not built and stands in signoff/pending.
+   * - N4
+     - ss, 1.7 V, -20 C. A converter ramp from vbp into a MIM runs at 0.68 of nominal, so the top
+       13 % of the column swing would read full scale.
+     - medium
+     - The converter ramp's current is set by a switched-capacitor resistor and mirrored.
+     - none yet. The converter is not built and stands in signoff/pending.
+   * - N5
+     - CI time. A 45 us array frame with its sequencer takes at least 32 minutes on one thread.
+     - medium
+     - CI runs one row cycle of the array at every corner, and the frame is a recorded make
+       target.
+     - none yet. The array is not built and stands in signoff/pending.
