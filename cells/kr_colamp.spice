@@ -46,7 +46,7 @@ XRgain out mir vss sky130_fd_pr__res_high_po w=0.35 l=175 $ 500 squares of 325 o
 * amplifier lets go of fb after the ramp and fb holds its reset level through the samples and
 * the integration. Both halves are LVT because fb sits near 1 V, where a standard pair barely
 * conducts at ss, 1.7 V, -20 C.
-XMon out loopg fb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm against the 150 kohm output, no added pole
+XMon out loopg fb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm against the 165 kohm output, no added pole
 XMop out loopb fb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shortest LVT pfet, carries the top of the fb range
 
 * BANDLIMIT AND PRECHARGE
