@@ -105,9 +105,9 @@ model-noise: $(RECORDS)/params_$(NOISE_CORNER)_$(NOISE_TEMP)/params.json
 	$(PYTHON) -B tools/model_records.py noise $< $(RECORDS)/noise_$(NOISE_CORNER)_$(NOISE_TEMP) \
 	    --line-pf $(NOISE_LINES)
 
-# the transistors' noise bench at a few of the same fb lines. The heavy lines miss the rows in
-# electrons, which makes signoff sim exit 1, so the target instead needs a noise figure for
-# every line.
+# the transistors' noise bench at a few of the same fb lines. Run at ss, 85 C, these lines miss
+# the rows in electrons, which makes signoff sim exit 1, so the target instead needs a noise
+# figure for every line.
 comma := ,
 model-noise-check:
 	signoff sim signoff/kavel_reset.toml noise --corner $(NOISE_CORNER) \

@@ -253,6 +253,11 @@ against the row's 3.5 to 8.5 uA.
 Failures met while building the model
 -------------------------------------
 
+- Seen: ``make datasheet-plots`` stopped at ``make model-noise-check`` once the rows in
+  electrons existed. Cause: the check runs the noise bench at ss, 85 C for every line, so the
+  tt row's 25 e- is judged there and missed, and the heavy lines miss the 30 e- row too.
+  ``signoff sim`` then exits 1. Fix: the target accepts that exit only when values.csv holds a
+  noise figure for every line it asked for, so a crash or a missing figure still fails.
 - Not-a-number at the first iteration. The control thresholds divided by V(vdd), which is 0
   when ngspice starts, and ngspice never recovered from the NaN. Fix: the supply level is held at
   0.5 V or more.

@@ -141,6 +141,40 @@ goes at ss, 85 C. These are not the project's figures.
 - A larger Cbl (up to 0.58 pF) lowers the colamp's share but raises the reset device's, and the
   total rose from 108.6 to 110.4 uV.
 
+Margin over the taper
+---------------------
+
+The ramp takes g from g0 down through g0/10 and on. A copy of the loop deck with its bias point
+at g0/3 and at g0/30, run by hand on the extracted blocks at 85 C
+(``signoff sim`` of build/work/taper/t.toml, not in CI), gives these margins in degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, 85 C
+     - g0 (run M)
+     - g0/3
+     - g0/10 (run M)
+     - g0/30
+   * - ss
+     - 47.0
+     - 85.7
+     - 123.2
+     - 146.5
+   * - tt
+     - 62.0
+     - 100.7
+     - 134.0
+     - 154.7
+   * - ff
+     - 78.4
+     - 115.0
+     - 143.4
+     - 163.1
+
+The margin rises steadily as g falls, so the settle at g0 is the worst case of the whole taper.
+The -20 C points, where g0 is three to nine times lower, were not run at g0/3 and g0/30.
+
 Rows missed on the way
 ----------------------
 
