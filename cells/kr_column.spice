@@ -1,7 +1,7 @@
-.subckt kr_column vref col fb rg pd wake sel pre clear loop vdd vss
+.subckt kr_column vref col fb rg pd wake sel pre clear loop clamp vdd vss
 Xbias wake vbp vbn vdd vss kr_bias
 Xramp rg clear wake vbp vdd vss kr_ramp
 Xpix fb pd rg sel col vdd vss kr_pixel
 Xload col vbn vss kr_load
-Xamp vref col fb wake pre loop vbp vdd vss kr_colamp
+Xamp vref col fb wake pre loop clamp vbp vdd vss kr_colamp
 .ends
