@@ -1,12 +1,13 @@
 // Row sequencer of the active-reset pixel column.
 module kr_seq #(
-    parameter int WAKE_CYCLES      = 25,
-    parameter int SIGNAL_CYCLES    = 4,
-    parameter int PRECHARGE_CYCLES = 5,
-    parameter int SETTLE_CYCLES    = 90,
-    parameter int RAMP_CYCLES      = 56,
-    parameter int RESET_CYCLES     = 2,
-    parameter int INTEGRATE_CYCLES = 100
+    parameter int WAKE_CYCLES       = 25,
+    parameter int SIGNAL_CYCLES     = 4,
+    parameter int PRECHARGE_CYCLES  = 5,
+    parameter int SETTLE_CYCLES     = 90,
+    parameter int RAMP_CYCLES       = 56,
+    parameter int RESET_CYCLES      = 2,
+    parameter int INTEGRATE_CYCLES  = 100,
+    parameter int CLAMP_LEAD_CYCLES = 10
 ) (
     input  logic clk,
     input  logic en,     // low is the asynchronous reset
@@ -14,10 +15,11 @@ module kr_seq #(
     output logic sel,
     output logic pre,
     output logic clear,
-    output logic loop,   // amplifier output switch, closed in precharge, settle and ramp
+    output logic loop,   // amplifier output switch, closed from the precharge to the clamp
     output logic shs,
     output logic shr,
-    output logic ready
+    output logic ready,
+    output logic clamp   // holds fb between resets, the complement of loop while awake
 );
 
   // COUNTER WIDTH
@@ -36,6 +38,10 @@ module kr_seq #(
     $error("kr_seq: every phase needs one cycle, and each sample phase two");
   end
 
+  if (CLAMP_LEAD_CYCLES < 1 || CLAMP_LEAD_CYCLES >= RAMP_CYCLES) begin : g_bad_clamp_lead
+    $error("kr_seq: CLAMP_LEAD_CYCLES must be at least 1 and below RAMP_CYCLES");
+  end
+
   typedef logic [COUNT_BITS-1:0] count_t;
 
   localparam count_t WAKE_LAST      = count_t'(WAKE_CYCLES - 1);
@@ -45,6 +51,7 @@ module kr_seq #(
   localparam count_t RAMP_LAST      = count_t'(RAMP_CYCLES - 1);
   localparam count_t RESET_LAST     = count_t'(RESET_CYCLES - 1);
   localparam count_t INTEGRATE_LAST = count_t'(INTEGRATE_CYCLES - 1);
+  localparam count_t CLAMP_FIRST    = count_t'(RAMP_CYCLES - CLAMP_LEAD_CYCLES);
 
   typedef enum logic [2:0] {
     ASLEEP        = 3'd0,
@@ -127,6 +134,7 @@ module kr_seq #(
 
   // OUTPUT DECODE
   logic wake_next, sel_next, pre_next, clear_next, loop_next, shs_next, shr_next, ready_next;
+  logic clamp_next;
 
   always_comb begin
     wake_next  = 1'b1;
@@ -137,14 +145,15 @@ module kr_seq #(
     shs_next   = 1'b0;
     shr_next   = 1'b0;
     ready_next = 1'b1;
+    clamp_next = 1'b1;
     case (phase_next)
       ASLEEP: begin
         wake_next  = 1'b0;
         pre_next   = 1'b1;
         ready_next = 1'b0;
+        clamp_next = 1'b0;
       end
       WAKING: begin
-        pre_next   = 1'b1;
         ready_next = 1'b0;
       end
       SIGNAL_SAMPLE: begin
@@ -156,15 +165,18 @@ module kr_seq #(
         pre_next   = 1'b1;
         clear_next = 1'b1;
         loop_next  = 1'b1;
+        clamp_next = 1'b0;
       end
       SETTLE: begin
         sel_next   = 1'b1;
         clear_next = 1'b1;
         loop_next  = 1'b1;
+        clamp_next = 1'b0;
       end
       RAMP: begin
-        sel_next  = 1'b1;
-        loop_next = 1'b1;
+        sel_next   = 1'b1;
+        loop_next  = count_next < CLAMP_FIRST;
+        clamp_next = !loop_next;
       end
       RESET_SAMPLE: begin
         sel_next = 1'b1;
@@ -185,6 +197,7 @@ module kr_seq #(
       shs   <= 1'b0;
       shr   <= 1'b0;
       ready <= 1'b0;
+      clamp <= 1'b0;
     end else begin
       wake  <= wake_next;
       sel   <= sel_next;
@@ -194,6 +207,7 @@ module kr_seq #(
       shs   <= shs_next;
       shr   <= shr_next;
       ready <= ready_next;
+      clamp <= clamp_next;
     end
   end
 

@@ -3,7 +3,7 @@ module kr_seq_cosim #(
     parameter int INTEGRATE_CYCLES = 100
 ) (
     input  logic [1:0] in,  // {en, clk}
-    output logic [7:0] out  // {loop, ready, shr, shs, clear, pre, sel, wake}
+    output logic [8:0] out  // {clamp, loop, ready, shr, shs, clear, pre, sel, wake}
 );
 
   kr_seq #(
@@ -18,7 +18,8 @@ module kr_seq_cosim #(
       .shs  (out[4]),
       .shr  (out[5]),
       .ready(out[6]),
-      .loop (out[7])
+      .loop (out[7]),
+      .clamp(out[8])
   );
 
 endmodule

@@ -2,15 +2,16 @@
 `timescale 1ns / 1ps
 
 module kr_seq_tb #(
-    parameter bit POWER_UP         = 1'b0,  // random power-up run, en high from time zero
-    parameter int WAKE_CYCLES      = 25,
-    parameter int SIGNAL_CYCLES    = 4,
-    parameter int PRECHARGE_CYCLES = 5,
-    parameter int SETTLE_CYCLES    = 90,
-    parameter int RAMP_CYCLES      = 56,
-    parameter int RESET_CYCLES     = 2,
-    parameter int INTEGRATE_CYCLES = 100,
-    parameter int ROWS             = 2
+    parameter bit POWER_UP          = 1'b0,  // random power-up run, en high from time zero
+    parameter int WAKE_CYCLES       = 25,
+    parameter int SIGNAL_CYCLES     = 4,
+    parameter int PRECHARGE_CYCLES  = 5,
+    parameter int SETTLE_CYCLES     = 90,
+    parameter int RAMP_CYCLES       = 56,
+    parameter int RESET_CYCLES      = 2,
+    parameter int INTEGRATE_CYCLES  = 100,
+    parameter int CLAMP_LEAD_CYCLES = 10,
+    parameter int ROWS              = 2
 );
 
   // BENCH CONSTANTS
@@ -18,28 +19,35 @@ module kr_seq_tb #(
   localparam int SAMPLE_CYCLES = SIGNAL_CYCLES + PRECHARGE_CYCLES + SETTLE_CYCLES +
                                  RAMP_CYCLES + RESET_CYCLES;
   localparam int ROW_CYCLES = SAMPLE_CYCLES + INTEGRATE_CYCLES;
+  localparam int LOOP_RAMP_CYCLES = RAMP_CYCLES - CLAMP_LEAD_CYCLES;
   localparam int LOCK_BOUND = SYNC_CYCLES + WAKE_CYCLES + ROW_CYCLES;
   localparam int MAX_EDGES = 16;
   localparam int MAX_REPORTS = 20;
 
-  // Output vector {loop, ready, shr, shs, clear, pre, sel, wake}
+  // Output vector {clamp, loop, ready, shr, shs, clear, pre, sel, wake}
   localparam int WAKE = 0, SEL = 1, PRE = 2, CLEAR = 3, SHS = 4, SHR = 5, READY = 6, LOOP = 7;
-  localparam int OUTS = 8;
-  localparam logic [7:0] ASLEEP_OUT    = 8'b0000_0100;
-  localparam logic [7:0] WAKE_OUT      = 8'b0000_0101;
-  localparam logic [7:0] SHS_OUT       = 8'b0101_0011;
-  localparam logic [7:0] SEL_OUT       = 8'b0100_0011;
-  localparam logic [7:0] PRECHARGE_OUT = 8'b1100_1111;
-  localparam logic [7:0] SETTLE_OUT    = 8'b1100_1011;
-  localparam logic [7:0] RAMP_OUT      = 8'b1100_0011;
-  localparam logic [7:0] SHR_OUT       = 8'b0110_0011;
-  localparam logic [7:0] INTEGRATE_OUT = 8'b0100_0001;
+  localparam int CLAMP = 8;
+  localparam int OUTS = 9;
+  localparam logic [8:0] ASLEEP_OUT    = 9'b0_0000_0100;
+  localparam logic [8:0] WAKE_OUT      = 9'b1_0000_0001;
+  localparam logic [8:0] SHS_OUT       = 9'b1_0101_0011;
+  localparam logic [8:0] SEL_OUT       = 9'b1_0100_0011;
+  localparam logic [8:0] PRECHARGE_OUT = 9'b0_1100_1111;
+  localparam logic [8:0] SETTLE_OUT    = 9'b0_1100_1011;
+  localparam logic [8:0] RAMP_OUT      = 9'b0_1100_0011;
+  localparam logic [8:0] SHR_OUT       = 9'b1_0110_0011;
+  localparam logic [8:0] INTEGRATE_OUT = 9'b1_0100_0001;
 
   logic clk = 1'b0;
   logic en;
-  logic wake, sel, pre, clear, loop, shs, shr, ready;
-  logic [7:0] outputs;
-  logic [7:0] previous;
+  logic wake, sel, pre, clear, loop, shs, shr, ready, clamp;
+  logic [8:0] outputs;
+  logic [8:0] previous;
+
+  // The clamped end of the ramp gives the same word as the last cycle of each
+  // sample phase (SEL_OUT). The power-up run tells them apart by the word
+  // before the run, which is 0 until a step is seen.
+  logic [8:0] run_from = '0;
 
   int failures = 0;
   int checks = 0;
@@ -55,7 +63,7 @@ module kr_seq_tb #(
   int rise_at[OUTS][MAX_EDGES];
   int fall_at[OUTS][MAX_EDGES];
 
-  assign outputs = {loop, ready, shr, shs, clear, pre, sel, wake};
+  assign outputs = {clamp, loop, ready, shr, shs, clear, pre, sel, wake};
 
   kr_seq #(
       .WAKE_CYCLES(WAKE_CYCLES),
@@ -64,7 +72,8 @@ module kr_seq_tb #(
       .SETTLE_CYCLES(SETTLE_CYCLES),
       .RAMP_CYCLES(RAMP_CYCLES),
       .RESET_CYCLES(RESET_CYCLES),
-      .INTEGRATE_CYCLES(INTEGRATE_CYCLES)
+      .INTEGRATE_CYCLES(INTEGRATE_CYCLES),
+      .CLAMP_LEAD_CYCLES(CLAMP_LEAD_CYCLES)
   ) dut (
       .clk,
       .en,
@@ -75,7 +84,8 @@ module kr_seq_tb #(
       .loop,
       .shs,
       .shr,
-      .ready
+      .ready,
+      .clamp
   );
 
   // Left at its own defaults, so that they can be checked against the phase table
@@ -89,7 +99,8 @@ module kr_seq_tb #(
       .loop(),
       .shs(),
       .shr(),
-      .ready()
+      .ready(),
+      .clamp()
   );
 
   always #50 clk = !clk;
@@ -100,56 +111,62 @@ module kr_seq_tb #(
   end
 
   // EXPECTED OUTPUTS
-  function automatic logic [7:0] row_out(int k);
+  function automatic logic [8:0] row_out(int k);
     if (k < SIGNAL_CYCLES) return k < SIGNAL_CYCLES - 1 ? SHS_OUT : SEL_OUT;
     k -= SIGNAL_CYCLES;
     if (k < PRECHARGE_CYCLES) return PRECHARGE_OUT;
     k -= PRECHARGE_CYCLES;
     if (k < SETTLE_CYCLES) return SETTLE_OUT;
     k -= SETTLE_CYCLES;
-    if (k < RAMP_CYCLES) return RAMP_OUT;
+    if (k < RAMP_CYCLES) return k < LOOP_RAMP_CYCLES ? RAMP_OUT : SEL_OUT;
     k -= RAMP_CYCLES;
     if (k < RESET_CYCLES) return k < RESET_CYCLES - 1 ? SHR_OUT : SEL_OUT;
     return INTEGRATE_OUT;
   endfunction
 
-  function automatic logic [7:0] expected_out(int n);
+  function automatic logic [8:0] expected_out(int n);
     if (n < SYNC_CYCLES) return ASLEEP_OUT;
     if (n < SYNC_CYCLES + WAKE_CYCLES) return WAKE_OUT;
     return row_out((n - SYNC_CYCLES - WAKE_CYCLES) % ROW_CYCLES);
   endfunction
 
-  function automatic bit legal_step(logic [7:0] from, logic [7:0] to);
+  function automatic bit legal_step(logic [8:0] preceding, logic [8:0] from, logic [8:0] to);
     case (from)
       ASLEEP_OUT:    return to == WAKE_OUT;
       WAKE_OUT:      return to == SHS_OUT;
       SHS_OUT:       return to == SEL_OUT;
-      SEL_OUT:       return to == PRECHARGE_OUT || to == INTEGRATE_OUT;
+      SEL_OUT:
+        case (preceding)
+          SHS_OUT:  return to == PRECHARGE_OUT;
+          RAMP_OUT: return to == SHR_OUT;
+          SHR_OUT:  return to == INTEGRATE_OUT;
+          default:  return to == PRECHARGE_OUT || to == SHR_OUT || to == INTEGRATE_OUT;
+        endcase
       PRECHARGE_OUT: return to == SETTLE_OUT;
       SETTLE_OUT:    return to == RAMP_OUT;
-      RAMP_OUT:      return to == SHR_OUT;
+      RAMP_OUT:      return to == SEL_OUT;
       SHR_OUT:       return to == SEL_OUT;
       INTEGRATE_OUT: return to == SHS_OUT;
       default:       return 1'b0;
     endcase
   endfunction
 
-  function automatic int longest_run(logic [7:0] value);
+  function automatic int longest_run(logic [8:0] preceding, logic [8:0] value);
     case (value)
       ASLEEP_OUT:    return SYNC_CYCLES - 1;
       WAKE_OUT:      return WAKE_CYCLES;
       SHS_OUT:       return SIGNAL_CYCLES - 1;
-      SEL_OUT:       return 1;
+      SEL_OUT:       return preceding == SHS_OUT || preceding == SHR_OUT ? 1 : CLAMP_LEAD_CYCLES;
       PRECHARGE_OUT: return PRECHARGE_CYCLES;
       SETTLE_OUT:    return SETTLE_CYCLES;
-      RAMP_OUT:      return RAMP_CYCLES;
+      RAMP_OUT:      return LOOP_RAMP_CYCLES;
       SHR_OUT:       return RESET_CYCLES - 1;
       INTEGRATE_OUT: return INTEGRATE_CYCLES;
       default:       return 0;
     endcase
   endfunction
 
-  function automatic bit legal_out(logic [7:0] value);
+  function automatic bit legal_out(logic [8:0] value);
     case (value)
       ASLEEP_OUT, WAKE_OUT, SHS_OUT, SEL_OUT, PRECHARGE_OUT, SETTLE_OUT, RAMP_OUT, SHR_OUT,
           INTEGRATE_OUT:
@@ -178,7 +195,7 @@ module kr_seq_tb #(
     end
   endtask
 
-  task automatic check_outputs(input string label, input logic [7:0] wanted);
+  task automatic check_outputs(input string label, input logic [8:0] wanted);
     checks++;
     if (outputs !== wanted) begin
       failures++;
@@ -210,13 +227,14 @@ module kr_seq_tb #(
         check($sformatf("legal outputs %b at cycle %0d", outputs, edges), legal_out(outputs));
         if (edges >= 2 && outputs != previous) begin
           check($sformatf("step %b to %b at cycle %0d", previous, outputs, edges),
-                legal_step(previous, outputs) || edges <= SYNC_CYCLES - 1 &&
+                legal_step(run_from, previous, outputs) || edges <= SYNC_CYCLES - 1 &&
                 outputs == ASLEEP_OUT);
+          run_from = previous;
         end
         run_length = outputs == previous ? run_length + 1 : 1;
         if (edges > 2)
           check($sformatf("run of %b at cycle %0d", outputs, edges),
-                run_length <= longest_run(outputs));
+                run_length <= longest_run(run_from, outputs));
       end
 
       for (int i = 0; i < OUTS; i++) begin
@@ -247,7 +265,7 @@ module kr_seq_tb #(
 
   // Drops en after a delay from the current time and checks the outputs
   // just before and just after, well ahead of the next clock edge.
-  task automatic sleep_after(input string label, input logic [7:0] wanted, input int delay);
+  task automatic sleep_after(input string label, input logic [8:0] wanted, input int delay);
     #(delay);
     check_outputs({label, " before en low"}, wanted);
     en = 1'b0;
@@ -264,8 +282,8 @@ module kr_seq_tb #(
     en = 1'b1;
   endtask
 
-  // The first fall of pre ends the wake phase, so precharge of row r ends at
-  // fall r + 1 of pre.
+  // pre falls and clamp rises as the wake phase starts, so precharge of row r
+  // ends at fall r + 1 of pre and the clamp of row r's ramp is rise r + 1.
   task automatic check_rows();
     int first;
     check_equal("wake rises", rises[WAKE] > 0 ? rise_at[WAKE][0] : -1, SYNC_CYCLES);
@@ -273,7 +291,12 @@ module kr_seq_tb #(
     check_equal("ready falls", falls[READY], 0);
     first = rise_at[READY][0];
     check_equal("first sel rise", rise_at[SEL][0], first);
-    check_equal("wake phase end of pre", fall_at[PRE][0], first);
+    check_equal("pre fall with wake", fall_at[PRE][0], rise_at[WAKE][0]);
+    check_equal("pre low from wake to precharge", rise_at[PRE][0] - fall_at[PRE][0],
+                WAKE_CYCLES + SIGNAL_CYCLES);
+    check_equal("clamp rise with wake", rise_at[CLAMP][0], rise_at[WAKE][0]);
+    check_equal("clamp from wake to precharge", fall_at[CLAMP][0] - rise_at[CLAMP][0],
+                WAKE_CYCLES + SIGNAL_CYCLES);
     for (int r = 0; r < ROWS; r++) begin
       check_equal($sformatf("row %0d sel width", r), fall_at[SEL][r] - rise_at[SEL][r],
                   SAMPLE_CYCLES);
@@ -297,9 +320,21 @@ module kr_seq_tb #(
       check_equal($sformatf("row %0d ramp", r), rise_at[SHR][r] - fall_at[CLEAR][r],
                   RAMP_CYCLES);
       check_equal($sformatf("row %0d loop width", r), fall_at[LOOP][r] - rise_at[LOOP][r],
-                  PRECHARGE_CYCLES + SETTLE_CYCLES + RAMP_CYCLES);
+                  PRECHARGE_CYCLES + SETTLE_CYCLES + RAMP_CYCLES - CLAMP_LEAD_CYCLES);
       check_equal($sformatf("row %0d loop fall to reset sample", r),
-                  rise_at[SHR][r] - fall_at[LOOP][r], 0);
+                  rise_at[SHR][r] - fall_at[LOOP][r], CLAMP_LEAD_CYCLES);
+      check_equal($sformatf("row %0d clamp fall with loop rise", r), fall_at[CLAMP][r],
+                  rise_at[LOOP][r]);
+      check_equal($sformatf("row %0d clamp fall with pre rise", r), fall_at[CLAMP][r],
+                  rise_at[PRE][r]);
+      check_equal($sformatf("row %0d clamp rise with loop fall", r), rise_at[CLAMP][r+1],
+                  fall_at[LOOP][r]);
+      check_equal($sformatf("row %0d clamp rise to reset sample", r),
+                  rise_at[SHR][r] - rise_at[CLAMP][r+1], CLAMP_LEAD_CYCLES);
+      if (r + 1 < ROWS)
+        check_equal($sformatf("row %0d clamp width", r),
+                    fall_at[CLAMP][r+1] - rise_at[CLAMP][r+1],
+                    CLAMP_LEAD_CYCLES + RESET_CYCLES + INTEGRATE_CYCLES + SIGNAL_CYCLES);
       check_equal($sformatf("row %0d shr width", r), fall_at[SHR][r] - rise_at[SHR][r],
                   RESET_CYCLES - 1);
       check_equal($sformatf("row %0d reset sample", r), fall_at[SEL][r] - rise_at[SHR][r],
@@ -317,6 +352,7 @@ module kr_seq_tb #(
     check_equal("default RAMP_CYCLES", spec_defaults.RAMP_CYCLES, 56);
     check_equal("default RESET_CYCLES", spec_defaults.RESET_CYCLES, 2);
     check_equal("default INTEGRATE_CYCLES", spec_defaults.INTEGRATE_CYCLES, 100);
+    check_equal("default CLAMP_LEAD_CYCLES", spec_defaults.CLAMP_LEAD_CYCLES, 10);
   endtask
 
   // DIRECTED RUN
@@ -334,7 +370,8 @@ module kr_seq_tb #(
     wake_now(30);
     wait_edges(SYNC_CYCLES + WAKE_CYCLES + ROWS * ROW_CYCLES + 2);
     if (rises[SEL] > ROWS && falls[SEL] >= ROWS && falls[PRE] > ROWS && rises[READY] > 0 &&
-        rises[WAKE] > 0 && rises[SHS] >= ROWS && rises[SHR] >= ROWS && falls[LOOP] >= ROWS)
+        rises[WAKE] > 0 && rises[SHS] >= ROWS && rises[SHR] >= ROWS && falls[LOOP] >= ROWS &&
+        rises[CLAMP] > ROWS && falls[CLAMP] >= ROWS)
       check_rows();
     else
       check("edges of every row recorded", 1'b0);
@@ -360,6 +397,11 @@ module kr_seq_tb #(
     wake_now(50);
     wait_edges(SYNC_CYCLES + WAKE_CYCLES + ROW_CYCLES);
     sleep_after("signal sample", SHS_OUT, 10);
+
+    // asynchronous sleep in the clamped end of the ramp
+    wake_now(80);
+    wait_edges(SYNC_CYCLES + WAKE_CYCLES + SAMPLE_CYCLES - RESET_CYCLES - 1);
+    sleep_after("clamped ramp", SEL_OUT, 35);
 
     // asynchronous sleep while shr is high
     wake_now(40);

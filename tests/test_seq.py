@@ -14,30 +14,44 @@ SHORT_LIBRARY = "build/seq/kr_seq_cosim_i20.so"
 POWER_UP_SEEDS = list(range(1, 17))
 LOCK_BOUND = 3 + 25 + 257  # synchroniser, wake and one row cycle
 
+# In long_ramp the clamp starts at ramp count 128, which needs the counter's top bit.
 ALTERNATE_LENGTHS = {
     "shortest": dict(WAKE_CYCLES=2, SIGNAL_CYCLES=2, PRECHARGE_CYCLES=1, SETTLE_CYCLES=1,
-                     RAMP_CYCLES=1, RESET_CYCLES=3, INTEGRATE_CYCLES=1, ROWS=3),
+                     RAMP_CYCLES=2, CLAMP_LEAD_CYCLES=1, RESET_CYCLES=3, INTEGRATE_CYCLES=1,
+                     ROWS=3),
     "long_ramp": dict(WAKE_CYCLES=7, SIGNAL_CYCLES=5, PRECHARGE_CYCLES=3, SETTLE_CYCLES=9,
-                      RAMP_CYCLES=130, RESET_CYCLES=4, INTEGRATE_CYCLES=20),
+                      RAMP_CYCLES=130, CLAMP_LEAD_CYCLES=2, RESET_CYCLES=4,
+                      INTEGRATE_CYCLES=20),
 }
 
 COSIM_FIGURES = ["measures_failed", "ready_us", "sel_width_us", "clear_width_us", "pre_width_ns",
                  "shs_to_clear_ns", "shr_to_sel_ns", "integrate_us", "sleep_sel_ns",
                  "sleep_pre_ns", "loop_width_us", "clear_to_loop_ns", "loop_to_shr_ns",
-                 "sleep_loop_ns"]
+                 "sleep_loop_ns", "wake_to_pre_ns", "pre_low_us", "wake_to_clamp_ns",
+                 "clamp_to_pre_ns", "clamp_to_loop_ns", "loop_to_clamp_ns", "clamp_to_shr_ns",
+                 "clamp_width_us"]
 
 # Edges are found at analog time steps, so a digital edge may land a few
-# tenths of a nanosecond late. loop is closed for precharge, settle and ramp,
-# 5 + 90 + 56 cycles, rising with clear and falling as shr rises.
+# tenths of a nanosecond late. loop is closed from the precharge to 10 cycles
+# before the end of the ramp, 5 + 90 + 46 cycles, and clamp is its complement
+# while awake. pre falls as the wake phase starts and stays low through the
+# wake and signal sample, 25 + 4 cycles.
 COSIM_EXPECTED = {
     "sel_width_us": (15.7, 0.002),
     "clear_width_us": (9.5, 0.002),
     "pre_width_ns": (500.0, 1.0),
     "shs_to_clear_ns": (100.0, 1.0),
     "shr_to_sel_ns": (100.0, 1.0),
-    "loop_width_us": (15.1, 0.002),
+    "loop_width_us": (14.1, 0.002),
     "clear_to_loop_ns": (0.0, 1.0),
-    "loop_to_shr_ns": (0.0, 1.0),
+    "loop_to_shr_ns": (1000.0, 1.0),
+    "wake_to_pre_ns": (0.0, 1.0),
+    "pre_low_us": (2.9, 0.002),
+    "wake_to_clamp_ns": (0.0, 1.0),
+    "clamp_to_pre_ns": (0.0, 1.0),
+    "clamp_to_loop_ns": (0.0, 1.0),
+    "loop_to_clamp_ns": (0.0, 1.0),
+    "clamp_to_shr_ns": (1000.0, 1.0),
 }
 
 
@@ -134,18 +148,28 @@ def test_icarus_bench(built):
     assert parse_count(bench_log, "checks") >= 1000, bench_log
 
 
+def compile_bench(lengths, program):
+    overrides = [f"-Pkr_seq_tb.{key}={value}" for key, value in lengths.items()]
+    return run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "kr_seq_tb", *overrides,
+                "-o", str(program), "rtl/kr_seq_tb.sv", "rtl/kr_seq.sv"], timeout=120)
+
+
 @pytest.mark.parametrize("name", sorted(ALTERNATE_LENGTHS))
 def test_icarus_bench_other_lengths(name, tmp_path):
-    overrides = [f"-Pkr_seq_tb.{key}={value}" for key, value in ALTERNATE_LENGTHS[name].items()]
     program = tmp_path / "kr_seq_tb.vvp"
-    status, log = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "kr_seq_tb",
-                       *overrides, "-o", str(program), "rtl/kr_seq_tb.sv", "rtl/kr_seq.sv"],
-                      timeout=120)
+    status, log = compile_bench(ALTERNATE_LENGTHS[name], program)
     assert status == 0, log
     status, log = run(["vvp", "-n", str(program)], timeout=300)
     assert status == 0, log
     assert parse_count(log, "failures") == 0, log
     assert parse_count(log, "checks") >= 100, log
+
+
+@pytest.mark.parametrize("lead", [0, 56])
+def test_clamp_lead_out_of_range_is_refused(lead, tmp_path):
+    status, log = compile_bench({"CLAMP_LEAD_CYCLES": lead}, tmp_path / "kr_seq_tb.vvp")
+    assert status != 0, log
+    assert "CLAMP_LEAD_CYCLES must be at least 1 and below RAMP_CYCLES" in log, log
 
 
 # RANDOM POWER-UP
@@ -194,6 +218,7 @@ def test_cosim_deck(built):
     figures, log = run_deck(COSIM_DECK)
     check_row(figures, log)
     assert abs(figures["integrate_us"] - 10.0) <= 0.002, log
+    assert abs(figures["clamp_width_us"] - 11.6) <= 0.002, log
 
     # en crosses mid-supply at 1.0505 us and the clock rises at 10 ns past each
     # 100 ns, so the wake phase starts at 1.31 us and ready follows 2.5 us later,
@@ -210,3 +235,4 @@ def test_cosim_short_integrate_library(built, tmp_path):
     figures, log = run_deck(deck)
     check_row(figures, log)
     assert abs(figures["integrate_us"] - 2.0) <= 0.002, log
+    assert abs(figures["clamp_width_us"] - 3.6) <= 0.002, log

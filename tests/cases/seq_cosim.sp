@@ -10,14 +10,15 @@ ven en 0 PWL(0 0 1.05u 0 1.051u {vdd} 35.05u {vdd} 35.051u 0)
 
 * SEQUENCER
 abridge_in [en clk] [en_d clk_d] bridge_in
-aseq [en_d clk_d] [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
-abridge_out [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
-+ [loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] bridge_out
+aseq [en_d clk_d] [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
+abridge_out [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
++ [clamp_o loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] bridge_out
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model kr_seq d_cosim simulation="build/seq/kr_seq_cosim.so"
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * OUTPUT LOADS
+rclamp clamp_o clamp 2k
 rloop loop_o loop 2k
 rready ready_o ready 2k
 rshr shr_o shr 2k
@@ -26,6 +27,7 @@ rclear clear_o clear 2k
 rpre pre_o pre 2k
 rsel sel_o sel 2k
 rwake wake_o wake 2k
+cclamp clamp 0 20f
 cloop loop 0 20f
 cready ready 0 20f
 cshr shr 0 20f
@@ -37,11 +39,12 @@ cwake wake 0 20f
 
 .control
 set num_threads=1
-save en ready sel clear pre shs shr loop
+save en wake ready sel clear pre shs shr loop clamp
 tran 1n 40u 0 10n
 
 * EDGES
 let t_en = -1
+let t_wake = -1
 let t_ready = -1
 let t_sel_rise = -1
 let t_sel_fall = -1
@@ -55,11 +58,17 @@ let t_shr_rise = -1
 let t_shr_fall = -1
 let t_loop_rise = -1
 let t_loop_fall = -1
+let t_pre_wake_fall = -1
+let t_clamp_rise = -1
+let t_clamp_fall = -1
+let t_clamp_rise2 = -1
+let t_clamp_fall2 = -1
 let t_sleep = -1
 let t_sleep_sel = -1
 let t_sleep_pre = -1
 let t_sleep_loop = -1
 meas tran t_en when v(en)=0.9 rise=1
+meas tran t_wake when v(wake)=0.9 rise=1
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_sel_rise when v(sel)=0.9 rise=1
 meas tran t_sel_fall when v(sel)=0.9 fall=1
@@ -73,6 +82,11 @@ meas tran t_shr_rise when v(shr)=0.9 rise=1
 meas tran t_shr_fall when v(shr)=0.9 fall=1
 meas tran t_loop_rise when v(loop)=0.9 rise=1
 meas tran t_loop_fall when v(loop)=0.9 fall=1
+meas tran t_pre_wake_fall when v(pre)=0.9 fall=1 td=$&t_en
+meas tran t_clamp_rise when v(clamp)=0.9 rise=1 td=$&t_en
+meas tran t_clamp_fall when v(clamp)=0.9 fall=1 td=$&t_en
+meas tran t_clamp_rise2 when v(clamp)=0.9 rise=2 td=$&t_en
+meas tran t_clamp_fall2 when v(clamp)=0.9 fall=2 td=$&t_en
 meas tran t_sleep when v(en)=0.9 fall=1
 meas tran t_sleep_sel when v(sel)=0.9 fall=1 td=$&t_sleep
 meas tran t_sleep_pre when v(pre)=0.9 rise=1 td=$&t_sleep
@@ -81,6 +95,9 @@ meas tran t_sleep_loop when v(loop)=0.9 fall=1 td=$&t_sleep
 * MEASURE CHECK
 let measures_failed = 0
 if t_en < 0
+  let measures_failed = measures_failed + 1
+end
+if t_wake < 0
   let measures_failed = measures_failed + 1
 end
 if t_ready < 0
@@ -122,6 +139,21 @@ end
 if t_loop_fall < 0
   let measures_failed = measures_failed + 1
 end
+if t_pre_wake_fall < 0
+  let measures_failed = measures_failed + 1
+end
+if t_clamp_rise < 0
+  let measures_failed = measures_failed + 1
+end
+if t_clamp_fall < 0
+  let measures_failed = measures_failed + 1
+end
+if t_clamp_rise2 < 0
+  let measures_failed = measures_failed + 1
+end
+if t_clamp_fall2 < 0
+  let measures_failed = measures_failed + 1
+end
 if t_sleep < 0
   let measures_failed = measures_failed + 1
 end
@@ -149,6 +181,14 @@ let loop_width_us = (t_loop_fall - t_loop_rise) / 1u
 let clear_to_loop_ns = (t_loop_rise - t_clear_rise) / 1n
 let loop_to_shr_ns = (t_shr_rise - t_loop_fall) / 1n
 let sleep_loop_ns = (t_sleep_loop - t_sleep) / 1n
+let wake_to_pre_ns = (t_pre_wake_fall - t_wake) / 1n
+let pre_low_us = (t_pre_rise - t_pre_wake_fall) / 1u
+let wake_to_clamp_ns = (t_clamp_rise - t_wake) / 1n
+let clamp_to_pre_ns = (t_pre_rise - t_clamp_fall) / 1n
+let clamp_to_loop_ns = (t_loop_rise - t_clamp_fall) / 1n
+let loop_to_clamp_ns = (t_clamp_rise2 - t_loop_fall) / 1n
+let clamp_to_shr_ns = (t_shr_rise - t_clamp_rise2) / 1n
+let clamp_width_us = (t_clamp_fall2 - t_clamp_rise2) / 1u
 echo "measures_failed = $&measures_failed"
 echo "ready_us = $&ready_us"
 echo "sel_width_us = $&sel_width_us"
@@ -163,5 +203,13 @@ echo "loop_width_us = $&loop_width_us"
 echo "clear_to_loop_ns = $&clear_to_loop_ns"
 echo "loop_to_shr_ns = $&loop_to_shr_ns"
 echo "sleep_loop_ns = $&sleep_loop_ns"
+echo "wake_to_pre_ns = $&wake_to_pre_ns"
+echo "pre_low_us = $&pre_low_us"
+echo "wake_to_clamp_ns = $&wake_to_clamp_ns"
+echo "clamp_to_pre_ns = $&clamp_to_pre_ns"
+echo "clamp_to_loop_ns = $&clamp_to_loop_ns"
+echo "loop_to_clamp_ns = $&loop_to_clamp_ns"
+echo "clamp_to_shr_ns = $&clamp_to_shr_ns"
+echo "clamp_width_us = $&clamp_width_us"
 .endc
 .end
