@@ -8,6 +8,7 @@ Rref vrefs vref 1k
 Vwake wake 0 {vdd}
 Vpre pre 0 0
 Vloop loop 0 {vdd}
+Vclamp clamp 0 0
 Xbias wake vbp vbn vdd 0 kr_bias
 
 * AMPLIFIER
@@ -15,7 +16,7 @@ Xbias wake vbp vbn vdd 0 kr_bias
 * input error that the loop must leave at that level
 Vcol col 0 0.45
 Vfb fb 0 1.0
-Xamp vref col fb wake pre loop vbp vdd 0 kr_colamp
+Xamp vref col fb wake pre loop clamp vbp vdd 0 kr_colamp
 
 .control
 set num_threads=1

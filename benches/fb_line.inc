@@ -5,8 +5,8 @@
 * load follows fb in transient as in .ac. The photodiode is held at a dark level for the
 * operating point by a 1 pS transconductance, which makes no noise and leaves it floating within
 * a row cycle (26 ms time constant).
-.subckt kr_fb_line fb vdd vss
-Cwire fb vss 0.5p
+.subckt kr_fb_line fb vdd vss wire=0.5p
+Cwire fb vss {wire}
 Ecopy fbcopy vss fb vss 1
 Vsense fbcopy fbrow 0
 Xrow fbrow pdrow vdd vss colrow vdd vss kr_pixel

@@ -14,9 +14,9 @@ Cen en 0 10f
 
 * SEQUENCER
 abridge_seq_in [en clk] [en_d clk_d] kr_seq_bridge_in
-aseq [en_d clk_d] [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
-abridge_seq_out [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
-+ [loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
+aseq [en_d clk_d] [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
+abridge_seq_out [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
++ [clamp_o loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
 .model kr_seq_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model kr_seq d_cosim simulation="$ROOT/build/seq/kr_seq_cosim.so"
 .model kr_seq_bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -25,6 +25,7 @@ Rsel sel_o sel 2k
 Rclr clear_o clear 2k
 Rpre pre_o pre 2k
 Rloop loop_o loop 2k
+Rclamp clamp_o clamp 2k
 Rshs shs_o shs 2k
 Rshr shr_o shr 2k
 Rrdy ready_o ready 2k
@@ -34,25 +35,26 @@ Crdy ready 0 20f
 
 * COLUMN
 .include $ROOT/cells/kr_column.spice
-Xcol vref col fb rg pd wake sel pre clear loop vdd 0 kr_column
+Xcol vref col fb rg pd wake sel pre clear loop clamp vdd 0 kr_column
 
 * ARRAY LOADS
-* lines of the undrawn array, which no extraction holds: column line, fb line to
-* the reset drains and rg row line
+* lines of the undrawn array, which no extraction holds: column line, the 500-row fb line
+* and rg row line
+.include $ROOT/benches/fb_line.inc
 Ccol col 0 1p
-Cfb fb 0 0.5p
+Xline fb vdd 0 kr_fb_line
 Crg rg 0 50f
 
 * PHOTODIODE
 * the light is on only during the first integration (pulsed light), 11.3 fC for 0.25 V on the
 * 45 fF that the node holds with sel high, neutralising capacitance included
 Cpd pd 0 20f
-Iph pd 0 pwl(0 0 20u 0 20.01u 1.26n 29u 1.26n 29.01u 0)
+Iph pd 0 pwl(0 0 26u 0 26.01u 1.26n 35u 1.26n 35.01u 0)
 
 .control
 set num_threads=1
 save v(pd) v(col) v(rg) v(sel) v(shs) v(shr) v(ready) v(en) @iph[current]
-tran 5n 45.8u 0 5n
+tran 5n 57.8u 0 5n
 
 * SAMPLES ON THE STROBES' FALLING EDGES
 meas tran t_shr1 when v(shr)=0.9 fall=1

@@ -8,6 +8,7 @@ Rref vrefs vref 1k
 Vwake wake 0 {vdd}
 Vpre pre 0 0
 Vloop loop 0 {vdd}
+Vclamp clamp 0 0
 Vsel sel 0 {vdd}
 Vrg rg 0 0
 
@@ -18,14 +19,15 @@ Xbias wake vbp vbn vdd 0 kr_bias
 Xpix fb pd rg sel colp vdd 0 kr_pixel
 Xload colp vbn 0 kr_load
 Vinj colo colp dc 0 ac 1
-Xamp vref colo fb wake pre loop vbp vdd 0 kr_colamp
+Xamp vref colo fb wake pre loop clamp vbp vdd 0 kr_colamp
 Cpd pd 0 20f
 
 * ARRAY LOADS
-* lines of the undrawn array, which no extraction holds: column line, fb line to
-* the reset drains and rg row line
+* lines of the undrawn array, which no extraction holds: column line, the 500-row fb line
+* and rg row line
+.include $ROOT/benches/fb_line.inc
 Ccol colp 0 1p
-Cfb fb 0 0.5p
+Xline fb vdd 0 kr_fb_line
 Crg rg 0 50f
 
 * CONDUCTANCE PROBE
@@ -66,6 +68,16 @@ let l0_g0 = 10^(l0_g0_db/20)
 echo "pm_g0_deg = $&pm_g0"
 echo "l0_g0 = $&l0_g0"
 echo "f_cross_g0_hz = $&f_cross_g0"
+
+* FB LINE LOAD
+* one other row's pixel as the line sees it, and the line with 0.5 pF of wire and drains
+let yrow = i(v.xline.vsense)/v(fb)
+let yrow_im = imag(yrow)
+meas ac crow_f find yrow_im at=100k
+let fb_pixel_load_ff = crow_f/(2*pi*100k)*1e15
+let fb_line_pf = 0.5 + 499*fb_pixel_load_ff*1e-3
+echo "fb_pixel_load_ff = $&fb_pixel_load_ff"
+echo "fb_line_pf = $&fb_line_pf"
 
 * BIAS POINT AT G0/10
 op

@@ -8,6 +8,7 @@ Rref vrefs vref 1k
 Vwake wake 0 {vdd}
 Vpre pre 0 0
 Vloop loop 0 {vdd}
+Vclamp clamp 0 0
 Vsel sel 0 {vdd}
 Vrg rg 0 0
 
@@ -18,15 +19,24 @@ Xbias wake vbp vbn vdd 0 kr_bias
 Xpix fb pd rg sel colp vdd 0 kr_pixel
 Xload colp vbn 0 kr_load
 Vinj colo colp dc 0 ac 1
-Xamp vref colo fb wake pre loop vbp vdd 0 kr_colamp
+Xamp vref colo fb wake pre loop clamp vbp vdd 0 kr_colamp
 Cpd pd 0 20f
 
+* CHARGE PROBE
+* q carries k V(fb), so v(pd,q) is the charge that the photodiode keeps over the node's
+* capacitance. Gkeep holds pd's charge for the operating point of the clamped run, where the
+* reset device is off, and makes no noise.
+Eq q 0 fb 0 0.137
+Vpdhold pdhold 0 1
+Gkeep pd 0 pd pdhold 1p
+
 * ARRAY LOADS
-* lines of the undrawn array, which no extraction holds: column line, fb line to
-* the reset drains and rg row line. The model's Cbl record sets cfb_line with --at.
+* lines of the undrawn array, which no extraction holds: column line, the 500-row fb line
+* and rg row line. The model's Cbl record sets the line's wire with --at cfb_line.
 .param cfb_line=0.5p
+.include $ROOT/benches/fb_line.inc
 Ccol colp 0 1p
-Cfb fb 0 {cfb_line}
+Xline fb vdd 0 kr_fb_line wire={cfb_line}
 Crg rg 0 50f
 
 * CONDUCTANCE PROBE
@@ -55,6 +65,7 @@ set num_threads=1
 
 * BIAS POINT AT G0/10
 op
+set vdd_s = "$&v(vdd)"
 let vpdm = v(pd) - 1m
 set vpd_s = "$&v(pd)"
 set vpdm_s = "$&vpdm"
@@ -88,17 +99,45 @@ alter @Vcpd[acmag] = 1
 ac lin 1 100k 100k
 let pd_cap = imag(-i(Vcpd))/(2*pi*frequency)
 let pd_cap_ff = real(pd_cap)*1e15
+let fb_pd_cap = imag(i(Vcfb))/(2*pi*frequency)
+let fb_pd_cap_ff = real(fb_pd_cap)*1e15
+let k_fb_pd = fb_pd_cap_ff/pd_cap_ff
 let col_gain = real(v(ccol))
 echo "pd_cap_ff = $&pd_cap_ff"
+echo "fb_pd_cap_ff = $&fb_pd_cap_ff"
+echo "k_fb_pd = $&k_fb_pd"
 echo "col_gain = $&col_gain"
+set k_s = "$&k_fb_pd"
 alter @Vcpd[acmag] = 0
 alter @Vinj[acmag] = 1
 
-* NOISE
-* ngspice devices are silent in transient, so this small-signal figure is the estimate
+* NOISE AT PD
+* ngspice devices are silent in transient, so these small-signal figures are estimates
 noise v(pd) Vinj dec 20 10 100meg 1
 let vn = onoise_total*1e6
 echo "vn_pd_uv = $&vn"
 print all
+
+* NOISE IN CHARGE
+alter @Eq[gain] = $k_s
+noise v(pd,q) Vinj dec 20 10 100meg 1
+let vq = onoise_total*1e6
+echo "vn_charge_uv = $&vq"
+echo "charge parts follow"
+print all
+
+* CLAMP NOISE
+* fb held by the clamp with the reset device off, reaching pd as k times itself
+alter Vloop dc = 0
+alter Vclamp dc = $vdd_s
+alter Vrg dc = $vdd_s
+alter Vpdhold dc = $pd_s
+op
+echo "fb_clamp_v = $&v(fb)"
+noise v(fb) Vinj dec 20 10 100meg
+let vfb = onoise_total*1e6
+let vclamp = vfb*$k_s
+echo "vn_fb_clamp_uv = $&vfb"
+echo "vn_clamp_pd_uv = $&vclamp"
 .endc
 .end

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vref vrefs 0 0.45
 Rref vrefs vref 1k
 Vclk clks 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
-Ven ens 0 pwl(0 0 1.05u 0 1.051u {vdd} 20.05u {vdd} 20.051u 0)
+Ven ens 0 pwl(0 0 1.05u 0 1.051u {vdd} 26.05u {vdd} 26.051u 0)
 Rclk clks clk 1k
 Ren ens en 1k
 Cclk clk 0 10f
@@ -16,9 +16,9 @@ Cen en 0 10f
 * the output bridges drive from ideal levels, so neither the sequencer nor the charging of the
 * control lines is in vdd
 abridge_seq_in [en clk] [en_d clk_d] kr_seq_bridge_in
-aseq [en_d clk_d] [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
-abridge_seq_out [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
-+ [loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
+aseq [en_d clk_d] [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
+abridge_seq_out [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
++ [clamp_o loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
 .model kr_seq_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model kr_seq d_cosim simulation="$ROOT/build/seq/kr_seq_cosim.so"
 .model kr_seq_bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -27,6 +27,7 @@ Rsel sel_o sel 2k
 Rclr clear_o clear 2k
 Rpre pre_o pre 2k
 Rloop loop_o loop 2k
+Rclamp clamp_o clamp 2k
 Rshs shs_o shs 2k
 Rshr shr_o shr 2k
 Rrdy ready_o ready 2k
@@ -47,13 +48,14 @@ Xbias wake vbp vbn vdd_bias 0 kr_bias
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 Xpix fb pd rg sel col vdd_pix 0 kr_pixel
 Xload col vbn load_vss kr_load
-Xamp vref col fb wake pre loop vbp vdd_amp 0 kr_colamp
+Xamp vref col fb wake pre loop clamp vbp vdd_amp 0 kr_colamp
 
 * ARRAY LOADS
-* lines of the undrawn array, which no extraction holds: column line, fb line to
-* the reset drains and rg row line
+* lines of the undrawn array, which no extraction holds: column line, the 500-row fb line
+* and rg row line
+.include $ROOT/benches/fb_line.inc
 Ccol col 0 1p
-Cfb fb 0 0.5p
+Xline fb vdd 0 kr_fb_line
 Crg rg 0 50f
 
 * PHOTODIODE, DARK
@@ -63,7 +65,7 @@ Iph pd 0 0
 .control
 set num_threads=1
 save v(en) v(shr) i(Vdd) i(Vbias_supply) i(Vamp_supply) i(Vramp_supply) i(Vpix_supply) i(Vload_return)
-tran 5n 27.05u 0 5n
+tran 5n 33.05u 0 5n
 
 * SENTINELS
 * a failed meas keeps the value it had, so every result starts out obviously wrong

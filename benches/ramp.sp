@@ -29,7 +29,7 @@ Crg rg 0 50f
 
 * BIAS USERS
 * The amplifier's tail is the other load on vbp; the pixel's load above is on vbn.
-Xamp vref amp_col amp_fb wake pre loop vbp vdd 0 kr_colamp
+Xamp vref amp_col amp_fb wake pre loop clamp vbp vdd 0 kr_colamp
 Vref vref_drive 0 0.45
 Rref vref_drive vref 1k
 Vamp_col amp_col_drive 0 0.45
@@ -40,6 +40,9 @@ Rpre pre_drive pre 2k
 * stands for the precharge, through the ramp
 Vloop loop_drive 0 pwl(0 0 4u 0 4.001u {vdd})
 Rloop loop_drive loop 2k
+* clamp as its complement while awake
+Vclamp clamp_drive 0 pwl(0 {vdd} 4u {vdd} 4.001u 0)
+Rclamp clamp_drive clamp 2k
 Cfb amp_fb 0 0.5p
 
 .control

@@ -17,14 +17,15 @@ Xbias wake vbp vbn vdd_bias 0 kr_bias
 
 * USERS
 * The amplifier's tail and the ramp load vbp, and the column load loads vbn.
-Xamp vref amp_col amp_fb wake pre loop vbp vdd 0 kr_colamp
+Xamp vref amp_col amp_fb wake pre loop wake vbp vdd 0 kr_colamp
 Vref vref_drive 0 0.45
 Rref vref_drive vref 1k
 Vamp_col amp_col_drive 0 0.45
 Ramp_col amp_col_drive amp_col 1k
 Vpre pre_drive 0 0
 Rpre pre_drive pre 2k
-* sel, pre and clear low while awake is the integrate phase, where the sequencer opens loop
+* sel, pre and clear low while awake is the integrate phase, where the sequencer opens loop and
+* holds clamp with wake
 Vloop loop_drive 0 0
 Rloop loop_drive loop 2k
 Cfb amp_fb 0 0.5p

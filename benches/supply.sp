@@ -16,9 +16,9 @@ Cen en 0 10f
 * the output bridges drive from ideal levels, so neither the sequencer nor the charging of the
 * control lines is in vdd
 abridge_seq_in [en clk] [en_d clk_d] kr_seq_bridge_in
-aseq [en_d clk_d] [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
-abridge_seq_out [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
-+ [loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
+aseq [en_d clk_d] [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
+abridge_seq_out [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
++ [clamp_o loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
 .model kr_seq_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model kr_seq d_cosim simulation="$ROOT/build/seq/kr_seq_cosim.so"
 .model kr_seq_bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -27,6 +27,7 @@ Rsel sel_o sel 2k
 Rclr clear_o clear 2k
 Rpre pre_o pre 2k
 Rloop loop_o loop 2k
+Rclamp clamp_o clamp 2k
 Rshs shs_o shs 2k
 Rshr shr_o shr 2k
 Rrdy ready_o ready 2k
@@ -47,24 +48,25 @@ Xbias wake vbp vbn vdd_bias 0 kr_bias
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 Xpix fb pd rg sel col vdd_pix 0 kr_pixel
 Xload col vbn load_vss kr_load
-Xamp vref col fb wake pre loop vbp vdd_amp 0 kr_colamp
+Xamp vref col fb wake pre loop clamp vbp vdd_amp 0 kr_colamp
 
 * ARRAY LOADS
-* lines of the undrawn array, which no extraction holds: column line, fb line to
-* the reset drains and rg row line
+* lines of the undrawn array, which no extraction holds: column line, the 500-row fb line
+* and rg row line
+.include $ROOT/benches/fb_line.inc
 Ccol col 0 1p
-Cfb fb 0 0.5p
+Xline fb vdd 0 kr_fb_line
 Crg rg 0 50f
 
 * PHOTODIODE
 * full-scale light in the first integration, so the measured row resets a bright pixel
 Cpd pd 0 20f
-Iph pd 0 pwl(0 0 20u 0 20.01u 1.26n 29u 1.26n 29.01u 0)
+Iph pd 0 pwl(0 0 26u 0 26.01u 1.26n 35u 1.26n 35.01u 0)
 
 .control
 set num_threads=1
 save v(sel) i(Vdd) i(Vbias_supply) i(Vamp_supply) i(Vramp_supply) i(Vpix_supply) i(Vload_return)
-tran 5n 56.5u 0 5n
+tran 5n 68.5u 0 5n
 
 * SENTINELS
 * a failed meas keeps the value it had, so every result starts out obviously wrong

@@ -15,9 +15,9 @@ Cen en 0 10f
 
 * SEQUENCER
 abridge_seq_in [en clk] [en_d clk_d] kr_seq_bridge_in
-aseq [en_d clk_d] [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
-abridge_seq_out [loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
-+ [loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
+aseq [en_d clk_d] [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
+abridge_seq_out [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
++ [clamp_o loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
 .model kr_seq_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model kr_seq d_cosim simulation="$ROOT/build/seq/kr_seq_cosim.so"
 .model kr_seq_bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -26,6 +26,7 @@ Rsel sel_o sel 2k
 Rclr clear_o clear 2k
 Rpre pre_o pre 2k
 Rloop loop_o loop 2k
+Rclamp clamp_o clamp 2k
 Rshs shs_o shs 2k
 Rshr shr_o shr 2k
 Rrdy ready_o ready 2k
@@ -46,13 +47,14 @@ Xbias wake vbp vbn vdd_bias 0 kr_bias
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 Xpix fb pd rg sel col vdd_pix 0 kr_pixel
 Xload col vbn load_vss kr_load
-Xamp vref col fb wake pre loop vbp vdd_amp 0 kr_colamp
+Xamp vref col fb wake pre loop clamp vbp vdd_amp 0 kr_colamp
 
 * ARRAY LOADS
-* lines of the undrawn array, which no extraction holds: column line, fb line to
-* the reset drains and rg row line
+* lines of the undrawn array, which no extraction holds: column line, the 500-row fb line
+* and rg row line
+.include $ROOT/benches/fb_line.inc
 Ccol col 0 1p
-Cfb fb 0 0.5p
+Xline fb vdd 0 kr_fb_line
 Crg rg 0 50f
 
 * PHOTODIODE, DARK

@@ -3,7 +3,7 @@ module kr_seq #(
     parameter int WAKE_CYCLES       = 25,
     parameter int SIGNAL_CYCLES     = 4,
     parameter int PRECHARGE_CYCLES  = 5,
-    parameter int SETTLE_CYCLES     = 90,
+    parameter int SETTLE_CYCLES     = 150,
     parameter int RAMP_CYCLES       = 56,
     parameter int RESET_CYCLES      = 2,
     parameter int INTEGRATE_CYCLES  = 100,

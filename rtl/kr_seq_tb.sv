@@ -6,7 +6,7 @@ module kr_seq_tb #(
     parameter int WAKE_CYCLES       = 25,
     parameter int SIGNAL_CYCLES     = 4,
     parameter int PRECHARGE_CYCLES  = 5,
-    parameter int SETTLE_CYCLES     = 90,
+    parameter int SETTLE_CYCLES     = 150,
     parameter int RAMP_CYCLES       = 56,
     parameter int RESET_CYCLES      = 2,
     parameter int INTEGRATE_CYCLES  = 100,
@@ -348,7 +348,7 @@ module kr_seq_tb #(
     check_equal("default WAKE_CYCLES", spec_defaults.WAKE_CYCLES, 25);
     check_equal("default SIGNAL_CYCLES", spec_defaults.SIGNAL_CYCLES, 4);
     check_equal("default PRECHARGE_CYCLES", spec_defaults.PRECHARGE_CYCLES, 5);
-    check_equal("default SETTLE_CYCLES", spec_defaults.SETTLE_CYCLES, 90);
+    check_equal("default SETTLE_CYCLES", spec_defaults.SETTLE_CYCLES, 150);
     check_equal("default RAMP_CYCLES", spec_defaults.RAMP_CYCLES, 56);
     check_equal("default RESET_CYCLES", spec_defaults.RESET_CYCLES, 2);
     check_equal("default INTEGRATE_CYCLES", spec_defaults.INTEGRATE_CYCLES, 100);

@@ -12,7 +12,7 @@ DEFAULT_LIBRARY = "build/seq/kr_seq_cosim.so"
 SHORT_LIBRARY = "build/seq/kr_seq_cosim_i20.so"
 
 POWER_UP_SEEDS = list(range(1, 17))
-LOCK_BOUND = 3 + 25 + 257  # synchroniser, wake and one row cycle
+LOCK_BOUND = 3 + 25 + 317  # synchroniser, wake and one row cycle
 
 # In long_ramp the clamp starts at ramp count 128, which needs the counter's top bit.
 ALTERNATE_LENGTHS = {
@@ -33,16 +33,16 @@ COSIM_FIGURES = ["measures_failed", "ready_us", "sel_width_us", "clear_width_us"
 
 # Edges are found at analog time steps, so a digital edge may land a few
 # tenths of a nanosecond late. loop is closed from the precharge to 10 cycles
-# before the end of the ramp, 5 + 90 + 46 cycles, and clamp is its complement
+# before the end of the ramp, 5 + 150 + 46 cycles, and clamp is its complement
 # while awake. pre falls as the wake phase starts and stays low through the
 # wake and signal sample, 25 + 4 cycles.
 COSIM_EXPECTED = {
-    "sel_width_us": (15.7, 0.002),
-    "clear_width_us": (9.5, 0.002),
+    "sel_width_us": (21.7, 0.002),
+    "clear_width_us": (15.5, 0.002),
     "pre_width_ns": (500.0, 1.0),
     "shs_to_clear_ns": (100.0, 1.0),
     "shr_to_sel_ns": (100.0, 1.0),
-    "loop_width_us": (14.1, 0.002),
+    "loop_width_us": (20.1, 0.002),
     "clear_to_loop_ns": (0.0, 1.0),
     "loop_to_shr_ns": (1000.0, 1.0),
     "wake_to_pre_ns": (0.0, 1.0),

@@ -3,7 +3,8 @@ import os
 import re
 import sys
 
-BLOCKS = {"xpix": "pixel", "xamp": "colamp", "xload": "load", "xbias": "bias"}
+BLOCKS = {"xpix": "pixel", "xamp": "colamp", "xload": "load", "xbias": "bias", "xline": "line"}
+CHARGE_MARK = "charge parts follow"
 OTHER = "bench"
 LINE = re.compile(r"^onoise_total[._](?P<device>\S+?)\s*=\s*(?P<value>\S+)\s*$")
 FIGURE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)\s*$")
@@ -64,11 +65,22 @@ def charge_figures(noise_uv, cap_ff, col_gain, temp_c):
     }
 
 
+def split_runs(text):
+    """Return the log before and after the deck's mark, which starts the charge run's parts."""
+    lines = text.splitlines()
+    marks = [index for index, line in enumerate(lines) if line.strip() == CHARGE_MARK]
+    if len(marks) != 1:
+        raise ValueError(f"expected one line {CHARGE_MARK!r}, found {len(marks)}")
+    return "\n".join(lines[:marks[0]]), "\n".join(lines[marks[0] + 1:])
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
-    parts = block_noise(text)
+    voltage_log, charge_log = split_runs(text)
+    parts = block_noise(voltage_log)
+    charge_parts = block_noise(charge_log)
 
     # TEMPERATURE
     # kT/C needs the run's temperature, which the deck cannot print.
@@ -80,12 +92,18 @@ def main():
     except ValueError:
         raise ValueError(f"bad SIGNOFF_TEMP: {temp!r}") from None
 
-    charge = charge_figures(bench_figure(text, "vn_pd_uv"), bench_figure(text, "pd_cap_ff"),
-                            bench_figure(text, "col_gain"), temp_c)
+    cap_ff = bench_figure(text, "pd_cap_ff")
+    col_gain = bench_figure(text, "col_gain")
+    voltage = charge_figures(bench_figure(text, "vn_pd_uv"), cap_ff, col_gain, temp_c)
+    charge = charge_figures(bench_figure(text, "vn_charge_uv"), cap_ff, col_gain, temp_c)
     for name, value in parts.items():
         print(f"vn_{name}_uv = {value:.4g}")
-    for name, value in charge.items():
+    for name, value in charge_parts.items():
+        print(f"vq_{name}_uv = {value:.4g}")
+    for name, value in voltage.items():
         print(f"{name} = {value:.4g}")
+    print(f"vn_charge_e = {charge['vn_pd_e']:.4g}")
+    print(f"charge_over_ktc = {charge['vn_over_ktc']:.4g}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ kr_seq co-simulation through d_cosim
 * flop at 0 and only a clock edge applies the asynchronous reset held from time zero.
 vdd vdd 0 {vdd}
 vclk clk 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
-ven en 0 PWL(0 0 1.05u 0 1.051u {vdd} 35.05u {vdd} 35.051u 0)
+ven en 0 PWL(0 0 1.05u 0 1.051u {vdd} 41.05u {vdd} 41.051u 0)
 
 * SEQUENCER
 abridge_in [en clk] [en_d clk_d] bridge_in
@@ -40,7 +40,7 @@ cwake wake 0 20f
 .control
 set num_threads=1
 save en wake ready sel clear pre shs shr loop clamp
-tran 1n 40u 0 10n
+tran 1n 46u 0 10n
 
 * EDGES
 let t_en = -1
