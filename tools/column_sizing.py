@@ -8,7 +8,8 @@ import gmid
 # name, device, L (um), source-body bias (V), drain current (A), drawn width (um)
 COLUMN = [
     ("kr_colamp XMin1/2", "pfet_01v8", 0.4, 0.0, 10e-6, 40.0),
-    ("kr_colamp XMm1/2", "nfet_01v8", 8.0, 0.0, 10e-6, 5.5),
+    ("kr_colamp XMm1/2", "nfet_01v8", 8.0, 0.0, 10e-6, 4.5),
+    ("kr_colamp XMrep", "nfet_01v8_lvt", 0.35, 0.45, 0.5e-6, 14.0),
     ("kr_colamp XMtail finger", "pfet_01v8", 2.0, 0.0, 2e-6, 4.0),
     ("kr_pixel XMsf", "nfet_01v8_lvt", 0.35, 0.45, 5e-6, 24.0),
     ("kr_load XMsink", "nfet_01v8", 2.0, 0.0, 5e-6, 5.0),
