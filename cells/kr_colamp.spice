@@ -55,7 +55,7 @@ XMsr inp clampg rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * REPLICA FOLLOWER
 * The replica runs at a sixth of the pixel follower's current density, so its VGS sits about
 * 60 mV under the follower's and select's drop, which is about the fall of fb over the ramp.
-XMrep vdd fb rep vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ density ratio sets the clamp level, area for a 2 mV sigma
+XMrep vdd fb rep vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=3.045 as=3.045 pd=28.58 ps=28.58 $ density ratio sets the clamp level, area for a 2 mV sigma
 XMrp rbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the W 4 um bias unit, 0.5 uA, off asleep with vbp at vdd
 XMrd rbias rbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
 XMrs rep rbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica sink, as XMrd

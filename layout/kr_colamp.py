@@ -24,6 +24,32 @@ class Transposed:
     cuts = shapes.Block.cuts
 
 
+class Mirrored:
+    """Draws into a block mirrored about y = axis, so a row can face the one below.
+
+    Boxes are returned in the unmirrored frame, in which the drawing functions
+    place the rest of a device.
+    """
+
+    def __init__(self, block, axis):
+        self.block = block
+        self.name = block.name
+        self.axis = axis
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.block.box(layer, x0, 2 * self.axis - y1, x1, 2 * self.axis - y0)
+        x0, x1 = sorted((shapes.snap(x0), shapes.snap(x1)))
+        y0, y1 = sorted((shapes.snap(y0), shapes.snap(y1)))
+        return (x0, y0, x1, y1)
+
+    def y(self, value):
+        return shapes.snap(2 * self.axis - value)
+
+    cuts = shapes.Block.cuts
+    via = shapes.Block.via
+    wire = shapes.Block.wire
+
+
 def column_row(block, x, y, kind, w, l, gates):
     """A transposed mos_row: diffusion from x to x + w, strips as horizontal met1."""
     row = shapes.mos_row(Transposed(block, x, y), 0, 0, kind, w, l, gates)
@@ -67,23 +93,26 @@ def draw_block():
 
     # FLOOR PLAN
     resistor_y = 1.2
-    gain_body = 17.5            # ten bodies in series make XRgain's 175 um
+    gain_body = 11.0            # ten bodies in series make XRgain's 110 um
     heads_y = resistor_y + 2.08 + gain_body
-    mirror_y = heads_y + 3.32
+    # The tail above the pair's right end must clear XMqr, which sets the pair's
+    # height. The mirror hangs below the pair, and the gap over the resistor stays open.
+    pair_y = 48.17
     dummy_l = 2.0
     dummy_len = shapes.row_width(1, dummy_l)
     main_len = shapes.row_width(2, 8.0)
-    mirror_main_y = mirror_y + dummy_len + 0.27
-    mirror_top_dummy_y = mirror_main_y + main_len + 0.27
-    mirror_top = mirror_top_dummy_y + dummy_len
-    pair_y = shapes.snap(mirror_top + 1.5)
+    mirror_top = shapes.snap(pair_y - 1.5)
+    mirror_top_dummy_y = shapes.snap(mirror_top - dummy_len)
+    mirror_main_y = shapes.snap(mirror_top_dummy_y - 0.27 - main_len)
+    mirror_y = shapes.snap(mirror_main_y - 0.27 - dummy_len)
     # The ring height is set so that its side cuts centre exactly on the 5 nm grid.
     height = shapes.snap(round(pair_y + 14.5, 2) + 0.005)
     port_y0, port_y1 = height - 1.1, height - 0.5
-    out_x, mir_x = 1.5, 2.0
-    fb_x = 12.4                 # fb rises between the pair's tap and the tail's
-    vref_x, col_x = 9.95, 10.75
+    out_x, mir_x = 1.5, 2.0     # fb runs up the left edge as the amplifier's output
+    fb_x = 12.4                 # and leaves between the pair's tap and the tail's
+    vref_x, col_x, inp_x = 9.95, 10.75, 11.95
     vss_x = 10.2
+    fb_stack_x = 12.6
 
     shapes.ring(block, LEFT + shapes.IMPLANT, shapes.IMPLANT, RIGHT - shapes.IMPLANT, height, "p")
 
@@ -95,31 +124,33 @@ def draw_block():
         block.box("met1", a[0], a[1], b[2], a[3])
     out_head = heads[0][1]
     mir_head = heads[-1][1]
-    out_route_y = heads_y + 0.72
+    out_route_y = heads_y + 1.02
     out_head_x = (out_head[0] + out_head[2]) / 2
     mir_head_x = (mir_head[0] + mir_head[2]) / 2
     block.via(out_head_x, out_route_y, "met1", "met2")
+    hline(block, "met2", out_x, out_head_x, out_route_y, 0.32)
     block.via(mir_head_x, heads_y + 1.52, "met1", "met2")
 
     # BANDLIMIT CAPACITOR
     # The plates leave through short tabs beside the capm, so no via2 sits under it.
-    # The top plate's tab runs over the resistor to fb at the output switch.
+    # The top plate's tab crosses it in met4, from fb at the left edge to Mpre's drain.
     bottom, top = shapes.mim(block, 3.5, 11.0, 4.0, 4.0)
     block.box("met3", 2.5, bottom[1], bottom[0], bottom[1] + 0.8)
     block.via(2.85, bottom[1] + 0.4, "met2", "met3")
     hline(block, "met2", 2.85, 0.98, bottom[1] + 0.4, 0.32)
     block.via(0.98, bottom[1] + 0.4, "met1", "met2")
     tab_y = 14.6
-    hline(block, "met4", top[2] - 0.2, fb_x, tab_y, 0.5)
-    block.via(fb_x, tab_y, "met2", "met4")
+    hline(block, "met4", out_x, fb_stack_x, tab_y, 0.5)
+    block.via(out_x, tab_y, "met2", "met4")
 
     # MIRROR
-    # Two columns of W 2.75 fingers in a cross (mir-A-vss-B-out, then out-B-vss-A-mir),
+    # Two columns of W 2.25 fingers in a cross (mir-A-vss-B-fb, then fb-B-vss-A-mir),
     # each capped by a shorted dummy on its own diffusion, because the mirror's
     # outer strips are drains and can't be shared with a dummy.
-    left_x, right_x = 2.0, 6.45
-    left = column_row(block, left_x, mirror_main_y, "n", 2.75, 8.0, ["top", "top"])
-    right = column_row(block, right_x, mirror_main_y, "n", 2.75, 8.0, ["bottom", "bottom"])
+    finger = 2.25
+    left_x, right_x = 2.0, 5.95
+    left = column_row(block, left_x, mirror_main_y, "n", finger, 8.0, ["top", "top"])
+    right = column_row(block, right_x, mirror_main_y, "n", finger, 8.0, ["bottom", "bottom"])
     y_a, y_b, y_c = (strip[0] for strip in left.strips)
     bar_x0, bar_x1 = left.bars["top"][0], right.bars["bottom"][2]
     block.box("met1", bar_x0, y_a - 0.115, bar_x1, y_c + 0.115)
@@ -132,7 +163,7 @@ def draw_block():
     block.via(out_x, y_c, "met1", "met2")
     block.via(7.8, y_a, "met1", "met2")
     hline(block, "met2", out_x, 7.8, y_a, 0.32)
-    vline(block, "met2", out_x, out_route_y, y_a, 0.32)
+    vline(block, "met2", out_x, tab_y, y_a, 0.32)
 
     block.via(3.4, y_b, "met1", "met2")
     block.via(7.8, y_b, "met1", "met2")
@@ -141,14 +172,14 @@ def draw_block():
     vline(block, "met1", vss_x, 0.2, mirror_top)
 
     for dummy_y in (mirror_y, mirror_top_dummy_y):
-        dummy = column_row(block, left_x, dummy_y, "n", 2.75, dummy_l, ["top"])
+        dummy = column_row(block, left_x, dummy_y, "n", finger, dummy_l, ["top"])
         for strip in dummy.strips:
             hline(block, "met1", LEFT + 0.1, dummy.bars["top"][2], strip[0])
-        dummy = column_row(block, right_x, dummy_y, "n", 2.75, dummy_l, ["bottom"])
+        dummy = column_row(block, right_x, dummy_y, "n", finger, dummy_l, ["bottom"])
         for strip in dummy.strips:
             hline(block, "met1", dummy.bars["bottom"][0], vss_x, strip[0])
 
-    # mir rises from the resistor beside the mirror, clear of the out crossing at y_a
+    # mir rises from the resistor beside the mirror, clear of the fb crossing at y_a
     mir_bar_x = (bar_x0 + bar_x1) / 2
     block.box("met1", right.strips[2][2] - 0.02, y_c - 0.115, mir_head_x + 0.16, y_c + 0.115)
     vline(block, "met2", mir_head_x, heads_y + 1.52, y_c, 0.32)
@@ -156,20 +187,22 @@ def draw_block():
 
     # nsdm fills the 0.27 um gaps to the dummies, which are under the 0.38 um implant spacing
     for column_x in (left_x, right_x):
-        block.box("nsdm", column_x - shapes.IMPLANT, mirror_y - shapes.IMPLANT, column_x + 2.75 + shapes.IMPLANT, mirror_top + shapes.IMPLANT)
+        block.box("nsdm", column_x - shapes.IMPLANT, mirror_y - shapes.IMPLANT, column_x + finger + shapes.IMPLANT, mirror_top + shapes.IMPLANT)
 
     # PRECHARGE SWITCH
     pre_row = shapes.mos_row(block, 10.85, 16.0, "n", 0.84, 0.15, ["bottom"])
     vss_strip, fb_strip = pre_row.strips
     block.box("met1", vss_x, 16.3, vss_strip[0] + 0.115, 16.6)
-    hline(block, "met1", fb_strip[0], fb_x, 16.5)
+    hline(block, "met1", fb_strip[0], fb_stack_x, 16.5)
+    block.via(fb_stack_x, 16.5, "met1", "met4")
+    vline(block, "met4", fb_stack_x, tab_y, 16.5, 0.5)
     pre_bar = pre_row.bars["bottom"]
     preg_gate = ((pre_bar[0] + pre_bar[2]) / 2, (pre_bar[1] + pre_bar[3]) / 2)
     block.via(*preg_gate, "met1", "met2")
 
     # INPUT PAIR
     # Two rows of ABBA units in a cross, a dummy tied to tail at each end.
-    # A (XMin1, vref) gates join at one bar and B (XMin2, col) at the other.
+    # A (XMin1, vref) gates join at one bar and B (XMin2, inp) at the other.
     pair_x = 2.3
     upper_y = pair_y + 7.0
     rows = []
@@ -185,12 +218,15 @@ def draw_block():
     block.box("nwell", 1.9, pair_y - 0.18, tap_x0 + shapes.TAP_WIDTH + 0.18, upper_y + 5.18)
 
     for row_y, order, row in rows:
-        drains = {"A": "mir", "B": "out"}
+        drains = {"A": "mir", "B": "fb"}
         nets = ["tail"] * 11
         for index in range(1, 9, 2):
             nets[index + 1] = drains[order[index]]
-        bus = {"tail": row_y + 0.8, "mir": row_y + 2.5, "out": row_y + 4.2}
-        ends = {"tail": [tap_x], "mir": [mir_x], "out": [out_x]}
+        bus = {"tail": row_y + 0.8, "mir": row_y + 2.5, "fb": row_y + 4.2}
+        ends = {"tail": [tap_x], "mir": [mir_x], "fb": [out_x]}
+        if row_y == upper_y:        # the upper fb bus reaches the port line
+            ends["fb"].append(fb_x)
+            block.via(fb_x, bus["fb"], "met1", "met2")
         for index, net in enumerate(nets):
             block.via(row.strips[index][0], bus[net], "met1", "met2")
             ends[net].append(row.strips[index][0])
@@ -198,7 +234,7 @@ def draw_block():
             hline(block, "met2", min(xs), max(xs), bus[net], 0.32)
         block.via(tap_x, bus["tail"], "met1", "met2")
         block.via(mir_x, bus["mir"], "met1", "met2")
-        block.via(out_x, bus["out"], "met1", "met2")
+        block.via(out_x, bus["fb"], "met1", "met2")
 
     lower, upper = rows[0][2], rows[1][2]
     vref_top, vref_bottom = upper.bars["top"], lower.bars["bottom"]
@@ -206,15 +242,14 @@ def draw_block():
     block.box("met1", vref_bottom[2] - 0.1, vref_bottom[1], vref_x + 0.115, vref_bottom[3])
     vline(block, "met1", vref_x, vref_bottom[1], port_y0 + 0.3)
 
-    col_join_x = (upper.bars["bottom"][0] + upper.bars["bottom"][2]) / 2
-    block.box("met1", col_join_x - 0.2, lower.bars["top"][1], col_join_x + 0.2, upper.bars["bottom"][3])
-    col_join_y = pair_y + 6.0
-    block.via(col_join_x, col_join_y, "met1", "met2")
-    hline(block, "met2", col_join_x, col_x, col_join_y, 0.32)
-    block.via(col_x, col_join_y, "met1", "met2")
-    vline(block, "met1", col_x, col_join_y, port_y0 + 0.3)
+    inp_join_x = (upper.bars["bottom"][0] + upper.bars["bottom"][2]) / 2
+    block.box("met1", inp_join_x - 0.2, lower.bars["top"][1], inp_join_x + 0.2, upper.bars["bottom"][3])
+    inp_join_y = pair_y + 6.0
+    block.via(inp_join_x, inp_join_y, "met1", "met2")
+    hline(block, "met2", inp_join_x, inp_x, inp_join_y, 0.32)
+    block.via(inp_x, inp_join_y, "met1", "met2")
 
-    # out and mir climb from the mirror in met2 over its dummies, then in met1 beside the pair
+    # fb and mir climb from the mirror in met2 over its dummies, then in met1 beside the pair
     step_y = mirror_top + 0.6
     vline(block, "met2", out_x, y_c, step_y, 0.32)
     block.via(out_x, step_y, "met1", "met2")
@@ -314,8 +349,8 @@ def draw_block():
     feed = column_row(block, tail_x + 4.0 - 0.42, 22.7, "p", 0.42, 11.5, ["top"])
     # The well is widened to the 0.84 um minimum and runs up into the tail's,
     # whose tap ties it to vdd.
-    # The tail's tap sits over 15 um from XMqr's drain once the gain resistor is 175 um,
-    # so the well gets a tap of its own just below the device.
+    # The tail's tap sits over 15 um from XMqr's drain, so the well gets a tap of
+    # its own just below the device.
     feed_tap_y = shapes.snap(feed.diff[1] - 0.3 - 0.42)
     shapes.tap(block, tail_x + 4.0 - 0.42, feed_tap_y, tail_x + 4.0, feed_tap_y + 0.42, "n")
     block.box("nwell", 17.27, feed_tap_y - 0.18, tail_x + 4.18, gate_y)
@@ -340,14 +375,13 @@ def draw_block():
     block.via(pregs_x, pregs_strip[0], "met1", "met2")
 
     # LOOP BUFFERS
-    # A second row above the first, with its own well rail, which the output
-    # switch's pfet shares.
+    # A second row above the first, with its own well rail, which the clamp
+    # buffers share from above.
     loop_n_y, loop_p_y = 7.0, 9.3
     loop_stage, loopb_stage = (buffer(block, x, loop_n_y, loop_p_y) for x in (11.2, 13.0))
     loop_rail_y0 = loop_p_y + 1.3
     shapes.tap(block, 11.0, loop_rail_y0, 15.8, loop_rail_y0 + shapes.TAP_WIDTH, "n")
     block.via(vdd_x, loop_rail_y0 + shapes.TAP_WIDTH / 2, "met1", "met2")
-    block.box("nwell", 10.82, loop_p_y - 0.4, 15.98, loop_rail_y0 + shapes.TAP_WIDTH + 0.18)
     sources = [stage["nrow"].strips[0] for stage in (loop_stage, loopb_stage)]
     block.box("met1", sources[0][0] - 0.115, 0.2, sources[0][0] + 0.115, sources[0][1] + 0.05)
     hline(block, "met1", sources[0][0], sources[1][0], loop_n_y - 0.35)
@@ -355,55 +389,114 @@ def draw_block():
     for stage in (loop_stage, loopb_stage):
         source = stage["prow"].strips[0]
         block.box("met1", source[0] - 0.115, source[2] - 0.05, source[0] + 0.115, loop_rail_y0 + 0.2)
-
-    # OUTPUT SWITCH
-    # XMop's two fingers sit over the rail in the buffers' well, XMon's one above
-    # them, under one LVTN. Strips reach out on the left, and fb leaves through
-    # their middle.
-    switch_x = 11.45
-    switch_p = column_row(block, switch_x, 11.3, "plvt", 2.0, 0.35, ["top", "top"])
-    switch_n = column_row(block, switch_x, 13.4, "nlvt", 2.0, 0.15, ["top"])
-    block.box("nwell", switch_x - 0.18, loop_rail_y0, switch_x + 2.18, switch_p.diff[3] + 0.18)
-    block.box("lvtn", switch_x - 0.18, 11.12, switch_x + 2.18, 14.31)
-    switch_out_x = 10.66
-    outs = [switch_p.strips[0], switch_p.strips[2], switch_n.strips[0]]
-    for y, _, _ in outs:
-        hline(block, "met1", switch_out_x, switch_x, y)
-        block.via(switch_out_x, y, "met1", "met2")
-    vline(block, "met2", switch_out_x, outs[0][0], out_route_y, 0.32)
-    hline(block, "met2", out_x, switch_out_x, out_route_y, 0.32)
-    for y, _, _ in (switch_p.strips[1], switch_n.strips[1]):
-        block.via(fb_x, y, "met1", "met2")
-    fb_step_y = 15.0
-    vline(block, "met2", fb_x, switch_p.strips[1][0], fb_step_y, 0.32)
-    block.via(fb_x, fb_step_y, "met1", "met2")
-    vline(block, "met1", fb_x, fb_step_y, port_y0 + 0.3)
-
-    # loopb feeds the second stage and XMop, loopg comes round the right to XMon
-    stage_x, _, stage_y = loop_stage["output"]
+    stage_x, _, _ = loop_stage["output"]
     in_x, in_y = loopb_stage["input"]
     hline(block, "met2", stage_x, in_x, in_y, 0.32)
-    bar = switch_p.bars["top"]
-    gate = ((bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
-    block.via(*gate, "met1", "met2")
-    turn_y = loop_rail_y0 + 0.5
-    vline(block, "met2", stage_x, stage_y, turn_y, 0.32)
-    hline(block, "met2", stage_x, gate[0], turn_y, 0.32)
-    vline(block, "met2", gate[0], turn_y, gate[1], 0.32)
-    stage_x, _, stage_y = loopb_stage["output"]
-    bar = switch_n.bars["top"]
-    gate = ((bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
-    block.via(*gate, "met1", "met2")
-    side_x = 14.6
-    hline(block, "met2", stage_x, side_x, stage_y, 0.32)
-    vline(block, "met2", side_x, stage_y, gate[1], 0.32)
-    hline(block, "met2", side_x, gate[0], gate[1], 0.32)
+
+    # CLAMP BUFFERS
+    # The loop row mirrored about its rail, so both rows share one well and tap.
+    # Their nfet sources join vss at the mirror's spine.
+    flipped = Mirrored(block, loop_rail_y0 + shapes.TAP_WIDTH / 2)
+    clamp_stage, clampb_stage = (buffer(flipped, x, loop_n_y, loop_p_y) for x in (11.2, 13.0))
+    block.box("nwell", 10.82, loop_p_y - 0.4, 15.98, flipped.y(loop_p_y - 0.4))
+    sources = [stage["nrow"].strips[0] for stage in (clamp_stage, clampb_stage)]
+    hline(flipped, "met1", vss_x, sources[1][0], loop_n_y - 0.35)
+    for source in sources:
+        flipped.box("met1", source[0] - 0.115, loop_n_y - 0.35, source[0] + 0.115, source[1] + 0.05)
+    for stage in (clamp_stage, clampb_stage):
+        source = stage["prow"].strips[0]
+        flipped.box("met1", source[0] - 0.115, source[2] - 0.05, source[0] + 0.115, loop_rail_y0 + 0.2)
+    stage_x, _, _ = clamp_stage["output"]
+    in_x, in_y = clampb_stage["input"]
+    hline(flipped, "met2", stage_x, in_x, in_y, 0.32)
+
+    # INPUT SELECT
+    # XMsc and XMsr share inp, the middle strip, just below the pair, so col and
+    # inp stay short. loopg and clampg climb to their gate bars in met3.
+    select_x, select_y = 10.505, 44.5
+    select = shapes.mos_row(block, select_x, select_y, "n", 2.0, 0.15, ["bottom", "top"])
+    col_strip, inp_strip, rep_strip = select.strips
+    # col_x sits 0.1 um right of the strip, so the strip rises past the inp strip first
+    block.box("met1", col_strip[0] - 0.115, col_strip[2] - 0.05, col_strip[0] + 0.115, col_strip[2] + 0.4)
+    vline(block, "met1", col_x, col_strip[2] + 0.2, port_y0 + 0.3)
+
+    inp_y = select_y + 1.3
+    block.via(inp_strip[0], inp_y, "met1", "met2")
+    hline(block, "met2", inp_strip[0], inp_x, inp_y, 0.32)
+    block.via(inp_x, inp_y, "met1", "met2")
+    vline(block, "met1", inp_x, inp_y, inp_join_y)
+
+    bar = select.bars["bottom"]
+    loopg_gate = ((bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    block.via(*loopg_gate, "met1", "met3")
+    stage_x, _, _ = loopb_stage["output"]
+    loopg_turn_y = 9.0
+    block.via(stage_x, loopg_turn_y, "met2", "met3")
+    block.wire("met3", [(stage_x, loopg_turn_y), (loopg_gate[0], loopg_turn_y), loopg_gate], 0.3)
+
+    bar = select.bars["top"]
+    clampg_gate = ((bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    clampg_x = 11.8
+    block.via(*clampg_gate, "met1", "met2")
+    hline(block, "met2", clampg_gate[0], clampg_x, clampg_gate[1], 0.32)
+    block.via(clampg_x, clampg_gate[1], "met2", "met3")
+    stage_x = clampb_stage["output"][0]
+    clampg_turn_y = 12.5
+    block.via(stage_x, clampg_turn_y, "met2", "met3")
+    block.wire("met3", [(stage_x, clampg_turn_y), (clampg_x, clampg_turn_y), (clampg_x, clampg_gate[1])], 0.3)
+
+    # REPLICA FOLLOWER
+    # XMrep is two fingers of W 7 um with rep on the middle strip, under the
+    # select and left of the tail, whose tap gives it vdd. fb comes down from
+    # the port line to its gate bar.
+    replica_y = select_y - 2.2 - 7.0
+    replica = shapes.mos_row(block, 10.745, replica_y, "nlvt", 7.0, 0.35, ["top", "top"])
+    left_vdd, replica_rep, right_vdd = replica.strips
+    join_y = replica_y - 0.35
+    hline(block, "met1", left_vdd[0], right_vdd[0], join_y)
+    for strip in (left_vdd, right_vdd):
+        block.box("met1", strip[0] - 0.115, join_y, strip[0] + 0.115, strip[1] + 0.05)
+    hline(block, "met1", right_vdd[0], vdd_tap_x0 + 0.2, replica_y + 4.7)
+    bar = replica.bars["top"]
+    block.box("met1", bar[2] - 0.1, bar[1], fb_x + LINE / 2, bar[3])
+    vline(block, "met1", fb_x, bar[1], port_y0 + 0.3)
+
+    # XMrs and XMrd share their vss strip, both gates on the rbias bar, as the
+    # starve pair does beside them. XMrp sits above in a well joined to the tail's.
+    sink = column_row(block, 13.5, 21.7, "n", 1.0, 4.0, ["bottom", "bottom"])
+    sink_rep, sink_vss, sink_rbias = sink.strips
+    rbias_bar = sink.bars["bottom"]
+    block.box("met1", rbias_bar[0], rbias_bar[3] - 0.3, sink_rbias[1] + 0.02, sink_rbias[0] + 0.115)
+    hline(block, "met1", sink_vss[2] - 0.02, side_vss_x, sink_vss[0])
+
+    rep_x = rep_strip[0]
+    block.via(rep_x, select_y + 0.5, "met1", "met2")
+    block.via(rep_x, replica_y + 3.5, "met1", "met2")
+    rep_turn_x = 14.0
+    block.via(rep_turn_x, sink_rep[0], "met1", "met2")
+    block.wire("met2", [(rep_x, select_y + 0.5), (rep_x, sink_rep[0]), (rep_turn_x, sink_rep[0])], 0.23)
+
+    bias = column_row(block, 13.5, 31.6, "p", 1.0, 2.0, ["top"])
+    bias_rbias, bias_vdd = bias.strips
+    block.box("nwell", 13.32, bias.diff[3], 14.68, gate_y)
+    link_x = 13.9
+    block.box("met1", link_x - 0.115, sink_rbias[0], link_x + 0.115, bias_rbias[0])
+    block.box("met1", link_x - 0.115, bias_vdd[0], link_x + 0.115, source_y)
+    hline(block, "met1", link_x, vdd_x, source_y)
+    bar = bias.bars["top"]
+    hline(block, "met1", (bar[0] + bar[2]) / 2, vbp_bar_x, (bar[1] + bar[3]) / 2)
 
     # PORTS
     for name, stage in (("pre", pre_stage), ("wake", wake_stage), ("loop", loop_stage)):
         x, y = stage["input"]
         vline(block, "met2", x, 0.4, y, 0.32)
         block.port("met2", name, x - 0.3, 0.1, x + 0.3, 0.7)
+    # clamp rises between the preb stage's gate and its output, then turns over
+    # the loop rail to its first stage
+    clamp_x, clamp_turn_y = 14.615, 11.3
+    x, y = clamp_stage["input"]
+    block.wire("met2", [(clamp_x, 0.4), (clamp_x, clamp_turn_y), (x, clamp_turn_y), (x, flipped.y(y))], 0.32)
+    block.port("met2", "clamp", clamp_x - 0.3, 0.1, clamp_x + 0.3, 0.7)
     block.port("met2", "vdd", vdd_x - 0.3, 0.1, vdd_x + 0.3, 0.7)
     block.via(5.3, 0.33, "met1", "met2")
     block.port("met2", "vss", 5.0, 0.1, 5.6, 0.7)

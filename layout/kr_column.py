@@ -143,7 +143,7 @@ def draw_block(blocks):
     route(column, [(bias_x, bias_y), (EDGE_WAKE_X, bias_y)])
     corner(column, EDGE_WAKE_X, bias_y)
     label(column, "met4", "wake", (amp_x + EDGE_WAKE_X) / 2, WAKE_RAIL_Y)
-    for port in ("pre", "loop"):
+    for port in ("pre", "loop", "clamp"):
         amp_x, amp_y = drop("kr_colamp", port, "met3")
         vertical(column, amp_x, CONTROL_END_Y, amp_y)
         label(column, "met3", port, amp_x, CONTROL_END_Y)
