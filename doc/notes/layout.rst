@@ -35,7 +35,7 @@ blocks at the array's edge, to the right.
      - li, met1, met2
    * - kr_colamp
      - 18.70 x 62.80
-     - li, met1, met2; met3 and met4 only at the MIM and its tab
+     - li, met1, met2; met3 for loopg and clampg and at the MIM, met4 for the MIM's tab
    * - kr_ramp
      - 24.85 x 33.53
      - li, met1, met2; met3 and met4 only at the MIM
@@ -48,8 +48,8 @@ blocks at the array's edge, to the right.
 
 Every port of a leaf block is a labelled met2 pad near its edge. kr_column drops via stacks on
 the pads and routes between the blocks with vertical runs in met3 and horizontal runs in met4,
-so any two nets can cross. The amplifier's controls (pre, loop, wake) leave at its bottom edge,
-and pre and loop end as labelled met3 runs below the supply rails. The lines that stand for the
+so any two nets can cross. The amplifier's controls (pre, loop, clamp, wake) leave at its bottom
+edge, and pre, loop and clamp end as labelled met3 runs below the supply rails. The lines that stand for the
 undrawn array (the 1 pF column line, the fb line and the rg row line) stay in the benches as
 capacitors.
 
@@ -59,7 +59,7 @@ Matching
 - Input pair: two rows of eight fingers (W 5 um, L 0.4 um) in ABBA units, the second row the
   mirror image of the first, so both devices share one centroid. Each row ends in a dummy whose
   gate, drain and source are on tail. The pair sits in its own nwell, tied to tail.
-- Mirror: four fingers (W 2.75 um, L 8 um) in two columns crossed A-B and B-A, each column capped
+- Mirror: four fingers (W 2.25 um, L 8 um) in two columns crossed A-B and B-A, each column capped
   by a dummy on vss. The dummies have their own diffusion, because the mirror's outer strips are
   drains, and they are 2 um long rather than 8 um to keep the amplifier under 60 um tall.
 - Tail: the ten fingers (W 4 um, L 2 um) stack along the amplifier's right edge, next to the bias
@@ -73,8 +73,9 @@ Matching
   the heads keep the ratio as well. The extracted wiring from degen to vbn is 0.77 fF.
 - Guard rings: a p-tap ring on vss around the amplifier, the bias, the pixel and the load, and an
   n-tap in every nwell. Every diffusion lies within 15 um of a tap of the other type.
-- XRgain is ten res_high_po bodies of 17.5 um joined head to head, and Cbl a single 4 x 4 um MIM
-  over it. The MIM's top plate reaches fb through a met4 tab over the resistor.
+- XRgain is ten res_high_po bodies of 11 um joined head to head, and Cbl a single 4 x 4 um MIM
+  over it. The MIM's top plate reaches fb through a met4 tab, which runs from the fb line at the
+  left edge over the plate to Mpre's drain.
 
 With 11 um units the extracted readout bench found 3.52 uA in the sink at the bottom of the
 swing at ss, -20 C, against the 3.5 uA lower limit of load_sink. The kit's model of the drawn
@@ -86,17 +87,58 @@ When XRgain grew from 160 to 175 um, Magic's LU.3 failed in kr_colamp: XMqr's dr
 15 um from the tail's n-tap, which had moved up with the resistor. XMqr's well now has a tap of
 its own just below the device.
 
-Output switch
--------------
+Input select and replica follower
+---------------------------------
 
-The amplifier's output node out (XMin2, XMm2 and XRgain) runs up its left edge, and fb rises at
-x = 12.4 um, between the pair's n-tap and the tail's, to its port at the top. The transmission
-gate sits right of the resistor: XMop as two fingers of W 2 um over the well rail of the loop
-buffers, XMon as one finger of W 2 um above it, both under one LVTN shape. Their strips reach
-out on the left and fb leaves through their middle in met2. The loop buffers (XMln/XMlp,
-XMkn/XMkp) are a second row of draw.inverter above the pre buffers, and the loop port is at the
-bottom edge next to pre. The extracted coupling from out to fb is 1.1 fF, against the 32 fF of
-Cbl and the 0.5 pF of the fb line.
+The amplifier's output is fb itself. It runs up the left edge from the resistor's head through
+the mirror to the pair's drain buses, and the upper bus carries it across to the port line at
+x = 12.4 um. The 110 um of XRgain leave 6.5 um open over the resistor, under the mirror. The pair
+can't come down into that gap, because the tail above its right end has to clear XMqr, so the
+amplifier keeps its height of 62.80 um.
+
+- XMsc and XMsr are one diffusion of two W 2 um gates just below the pair, with col, inp and rep
+  on its strips. col drops straight from its port onto its strip, and inp climbs 8 um to the
+  pair's B gates in met1 between the pair's tap and the fb line.
+- loopg and clampg come up from the buffers in met3, at x = 10.87 um and 11.8 um, to the
+  select's bottom and top gate bars.
+- XMrep is two fingers of W 7 um on one diffusion under the select, with rep on the middle strip
+  and vdd from the tail's tap. fb comes down from the port line to its gate bar. The schematic
+  line carries nf=2, because the model bins differ: at tt with 0.6 V on the gate and 1 V on the
+  drain, two fingers of W 7 um carry 54.1 uA against 54.7 uA for one of W 14 um, and four of
+  W 3.5 um only 46.6 uA.
+- XMrs and XMrd share a vss strip left of the starve pair, with both gates on the rbias bar.
+  XMrp sits above them in a well joined to the tail's, and its gate bar takes vbp from XMqr's.
+  rep runs in met2 from the select past XMrep down to XMrs.
+- The clamp buffers are the loop row mirrored about its rail, so both rows share one well and
+  tap. clamp enters at the bottom edge at x = 14.615 um, between the preb stage's gate and its
+  output, and turns over the rail to the first stage.
+
+The extracted wiring of the amplifier went from 164 to 188 fF. The new nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+     - largest parts (fF)
+   * - inp
+     - 9.3
+     - tail 4.3, fb 2.4
+   * - rep
+     - 6.6
+     - vdd 2.1, vss 1.0
+   * - rbias
+     - 4.0
+     - vss 2.9
+   * - loopg
+     - 7.2
+     - clampg 2.4, vss 2.1
+   * - clampg
+     - 7.5
+     - loopg 2.4, vss 1.6
+
+Most of the 2.4 fF from inp to fb lies where inp and the fb line run 0.22 um apart beside the
+pair's tap. During the reset, XMsc puts the 1 pF column line on inp.
 
 Soft release of the precharge
 -----------------------------

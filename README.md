@@ -31,7 +31,7 @@ Verilator.
 | block | file | contents |
 |---|---|---|
 | kr_pixel | cells/kr_pixel.spice | PMOS reset device W 0.42 um L 4 um, 6 fF neutralising capacitance from fb to pd drawn as metal, LVT follower and row select, row-select buffer |
-| kr_colamp | cells/kr_colamp.spice | power-gated PMOS-input OTA, gain-setting res_high_po, LVT output switch closed by loop, cap_mim_m3_1 on fb, NMOS precharge switch released at a slope |
+| kr_colamp | cells/kr_colamp.spice | power-gated PMOS-input OTA, gain-setting res_high_po, input select from the column line to a replica follower that clamps fb, cap_mim_m3_1 on fb, NMOS precharge switch released at a slope |
 | kr_ramp | cells/kr_ramp.spice | PMOS source into 1.07 pF MIM at 0.5 V/us, NMOS clear switch, PMOS hold switch |
 | kr_load | cells/kr_load.spice | one NMOS sink of 5 uA, W 5 um L 2 um, with about 21 kohm of res_high_po in its source |
 | kr_bias | cells/kr_bias.spice | weak-inversion beta multiplier on res_high_po, degenerated vbn diode, start-up, power-down clamps |
@@ -152,10 +152,10 @@ the array's edge. The figures are from run D, and from run C for the column.
 |---|---|---|---|
 | kr_pixel | 18.85 um | 307 um^2 | 33.4 fF, of which 6.0 fF is the neutralising capacitance |
 | kr_load | 18.85 um | 131 um^2 | 6.7 fF |
-| kr_colamp | 18.70 um | 1174 um^2 | 164 fF |
+| kr_colamp | 18.70 um | 1174 um^2 | 188 fF |
 | kr_ramp | edge | 833 um^2 | 68.6 fF |
 | kr_bias | edge | 3211 um^2 | 239 fF |
-| kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | 586 fF |
+| kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | 611 fF |
 
 ![Drawn column](doc/datasheet/layout.png)
 
