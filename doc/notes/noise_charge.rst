@@ -1,14 +1,144 @@
 Reset noise in charge
 =====================
 
-The release left 45.7 e- rms at ss, 85 C on a 39 fF node, 0.53 of the node's kT/C. These notes
-give the changes that bring it to 29.8 e- rms, the noise budget before and after, the trade
-between loop gain and the margin where the settle runs, and the failures met on the way. Every
-figure is from the extracted blocks unless it says otherwise. The figures of the final design
-are those of run M (``signoff run signoff/kavel_reset.toml``).
+The noise step brought the bench's figure from 45.7 to 29.8 e- rms at ss, 85 C. That figure
+counted the voltage at pd while fb still held the level that the same row's reset had left.
+Through the 6.2 fF from fb to pd, fb held part of the loop's correction, and in a column of
+many rows every other row's reset moves fb. What the sensor reads is the charge that stays on
+the photodiode, the noise of V(pd) - k V(fb) with k = C(fb,pd)/C(pd). Counted that way the
+noise step's design gives 47.8 e- at ss, 85 C (170.8 uV). These notes give the column as it now
+stands on a full-height fb line, with fb clamped between resets, then the noise step that led
+to it. Every figure is from the extracted blocks unless it says otherwise, and the figures of
+the present design are those of run M (``signoff run signoff/kavel_reset.toml``).
 
-The design
-----------
+Charge on a full-height column
+------------------------------
+
+- **fb line.** The column serves 500 rows. Every bench that closes the loop loads fb with
+  ``benches/fb_line.inc``: 0.5 pF of wire and drains, and one extracted pixel with its reset
+  device off, sel low and its photodiode floating, whose current is drawn 499 times from fb.
+  The loop bench prints 8.8 fF a pixel and 4.9 pF in all. The pixel's own fb wiring is part of
+  the 8.8 fF, beside Cn in series with the photodiode.
+- **Clamp.** From 1 us before the end of the ramp until the next precharge, and from the wake
+  on, the amplifier takes its input from a replica follower (XMrep, W 14 um LVT at 0.5 uA)
+  instead of the column line, and so holds fb where the replica's source sits on vref. The
+  replica runs at a sixth of the pixel follower's density, so the clamp level sits about 60 mV
+  under the settle level, near the level at which the ramp leaves fb. The sequencer's new
+  ``clamp`` output drives it, and the old output switch is gone. Every sample now sees the same
+  fb, so it carries only its own row's charge.
+- **Gain.** On the full line the margin at g0 fell from 47.0 to 40.5 degrees at ss, 85 C
+  (probe of the noise step's design). The gain resistor is now 110 um (L0 5.9 to 6.4) and the
+  mirror W 4.5 um, so the margin at g0 is 47.4 degrees at worst (run M) and the reset error
+  stays centred over temperature (function 1.2 mV at tt, 12.5 mV at worst).
+- **Settle.** The settle is 150 cycles, so the row is 31.7 us (see Lag after an overexposed
+  frame, below).
+
+The clamp level against the fb level at the loop's opening is printed by the sigma bench as
+clamp_step_mv. At pd it is k times that, a fixed offset of the reset level that every row
+shares.
+
+.. list-table:: Noise at g0/10, run M (noise bench with its post script)
+   :header-rows: 1
+
+   * - part (uV rms at pd)
+     - V(pd), ss 85 C
+     - charge, ss 85 C
+     - charge, tt 27 C
+   * - pixel (reset device, follower, select)
+     - 123.8
+     - 177.9
+     - 146.6
+   * - bias
+     - 46.2
+     - 42.2
+     - 36.4
+   * - sink
+     - 22.3
+     - 23.0
+     - 19.8
+   * - colamp
+     - 25.4
+     - 20.9
+     - 15.3
+   * - other rows' pixels on the line
+     - 0.8
+     - 0.7
+     - 0.1
+   * - total
+     - 136.5
+     - 185.4
+     - 153.2
+   * - in electrons on the node with sel high
+     - 38.2
+     - 51.9
+     - 43.1
+   * - over the node's kT/C
+     - 0.41
+     - 0.56
+     - 0.51
+
+k is 0.136 to 0.138 and the node 44.8 to 45.4 fF. The locked noise row (V(pd), 250 uV) holds
+with 136.5 uV at worst, and so does its stretch. The rows in charge, noise_electrons at 30 e-
+and noise_electrons_tt at 25 e-, are missed at 48.5 to 51.9 e- and 43.1 e-, and they stand in
+signoff/pending for the next step. Against the noise step counted as charge (47.8 and 41.2 e-)
+the lower gain costs 4 and 2 e-. The clamp adds 17.9 to 20.7 uV at pd at each sample (k times
+the noise of the clamped fb, vn_clamp_pd_uv), which the table does not hold. The line's part
+is the 499 pixels' own noise through one pixel, scaled as one device 499 times, which is
+pessimistic and still under 1 uV at 85 C, bar 2.3 uV at ff.
+
+The reference (Low Noise Readout using Active Reset for CMOS APS, Measured Results) measured
+15 e- rms on a 25.3 fF photodiode. The remaining levers are in the plan's next step: Cn no
+larger than the channel's share (Cn sets a floor of kT Cn at any gain), a smaller node at
+constant follower VGS, and quieter in-loop sources before the gain is raised.
+
+Lag after an overexposed frame
+------------------------------
+
+- Seen: with the clamp and the full fb line, a frame at twenty times full scale left 6.3 mV of
+  lag at ff, -20 C on the 90-cycle settle (a one-cycle probe deck with the colamp's schematic,
+  the other blocks extracted, run by hand). The photodiode overshot to 1.18 V.
+- Cause: below about 0.5 V the follower is off and the loop cannot see pd, so fb runs to the
+  top of its swing, col + VSG of the input device, and the reset device charges pd past its
+  level before the amplifier turns. The loop then holds pd through Cn with fb far below it,
+  and the excess drains only through the subthreshold reset device, about a nanoampere.
+- Attempts, each in the same probe at ff and ss, -20 C:
+
+  - no precharge (fb held at the clamp level into the settle): 0.015 mV, but only because the
+    loop then runs 1.5 us longer, and the overshoot is the same;
+  - the clamp through the precharge's release, loop closed 3 us into the settle: 15.6 mV, as
+    the settle left for the loop was shorter;
+  - settle of 150 cycles: 0.00006 mV at ff, -20 C.
+
+- Fix: the settle is 150 cycles (SETTLE_CYCLES in rtl/kr_seq.sv). Run M's lag bench gives
+  lag_overexposed at most 0.0002 mV at every point. The overshoot itself stays, 167 to 268 mV,
+  so this fix waits it out and does not stop it. A limit on fb's top during the settle that
+  tracks the reset level is the design change that would stop it, and it was not built.
+
+Gain on the full line
+---------------------
+
+Probe runs of the loop bench on the noise step's design with the full fb line at ss, 85 C (an
+ideal element added in the deck, run by hand, not the project's figures):
+
+- a resistor across the gain resistor, L0 from 9.2 to 7.8, 6.9 and 5.9: margin at g0 40.5,
+  43.3, 46.1 and 49.8 degrees;
+- 1, 2 and 4 pF more on fb: 41.8, 43.2 and 45.8 degrees;
+- a capacitor across the gain resistor (0.2 to 1 pF): 39.0 down to 35.8 degrees.
+
+The gain went down, with the mirror narrowed from W 5.5 to 4.5 um so that the reset error
+at ss, -20 C (-17.9 mV with the old mirror at the lower gain, schematic probe) and at ff, 85 C
+stay balanced.
+
+The noise step
+--------------
+
+The release left 45.7 e- rms at ss, 85 C on a 39 fF node, 0.53 of the node's kT/C. The
+sections below give the changes that brought the bench's figure, then the voltage at pd, to
+29.8 e- rms, the noise budget before and after, the trade between loop gain and the margin
+where the settle runs, and the failures met on the way. Their run M is that of the noise step.
+
+The noise step's design
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop gain was held near 7 by the right-half-plane zero of the reset device's channel
 charge. That charge splits between pd and fb, so pd falls as fb rises, and the zero sits near
@@ -36,7 +166,7 @@ The follower is unchanged, so the reset level and g0 (19 to 186 nS) are the rele
 node with sel high is 45.1 fF, the release's 39 fF with the neutralising capacitance on top.
 
 Noise budget
-------------
+~~~~~~~~~~~~
 
 Each part is the root sum of squares of the devices in that block, from the noise bench's post
 script. The release's figures are those of its review, the final ones are from run M.
@@ -80,7 +210,7 @@ script. The release's figures are those of its review, the final ones are from r
      - 39.1
      - 44.8
      - 45.1
-   * - charge (e- rms)
+   * - V(pd) in electrons (e- rms)
      - 45.7
      - 29.8
      - 25.0
@@ -92,7 +222,7 @@ is mostly flicker of the core that reaches the amplifier's tail on vbp, which no
 fits the wake-up can remove (see Bias filters, below).
 
 Loop gain against the margin at g0
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The margin at g0, where the settle runs, binds the loop gain. The locked margin at g0/10 is
 above 120 degrees once the zero is neutralised. The release step is the column's move from the
@@ -142,7 +272,7 @@ goes at ss, 85 C. These are not the project's figures.
   total rose from 108.6 to 110.4 uV.
 
 Margin over the taper
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 The ramp takes g from g0 down through g0/10 and on. A copy of the loop deck with its bias point
 at g0/3 and at g0/30, run by hand on the extracted blocks at 85 C
@@ -176,7 +306,10 @@ The margin rises steadily as g falls, so the settle at g0 is the worst case of t
 The -20 C points, where g0 is three to nine times lower, were not run at g0/3 and g0/30.
 
 Rows missed on the way
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
+
+The rows in electrons then counted V(pd), so these attempts met them on that figure only.
+
 
 - Attempt 1, gain resistor 160 um (``signoff sim signoff/kavel_reset.toml loop noise``, all
   points, run by hand): noise_electrons 30.11 e- at ss, 85 C and noise_electrons_tt 25.33 e-,
@@ -185,10 +318,10 @@ Rows missed on the way
   (run M). The margins to the limits are 0.8 % and 0.2 %.
 
 Failures met
-------------
+~~~~~~~~~~~~
 
 Lag after a bright frame
-~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^
 
 - Seen: with the neutralising capacitance, lag at ff, -20 C was 7.0 mV on the schematic (lag
   bench), with an overshoot of 149 mV after the bright frame. Without the capacitance the
@@ -215,7 +348,7 @@ Lag after a bright frame
   locked point.
 
 Full-scale swing
-~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^
 
 - Seen: signal_pd_swing fell to 204.5 to 207.7 mV, under its 225 mV.
 - Cause: the frame bench's light took 9.36 fC off the photodiode, which was 0.25 V on the
@@ -224,7 +357,7 @@ Full-scale swing
   full-scale frame is 0.25 V again. This makes the lag bench's bright frame harder.
 
 Bias kicked through the sink's source
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 - Seen: wake_bias 5.56 % at tt, -20 C with the degenerated sink at W 10 um, L 4 um, all of it on
   vbn (wake bench).
@@ -238,7 +371,7 @@ Bias kicked through the sink's source
   bias that the sink sees. Without it the schematic read 8.1 %.
 
 Sink headroom
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
 - Seen: load_sink 3.516 uA at ss, -20 C against its 3.5 uA (run D's readout bench) with 22 um of
   degeneration drawn. The kit's model of the drawn 0.35 um bodies gives 16 % more resistance
@@ -247,10 +380,10 @@ Sink headroom
 - Fix: 18 um of degeneration, and the sink's netlist has nf=2 as drawn.
 
 Not adopted
------------
+~~~~~~~~~~~
 
 Bias filters
-~~~~~~~~~~~~
+^^^^^^^^^^^^
 
 A probe on the schematic at tt, 27 C put an ideal 1 Mohm on vbn and an ideal 10 Mohm with 10 pF
 on the amplifier's vbp. Together they lowered the noise from 90.9 to 88.3 uV, 3 %, because the
@@ -258,7 +391,7 @@ bias part is mostly flicker below any corner that the wake-up allows. No filter 
 the wake bench needs no bypass.
 
 A gain switched between the settle and the taper
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The margin at g0/10 is over 120 degrees, so the taper could carry a higher gain than the
 settle. The ramp starts at rg = 0 V, where g is still g0, so a gain switched at the end of the
