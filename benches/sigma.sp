@@ -13,7 +13,7 @@ Rref vrefs vref 1k
 * CONTROLS
 Vwake wake_drive 0 pwl(0 0 {t_wake} 0 {t_wake+t_edge} {vdd})
 Vsel sel_drive 0 pwl(0 0 {t_precharge} 0 {t_precharge+t_edge} {vdd})
-Vpre pre_drive 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+t_edge} 0 {t_precharge} 0 {t_precharge+t_edge} {vdd} {t_settle} {vdd} {t_settle+t_edge} 0)
+Vpre pre_drive 0 pwl(0 0 {t_precharge} 0 {t_precharge+t_edge} {vdd} {t_settle} {vdd} {t_settle+t_edge} 0)
 Vclear clear_drive 0 pwl(0 0 {t_precharge} 0 {t_precharge+t_edge} {vdd} {t_ramp} {vdd} {t_ramp+t_edge} 0)
 Vloop loop_drive 0 pwl(0 0 {t_precharge} 0 {t_precharge+t_edge} {vdd} {t_lead} {vdd} {t_lead+t_edge} 0)
 Vclamp clamp_drive 0 pwl(0 0 {t_wake} 0 {t_wake+t_edge} {vdd} {t_precharge} {vdd} {t_precharge+t_edge} 0 {t_lead} 0 {t_lead+t_edge} {vdd})

@@ -15,7 +15,7 @@ module kr_seq #(
     output logic sel,
     output logic pre,
     output logic clear,
-    output logic loop,   // amplifier output switch, closed from the precharge to the clamp
+    output logic loop,   // amplifier on the column line, from the precharge to the clamp
     output logic shs,
     output logic shr,
     output logic ready,
@@ -147,9 +147,10 @@ module kr_seq #(
     ready_next = 1'b1;
     clamp_next = 1'b1;
     case (phase_next)
+      // pre stays low asleep and fb floats. Held at 0 V, fb would wait at the wake for the
+      // starved release of the precharge gate and miss the clamp level at the first sample.
       ASLEEP: begin
         wake_next  = 1'b0;
-        pre_next   = 1'b1;
         ready_next = 1'b0;
         clamp_next = 1'b0;
       end
@@ -191,7 +192,7 @@ module kr_seq #(
     if (!en) begin
       wake  <= 1'b0;
       sel   <= 1'b0;
-      pre   <= 1'b1;
+      pre   <= 1'b0;
       clear <= 1'b0;
       loop  <= 1'b0;
       shs   <= 1'b0;

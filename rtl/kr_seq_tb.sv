@@ -28,7 +28,7 @@ module kr_seq_tb #(
   localparam int WAKE = 0, SEL = 1, PRE = 2, CLEAR = 3, SHS = 4, SHR = 5, READY = 6, LOOP = 7;
   localparam int CLAMP = 8;
   localparam int OUTS = 9;
-  localparam logic [8:0] ASLEEP_OUT    = 9'b0_0000_0100;
+  localparam logic [8:0] ASLEEP_OUT    = 9'b0_0000_0000;
   localparam logic [8:0] WAKE_OUT      = 9'b1_0000_0001;
   localparam logic [8:0] SHS_OUT       = 9'b1_0101_0011;
   localparam logic [8:0] SEL_OUT       = 9'b1_0100_0011;
@@ -282,8 +282,8 @@ module kr_seq_tb #(
     en = 1'b1;
   endtask
 
-  // pre falls and clamp rises as the wake phase starts, so precharge of row r
-  // ends at fall r + 1 of pre and the clamp of row r's ramp is rise r + 1.
+  // pre is low asleep and clamp rises as the wake phase starts, so precharge of
+  // row r ends at fall r of pre and the clamp of row r's ramp is rise r + 1.
   task automatic check_rows();
     int first;
     check_equal("wake rises", rises[WAKE] > 0 ? rise_at[WAKE][0] : -1, SYNC_CYCLES);
@@ -291,8 +291,7 @@ module kr_seq_tb #(
     check_equal("ready falls", falls[READY], 0);
     first = rise_at[READY][0];
     check_equal("first sel rise", rise_at[SEL][0], first);
-    check_equal("pre fall with wake", fall_at[PRE][0], rise_at[WAKE][0]);
-    check_equal("pre low from wake to precharge", rise_at[PRE][0] - fall_at[PRE][0],
+    check_equal("pre low from wake to precharge", rise_at[PRE][0] - rise_at[WAKE][0],
                 WAKE_CYCLES + SIGNAL_CYCLES);
     check_equal("clamp rise with wake", rise_at[CLAMP][0], rise_at[WAKE][0]);
     check_equal("clamp from wake to precharge", fall_at[CLAMP][0] - rise_at[CLAMP][0],
@@ -309,11 +308,11 @@ module kr_seq_tb #(
                   SIGNAL_CYCLES);
       check_equal($sformatf("row %0d shs fall to phase end", r),
                   rise_at[CLEAR][r] - fall_at[SHS][r], 1);
-      check_equal($sformatf("row %0d precharge", r), fall_at[PRE][r+1] - rise_at[PRE][r],
+      check_equal($sformatf("row %0d precharge", r), fall_at[PRE][r] - rise_at[PRE][r],
                   PRECHARGE_CYCLES);
       check_equal($sformatf("row %0d pre with clear", r), rise_at[PRE][r], rise_at[CLEAR][r]);
       check_equal($sformatf("row %0d loop with clear", r), rise_at[LOOP][r], rise_at[CLEAR][r]);
-      check_equal($sformatf("row %0d settle", r), fall_at[CLEAR][r] - fall_at[PRE][r+1],
+      check_equal($sformatf("row %0d settle", r), fall_at[CLEAR][r] - fall_at[PRE][r],
                   SETTLE_CYCLES);
       check_equal($sformatf("row %0d clear width", r), fall_at[CLEAR][r] - rise_at[CLEAR][r],
                   PRECHARGE_CYCLES + SETTLE_CYCLES);
@@ -369,7 +368,7 @@ module kr_seq_tb #(
     // two row cycles
     wake_now(30);
     wait_edges(SYNC_CYCLES + WAKE_CYCLES + ROWS * ROW_CYCLES + 2);
-    if (rises[SEL] > ROWS && falls[SEL] >= ROWS && falls[PRE] > ROWS && rises[READY] > 0 &&
+    if (rises[SEL] > ROWS && falls[SEL] >= ROWS && falls[PRE] >= ROWS && rises[READY] > 0 &&
         rises[WAKE] > 0 && rises[SHS] >= ROWS && rises[SHR] >= ROWS && falls[LOOP] >= ROWS &&
         rises[CLAMP] > ROWS && falls[CLAMP] >= ROWS)
       check_rows();

@@ -26,16 +26,16 @@ ALTERNATE_LENGTHS = {
 
 COSIM_FIGURES = ["measures_failed", "ready_us", "sel_width_us", "clear_width_us", "pre_width_ns",
                  "shs_to_clear_ns", "shr_to_sel_ns", "integrate_us", "sleep_sel_ns",
-                 "sleep_pre_ns", "loop_width_us", "clear_to_loop_ns", "loop_to_shr_ns",
-                 "sleep_loop_ns", "wake_to_pre_ns", "pre_low_us", "wake_to_clamp_ns",
+                 "sleep_pre_v", "loop_width_us", "clear_to_loop_ns", "loop_to_shr_ns",
+                 "sleep_loop_ns", "pre_low_us", "wake_to_clamp_ns",
                  "clamp_to_pre_ns", "clamp_to_loop_ns", "loop_to_clamp_ns", "clamp_to_shr_ns",
                  "clamp_width_us"]
 
 # Edges are found at analog time steps, so a digital edge may land a few
 # tenths of a nanosecond late. loop is closed from the precharge to 10 cycles
 # before the end of the ramp, 5 + 150 + 46 cycles, and clamp is its complement
-# while awake. pre falls as the wake phase starts and stays low through the
-# wake and signal sample, 25 + 4 cycles.
+# while awake. pre is low asleep and stays low through the wake and signal
+# sample, 25 + 4 cycles.
 COSIM_EXPECTED = {
     "sel_width_us": (21.7, 0.002),
     "clear_width_us": (15.5, 0.002),
@@ -45,7 +45,6 @@ COSIM_EXPECTED = {
     "loop_width_us": (20.1, 0.002),
     "clear_to_loop_ns": (0.0, 1.0),
     "loop_to_shr_ns": (1000.0, 1.0),
-    "wake_to_pre_ns": (0.0, 1.0),
     "pre_low_us": (2.9, 0.002),
     "wake_to_clamp_ns": (0.0, 1.0),
     "clamp_to_pre_ns": (0.0, 1.0),
@@ -210,7 +209,7 @@ def check_row(figures, log):
     for name, (wanted, tolerance) in COSIM_EXPECTED.items():
         assert abs(figures[name] - wanted) <= tolerance, f"{name} = {figures[name]}\n{log}"
     assert 0 < figures["sleep_sel_ns"] < 5, log
-    assert 0 < figures["sleep_pre_ns"] < 5, log
+    assert figures["sleep_pre_v"] < 0.1, log
     assert 0 < figures["sleep_loop_ns"] < 5, log
 
 

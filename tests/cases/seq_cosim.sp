@@ -58,14 +58,12 @@ let t_shr_rise = -1
 let t_shr_fall = -1
 let t_loop_rise = -1
 let t_loop_fall = -1
-let t_pre_wake_fall = -1
 let t_clamp_rise = -1
 let t_clamp_fall = -1
 let t_clamp_rise2 = -1
 let t_clamp_fall2 = -1
 let t_sleep = -1
 let t_sleep_sel = -1
-let t_sleep_pre = -1
 let t_sleep_loop = -1
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_wake when v(wake)=0.9 rise=1
@@ -82,14 +80,15 @@ meas tran t_shr_rise when v(shr)=0.9 rise=1
 meas tran t_shr_fall when v(shr)=0.9 fall=1
 meas tran t_loop_rise when v(loop)=0.9 rise=1
 meas tran t_loop_fall when v(loop)=0.9 fall=1
-meas tran t_pre_wake_fall when v(pre)=0.9 fall=1 td=$&t_en
 meas tran t_clamp_rise when v(clamp)=0.9 rise=1 td=$&t_en
 meas tran t_clamp_fall when v(clamp)=0.9 fall=1 td=$&t_en
 meas tran t_clamp_rise2 when v(clamp)=0.9 rise=2 td=$&t_en
 meas tran t_clamp_fall2 when v(clamp)=0.9 fall=2 td=$&t_en
 meas tran t_sleep when v(en)=0.9 fall=1
 meas tran t_sleep_sel when v(sel)=0.9 fall=1 td=$&t_sleep
-meas tran t_sleep_pre when v(pre)=0.9 rise=1 td=$&t_sleep
+* pre stays low asleep, before the first wake and after en falls
+meas tran pre_first_sleep max v(pre) from=0 to=$&t_wake
+meas tran pre_second_sleep max v(pre) from=$&t_sleep to=46u
 meas tran t_sleep_loop when v(loop)=0.9 fall=1 td=$&t_sleep
 
 * MEASURE CHECK
@@ -139,9 +138,6 @@ end
 if t_loop_fall < 0
   let measures_failed = measures_failed + 1
 end
-if t_pre_wake_fall < 0
-  let measures_failed = measures_failed + 1
-end
 if t_clamp_rise < 0
   let measures_failed = measures_failed + 1
 end
@@ -160,9 +156,6 @@ end
 if t_sleep_sel < 0
   let measures_failed = measures_failed + 1
 end
-if t_sleep_pre < 0
-  let measures_failed = measures_failed + 1
-end
 if t_sleep_loop < 0
   let measures_failed = measures_failed + 1
 end
@@ -176,13 +169,12 @@ let shs_to_clear_ns = (t_clear_rise - t_shs_fall) / 1n
 let shr_to_sel_ns = (t_sel_fall - t_shr_fall) / 1n
 let integrate_us = (t_sel_rise2 - t_sel_fall) / 1u
 let sleep_sel_ns = (t_sleep_sel - t_sleep) / 1n
-let sleep_pre_ns = (t_sleep_pre - t_sleep) / 1n
+let sleep_pre_v = max(pre_first_sleep, pre_second_sleep)
 let loop_width_us = (t_loop_fall - t_loop_rise) / 1u
 let clear_to_loop_ns = (t_loop_rise - t_clear_rise) / 1n
 let loop_to_shr_ns = (t_shr_rise - t_loop_fall) / 1n
 let sleep_loop_ns = (t_sleep_loop - t_sleep) / 1n
-let wake_to_pre_ns = (t_pre_wake_fall - t_wake) / 1n
-let pre_low_us = (t_pre_rise - t_pre_wake_fall) / 1u
+let pre_low_us = (t_pre_rise - t_wake) / 1u
 let wake_to_clamp_ns = (t_clamp_rise - t_wake) / 1n
 let clamp_to_pre_ns = (t_pre_rise - t_clamp_fall) / 1n
 let clamp_to_loop_ns = (t_loop_rise - t_clamp_fall) / 1n
@@ -198,12 +190,11 @@ echo "shs_to_clear_ns = $&shs_to_clear_ns"
 echo "shr_to_sel_ns = $&shr_to_sel_ns"
 echo "integrate_us = $&integrate_us"
 echo "sleep_sel_ns = $&sleep_sel_ns"
-echo "sleep_pre_ns = $&sleep_pre_ns"
+echo "sleep_pre_v = $&sleep_pre_v"
 echo "loop_width_us = $&loop_width_us"
 echo "clear_to_loop_ns = $&clear_to_loop_ns"
 echo "loop_to_shr_ns = $&loop_to_shr_ns"
 echo "sleep_loop_ns = $&sleep_loop_ns"
-echo "wake_to_pre_ns = $&wake_to_pre_ns"
 echo "pre_low_us = $&pre_low_us"
 echo "wake_to_clamp_ns = $&wake_to_clamp_ns"
 echo "clamp_to_pre_ns = $&clamp_to_pre_ns"

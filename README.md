@@ -7,8 +7,12 @@ drain of the PMOS reset device. The loop holds the photodiode at the level that 
 the 0.45 V reference, and it keeps regulating while a ramp tapers the reset gate off, so the switch
 noise that kT/C would freeze on the photodiode is divided by the loop gain. A 6 fF metal
 capacitance from the drain line to the photodiode cancels the right-half-plane zero of the reset
-device's channel charge and keeps control of the photodiode as the device turns off. Outside the
-reset the amplifier lets go of the drain line, which holds its level.
+device's channel charge and keeps control of the photodiode as the device turns off.
+
+The drain line (fb) is shared by the 500 rows of the column. Between resets the amplifier takes
+its input from a replica follower instead of the column line and clamps fb at one fixed level,
+near the level that a reset leaves, so every sample sees the same fb and reads only the charge
+that its own row's reset left on the photodiode. The reset noise that counts is that charge.
 
 The column has five analog blocks, each a hand-written ngspice subcircuit in `cells/`, and a
 SystemVerilog sequencer in `rtl/` that runs inside the whole-column transient through d_cosim and
@@ -18,14 +22,14 @@ Verilator.
             vdd                                     vref 0.45 V
              |                                           |
    rg -------+--------------.                  +---------+---------+
-  kr_ramp    |              |                  |     kr_colamp     |<-- wake, pre, loop
+  kr_ramp    |              |                  |     kr_colamp     |<-- wake, pre, loop, clamp
   (clear,  fb -[Mrst p]- pd -[Msf n]-[Msel n]--+--(-) 5T OTA, gain  |
-   wake)     |   |     |                        |   resistor, switch|--> fb
+   wake)     |   |     |                        |   resistor, clamp |--> fb
              |   '-Cn--+  20 fF + Iph (bench)   +-------------------+
-             '------------------------------------------------------- fb line
+             '------------------------------------------------------- fb line, 500 rows
                                      col --- kr_load (5 uA degenerated sink), 1 pF column wire
    kr_bias (beta multiplier, start-up) --> vbp, vbn
-   kr_seq (clk, en) --> wake sel pre clear loop shs shr ready
+   kr_seq (clk, en) --> wake sel pre clear loop clamp shs shr ready
 ```
 
 | block | file | contents |
