@@ -72,8 +72,10 @@ flow:
 # MODEL
 # The Verilog-A model is compiled into build/model. The long records take the
 # model's parameters from its bench, run by signoff at one corner, and write
-# their decks and CSV files under build/records.
+# their decks and CSV files under build/records. MODEL_CONFIG names the
+# configuration that the model bench runs in.
 OPENVAF ?= openvaf
+MODEL_CONFIG ?= signoff/kavel_reset.toml
 MODEL_OSDI := build/model/kr_column.osdi
 RECORDS := build/records
 LAG_CORNER ?= tt
@@ -93,7 +95,7 @@ $(MODEL_OSDI): models/kr_column.va
 	$(OPENVAF) $< -o $@ > $@.log 2>&1 || { cat $@.log; exit 1; }
 
 $(RECORDS)/params_%/params.json: $(MODEL_OSDI) tools/model_bench.py
-	signoff sim signoff/kavel_reset.toml model --corner $(word 1,$(subst _, ,$*)) \
+	signoff sim $(MODEL_CONFIG) model --corner $(word 1,$(subst _, ,$*)) \
 	    --at temp=$(word 2,$(subst _, ,$*)) -j 1 --out $(dir $@)
 	cp $(dir $@)spec/model/$(word 1,$(subst _, ,$*))_temp_$(word 2,$(subst _, ,$*)).0/params.json $@
 

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, loop, vdd, vss);
-  inout vref, col, fb, rg, pd, wake, sel, pre, loop, vdd, vss;
-  electrical vref, col, fb, rg, pd, wake, sel, pre, loop, vdd, vss;
+module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, loop, clamp, vdd, vss);
+  inout vref, col, fb, rg, pd, wake, sel, pre, loop, clamp, vdd, vss;
+  electrical vref, col, fb, rg, pd, wake, sel, pre, loop, clamp, vdd, vss;
   electrical inner, slow;  // input behind the inner pole, low-pass noise; 1 V per A through 1 ohm
 
   // RESET DEVICE
@@ -38,15 +38,20 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, loop, vdd, vss);
   parameter real isink = 5e-6 from (0:inf);   // column sink with the row deselected
 
   // AMPLIFIER
-  // Its current and output resistance reach fb only while loop closes the output switch.
-  // cbl stays on fb, where the cell's capacitor is.
+  // Awake, it drives fb whatever its input. loop gives it the column line and clamp the
+  // replica follower on fb, which regulates fb to vclamp with the replica's gain arep.
   parameter real gma = 60e-6 from (0:inf);    // transconductance
   parameter real roa = 120e3 from (0:inf);    // output resistance, gain gma*roa
-  parameter real cbl = 40e-15 from [0:inf);   // own capacitance at fb, the bench adds the fb line
+  parameter real cbl = 40e-15 from [0:inf);   // own capacitance at fb
   parameter real vos = 0;                     // input offset with fb at vpd0
   parameter real itail = 20e-6 from (0:inf);  // output current limit
   parameter real gpre = 1e-4 from (0:inf);    // precharge switch
   parameter real finner = 1e12 from (0:inf);  // inner pole, at the mirror
+  parameter real vclamp = 1.0;                // fb level held with clamp high
+  parameter real arep = 0.8 from (0:inf);     // replica follower gain
+
+  // FB LINE
+  parameter real cline = 0.5e-12 from [0:inf);  // wire and the other rows' pixels
 
   // NOISE
   // at the amplifier's input, with the follower, the sink and the bias referred there too:
@@ -57,7 +62,7 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, loop, vdd, vss);
   parameter real ecorner = 1e6 from (0:inf);
 
   real ut, vdd_level, uf, ur, qf, qr, g_avg, i_ch, u_gate, cf, cr, q_pd, q_fb;
-  real s_wake, s_sel, s_pre, s_loop, v_in, i_amp, v_follow;
+  real s_wake, s_sel, s_pre, s_loop, s_clamp, v_in, i_amp, v_follow;
 
   analog function real ekv_q;   // normalised inversion charge, the slope of ln^2(1 + e^(u/2))
     input u;
@@ -131,17 +136,19 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, loop, vdd, vss);
     s_wake = level(V(wake, vss), vdd_level);
     s_pre = level(V(pre, vss), vdd_level);
     s_loop = level(V(loop, vss), vdd_level);
-    v_in = V(vref, vss) + vos - V(col, vss);
+    s_clamp = level(V(clamp, vss), vdd_level);
+    v_in = s_loop * (V(vref, vss) + vos - V(col, vss)) + s_clamp * arep * (vclamp - V(fb, vss));
     I(inner) <+ V(inner) - v_in + ddt(V(inner)) / (2 * `M_PI * finner);
     I(inner) <+ white_noise(enoise, "amplifier");
     I(inner) <+ flicker_noise(eflicker, 1, "amplifier_flicker");
     I(inner) <+ -V(slow);
     I(slow) <+ V(slow) + ddt(V(slow)) / (2 * `M_PI * ecorner);
     I(slow) <+ white_noise(eslow, "amplifier_slow");
-    i_amp = s_wake * s_loop * itail * tanh(gma * V(inner) / itail);
+    i_amp = s_wake * itail * tanh(gma * V(inner) / itail);
     I(fb, vss) <+ -i_amp;
-    I(fb, vss) <+ s_wake * s_loop * (V(fb, vss) - vpd0) / roa;
-    I(fb, vss) <+ cbl * ddt(V(fb, vss));
+    // the output resistance is linearised at the level that each input holds fb to
+    I(fb, vss) <+ s_wake * (s_loop * (V(fb, vss) - vpd0) + s_clamp * (V(fb, vss) - vclamp)) / roa;
+    I(fb, vss) <+ (cbl + cline) * ddt(V(fb, vss));
     I(fb, vss) <+ s_pre * gpre * V(fb, vss);
   end
 endmodule

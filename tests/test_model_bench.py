@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -197,10 +198,62 @@ def test_model_loop_with_a_bare_line_is_a_two_pole_amplifier():
     frequency = np.logspace(3, 8, 51)
     s = 2j * math.pi * frequency
     params = {"gma": 120e-6, "roa": 70e3, "finner": 35e6}
-    cbl, path = 22e-15, 0.86 / (1 + s * 1e-6)
-    loop = bench.model_loop(params, frequency, path, s * cbl)
-    expected = 120e-6 * 70e3 * path / ((1 + s * 70e3 * (cbl + bench.C_FB)) * (1 + s / (2 * math.pi * 35e6)))
+    load, path = 4.9e-12, 0.86 / (1 + s * 1e-6)
+    loop = bench.model_loop(params, frequency, path, s * load)
+    expected = 120e-6 * 70e3 * path / ((1 + s * 70e3 * load) * (1 + s / (2 * math.pi * 35e6)))
     assert np.allclose(loop, expected, rtol=1e-9)
+
+
+# CLAMP AND FB LINE
+def test_clamp_point_known_answer():
+    vfb = np.arange(0.72, 1.12, 0.5e-3)
+    current = 20e-6 * np.tanh(-(100e-6 + 14e-6) * (vfb - 0.9217) / 20e-6)
+    level, conductance = bench.clamp_point(vfb, current)
+    assert level == pytest.approx(0.9217, abs=1e-5)
+    assert conductance == pytest.approx(114e-6, rel=1e-3)
+    assert bench.replica_gain(conductance, 100e-6, 1 / 14e-6) == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("current", [
+    lambda vfb: 1e-6 * (vfb - 0.9),     # pushes fb away from the level
+    lambda vfb: 1e-6 + 0 * vfb,         # never balances
+])
+def test_clamp_that_does_not_hold_fails(current):
+    vfb = np.arange(0.7, 1.1, 0.5e-3)
+    with pytest.raises(bench.ModelBenchError):
+        bench.clamp_point(vfb, current(vfb))
+
+
+def test_replica_gain_out_of_range_fails():
+    with pytest.raises(bench.ModelBenchError):
+        bench.replica_gain(10e-6, 100e-6, 1 / 14e-6)
+    with pytest.raises(bench.ModelBenchError):
+        bench.replica_gain(300e-6, 100e-6, 1 / 14e-6)
+
+
+def test_line_capacitance_known_answer():
+    assert bench.line_capacitance(8.8e-15) == pytest.approx(0.5e-12 + 499 * 8.8e-15, rel=1e-9)
+    for bad in (0.0, -8.8e-15, 8.8e-12, float("nan")):
+        with pytest.raises(bench.ModelBenchError):
+            bench.line_capacitance(bad)
+
+
+def pwl_level(text, name, time):
+    """Level of a named pwl source of a deck at time."""
+    match = re.search(rf"^{name} \S+ 0 pwl\(([^)]*)\)", text.replace("\n+", ""), re.M)
+    numbers = [float(value) for value in match[1].split()]
+    return float(np.interp(time, numbers[0::2], numbers[1::2]))
+
+
+def test_clamp_is_the_complement_of_loop_while_awake():
+    text = bench.controls(1.8)
+    for time in np.arange(0.2e-6, bench.T_END, 0.1e-6):
+        loop = pwl_level(text, "Vloop", time)
+        clamp = pwl_level(text, "Vclamp", time)
+        assert loop + clamp == pytest.approx(1.8), time
+    assert pwl_level(text, "Vloop", bench.T_LEAD - 10e-9) == pytest.approx(1.8)
+    assert pwl_level(text, "Vclamp", bench.T_LEAD + 10e-9) == pytest.approx(1.8)
+    assert pwl_level(text, "Vpre", 1e-6) == 0 and pwl_level(text, "Vpre", 3.3e-6) == pytest.approx(1.8)
 
 
 def test_integral_and_decimation():
@@ -251,10 +304,39 @@ def test_exposures_are_fixed_by_the_seed():
     assert 0 <= first.min() and first.max() <= 2 and first.mean() == pytest.approx(1, abs=0.05)
 
 
+def test_noise_line_adds_the_other_rows():
+    data = {"derived": {"fb_pixel_load_ff": 8.8}}
+    assert records.line_with_pixels(data, 0.1e-12) == pytest.approx(0.1e-12 + 499 * 8.8e-15, rel=1e-9)
+    with pytest.raises(bench.ModelBenchError):
+        records.line_with_pixels(data, -1e-12)
+
+
+def test_lag_controls_follow_the_sequencer():
+    phases = records.row_phases()
+    assert phases["settle"][1] - phases["settle"][0] == pytest.approx(150 * records.CYCLE)
+    params = {name: 1.0 for name in bench.MODEL_PARAMS}
+    data = {"vdd": 1.8, "temp_c": 27, "params": params, "rg": [[0, 20e-6, 30e-6], [0, 0, 1.8]]}
+    text = records.lag_deck(data, [0.5, 1.0], {"pd": 1.0, "fb": 0.92, "col": 0.45})
+    row = phases["integrate"][1]
+    loop_end = phases["ramp"][1] - 10 * records.CYCLE
+    for start in (0.0, row):
+        for time in (phases["precharge"][0] + 50e-9, loop_end - 50e-9):
+            assert pwl_level(text, "Vloop", start + time) == pytest.approx(1.8)
+            assert pwl_level(text, "Vclamp", start + time) == 0
+        for time in (loop_end + 50e-9, phases["integrate"][0] + 1e-6):
+            assert pwl_level(text, "Vloop", start + time) == 0
+            assert pwl_level(text, "Vclamp", start + time) == pytest.approx(1.8)
+
+
 def test_params_without_a_value_fail(tmp_path):
     path = tmp_path / "params.json"
     path.write_text(json.dumps({"vdd": 1.8, "temp_c": 27, "rg": [[0, 1], [0, 1]],
                                 "derived": {"rg_bias_v": 0.2}, "params": {"ispec": 1e-9}}))
+    with pytest.raises(bench.ModelBenchError):
+        records.load_params(path)
+    params = {name: 1.0 for name in bench.MODEL_PARAMS}
+    path.write_text(json.dumps({"vdd": 1.8, "temp_c": 27, "rg": [[0, 1], [0, 1]],
+                                "derived": {"rg_bias_v": 0.2}, "params": params}))
     with pytest.raises(bench.ModelBenchError):
         records.load_params(path)
     path.write_text("{")

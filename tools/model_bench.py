@@ -23,27 +23,31 @@ NOISE_STOP = 3e6
 COUPLING_FLOOR = 1e-18      # fb to pd, below any drawn capacitance
 
 # ARRAY LOADS
-# lines of the undrawn array, as in the benches
+# lines of the undrawn array, as in the benches; the fb line is the wire and the other rows' pixels
 C_COL = 1e-12
-C_FB = 0.5e-12
+C_WIRE = 0.5e-12
+LINE_PIXELS = 499
 C_RG = 50e-15
 C_PD = 20e-15
+FB_LINE = ROOT / "benches" / "fb_line.inc"
 
 # ONE RESET
-# the phase times of the sigma bench: wake, then precharge, settle, ramp and the reset strobe
+# the phase times of the sigma bench: wake, then precharge, settle, ramp and the reset strobe.
+# loop falls and clamp rises 1 us before the sample.
 T_WAKE = 0.1e-6
 T_PRECHARGE = 3.1e-6
 T_SETTLE = 3.6e-6
-T_RAMP = 12.6e-6
-T_SAMPLE = 18.2e-6
+T_RAMP = 18.6e-6
+T_SAMPLE = 24.2e-6
+T_LEAD = T_SAMPLE - 1e-6
 T_STROBE = T_SAMPLE + 0.1e-6
-T_END = 18.35e-6
+T_END = 24.35e-6
 T_EDGE = 1e-9
 PD_START = 1.0
 
 MODEL_PARAMS = ["ispec", "vto", "nslope", "cov", "qspec", "vtoc", "nslopec", "mside", "qpart", "gnoise",
                 "cpix", "cn", "vpd0", "vcol0", "asf", "gsf", "isink", "gma", "roa", "cbl", "vos", "itail", "gpre",
-                "finner", "enoise", "eflicker", "eslow", "ecorner"]
+                "finner", "vclamp", "arep", "cline", "enoise", "eflicker", "eslow", "ecorner"]
 
 
 class ModelBenchError(RuntimeError):
@@ -322,6 +326,32 @@ def fit_coupling(frequency, current):
     return max(float(capacitance), 0.0)
 
 
+def clamp_point(vfb, current):
+    """Level at which the clamped amplifier's output current into a held fb is zero, and the
+    conductance that pulls fb back to it."""
+    vfb, current = sorted_sweep(vfb, current, 10)
+    level = crossing(vfb, current, 0.0)
+    conductance = -slope_at(vfb, current, level, 0.005)
+    if not conductance > 0:
+        raise ModelBenchError(f"the clamp conductance came out at {conductance:g} S, not positive")
+    return level, conductance
+
+
+def replica_gain(conductance, gma, roa):
+    """Replica follower gain that gives the model's clamp the measured conductance, gma arep + 1/roa."""
+    gain = (conductance - 1 / roa) / gma
+    if not 0.2 < gain < 1.5:
+        raise ModelBenchError(f"the replica gain came out at {gain:g}")
+    return gain
+
+
+def line_capacitance(pixel_load):
+    """The fb line from one other row's pixel as fb sees it, with the wire."""
+    if not 0 < pixel_load < 100e-15:
+        raise ModelBenchError(f"a pixel on the fb line came out at {pixel_load:g} F")
+    return C_WIRE + LINE_PIXELS * pixel_load
+
+
 def fit_spectrum(frequency, density):
     """Fit white + flicker/f + slow/(1 + (f/corner)^2) to a noise density, in relative error.
 
@@ -499,16 +529,18 @@ wrdata coupling.txt coupling_re coupling_im
 """)
 
 
-def amplifier_head(title, header, netlist, vdd, level, vin):
-    """The amplifier awake on its bias, with its input at vin and its output held at level."""
+def amplifier_head(title, header, netlist, vdd, level, vin, clamp=False):
+    """The amplifier awake on its bias, with its output held at level and its input either col
+    at vin or, with clamp, the replica follower."""
     return deck_head(title, header, netlist) + f"""
 Vdd vdd 0 {vdd}
 Vwake wake 0 {vdd}
 Vpre pre 0 0
-Vloop loop 0 {vdd}
+Vloop loop 0 {0 if clamp else vdd}
+Vclamp clamp 0 {vdd if clamp else 0}
 Vref vref 0 {VREF}
 Xbias wake vbp vbn vdd 0 kr_bias
-Xamp vref col fb wake pre loop vbp vdd 0 kr_colamp
+Xamp vref col fb wake pre loop clamp vbp vdd 0 kr_colamp
 Vcol col 0 {vin}
 Vfb fb 0 dc {level} ac 0
 """
@@ -518,10 +550,10 @@ def amplifier_deck(header, netlist, vdd, level):
     return amplifier_head("kavel-reset model parameters: column amplifier", header, netlist, vdd, level,
                           VREF) + f"""
 * PRECHARGE SWITCH, AMPLIFIER ASLEEP
-* the output switch is open, so fb sees the precharge switch alone
+* the tail is off, so fb sees the precharge switch alone
 Vsleep sleep 0 0
 Vhigh high 0 {vdd}
-Xpre vref pcol pfb sleep high sleep vbp vdd 0 kr_colamp
+Xpre vref pcol pfb sleep high sleep sleep vbp vdd 0 kr_colamp
 Vpcol pcol 0 {VREF}
 Vpfb pfb 0 0.1
 """ + control("""
@@ -547,12 +579,21 @@ echo "itail = $&itail"
 """)
 
 
+def clamp_deck(header, netlist, vdd, level):
+    return amplifier_head("kavel-reset model parameters: column amplifier clamping fb", header, netlist, vdd,
+                          level, VREF, clamp=True) + control(f"""
+dc Vfb {level - 0.2} {level + 0.2} 0.5m
+wrdata clamp.txt i(Vfb)
+""")
+
+
 def open_loop_deck(header, netlist, vdd, level, vin, col_level):
     return deck_head("kavel-reset model parameters: noise at the amplifier input", header, netlist) + f"""
 Vdd vdd 0 {vdd}
 Vwake wake 0 {vdd}
 Vpre pre 0 0
 Vloop loop 0 {vdd}
+Vclamp clamp 0 0
 Vsel sel 0 {vdd}
 Vref vref 0 {VREF}
 Xbias wake vbp vbn vdd 0 kr_bias
@@ -567,8 +608,8 @@ Vprg prg 0 {vdd}
 Xload col vbn 0 kr_load
 Ccol col 0 {C_COL}
 Vinj amp_in col dc {vin - col_level} ac 0
-Xamp vref amp_in fb wake pre loop vbp vdd 0 kr_colamp
-Cfb fb 0 {C_FB}
+Xamp vref amp_in fb wake pre loop clamp vbp vdd 0 kr_colamp
+Cfb fb 0 {C_WIRE}
 """ + control(f"""
 noise v(fb) Vinj dec 10 {NOISE_START} {NOISE_STOP}
 setplot previous
@@ -591,16 +632,18 @@ Rref vrefs vref 1k
 Vwake wake 0 {vdd}
 Vpre pre 0 0
 Vloop loop 0 {vdd}
+Vclamp clamp 0 0
 Vsel sel 0 {vdd}
 Vrg rg 0 0
 Xbias wake vbp vbn vdd 0 kr_bias
 Xpix fb pd rg sel colp vdd 0 kr_pixel
 Xload colp vbn 0 kr_load
 Vinj colo colp dc 0 ac 1
-Xamp vref colo fb wake pre loop vbp vdd 0 kr_colamp
+Xamp vref colo fb wake pre loop clamp vbp vdd 0 kr_colamp
+.include {FB_LINE}
+Xline fb vdd 0 kr_fb_line wire={C_WIRE}
 Cpd pd 0 {C_PD}
 Ccol colp 0 {C_COL}
-Cfb fb 0 {C_FB}
 Crg rg 0 {C_RG}
 
 * CONDUCTANCE PROBE
@@ -628,6 +671,10 @@ let loop = -v(colp)/v(colo)
 let loop_re = real(loop)
 let loop_im = imag(loop)
 wrdata loop_g0.txt loop_re loop_im
+let yrow_im = imag(i(v.xline.vsense)/v(fb))
+meas ac yrow find yrow_im at=100k
+let pixel_load = yrow/(2*pi*100k)
+echo "pixel_load = $&pixel_load"
 alter Vpfb dc = $vpd_s
 alter Vppd dc = $vpdm_s
 dc Vprg 0 0.8 1m
@@ -666,9 +713,10 @@ Vwake wake 0 0
 Vsel sel 0 {vdd}
 Vpre pre 0 0
 Vloop loop 0 0
+Vclamp clamp 0 0
 Vrg rg 0 {rg:.9g}
 Vfb fb 0 dc {level:.9g} ac 1
-Ncol vref col fb rg pd wake sel pre loop vdd 0 kr_column_model
+Ncol vref col fb rg pd wake sel pre loop clamp vdd 0 kr_column_model
 {model_card(params)}
 Ccol col 0 {C_COL}
 Cpd pd 0 {C_PD}
@@ -687,9 +735,10 @@ wrdata {name}.txt path_re path_im load_re load_im
 def model_loop(params, frequency, path, load):
     """The model's loop gain, broken at the amplifier's input, from its pixel path.
 
-    load is the admittance of the asleep model at fb, cbl and the pixel's own included."""
+    load is the admittance of the asleep model at fb, cbl, the fb line and the pixel's own
+    included."""
     s = 2j * math.pi * np.asarray(frequency, float)
-    admittance = 1 / params["roa"] + s * C_FB + load
+    admittance = 1 / params["roa"] + load
     return params["gma"] * path / (admittance * (1 + s / (2 * math.pi * params["finner"])))
 
 
@@ -720,15 +769,19 @@ def loop_margin(frequency, loop):
 def controls(vdd):
     return f"""Vwake wake_drive 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + T_EDGE} {vdd})
 Vsel sel_drive 0 pwl(0 0 {T_PRECHARGE} 0 {T_PRECHARGE + T_EDGE} {vdd})
-Vpre pre_drive 0 pwl(0 {vdd} {T_SETTLE} {vdd} {T_SETTLE + T_EDGE} 0)
+Vpre pre_drive 0 pwl(0 {vdd} {T_WAKE} {vdd} {T_WAKE + T_EDGE} 0 {T_PRECHARGE} 0 {T_PRECHARGE + T_EDGE} {vdd}
++ {T_SETTLE} {vdd} {T_SETTLE + T_EDGE} 0)
 Vclear clear_drive 0 pwl(0 0 {T_PRECHARGE} 0 {T_PRECHARGE + T_EDGE} {vdd} {T_RAMP} {vdd} {T_RAMP + T_EDGE} 0)
-Vloop loop_drive 0 pwl(0 0 {T_PRECHARGE} 0 {T_PRECHARGE + T_EDGE} {vdd} {T_SAMPLE} {vdd} {T_SAMPLE + T_EDGE} 0)
+Vloop loop_drive 0 pwl(0 0 {T_PRECHARGE} 0 {T_PRECHARGE + T_EDGE} {vdd} {T_LEAD} {vdd} {T_LEAD + T_EDGE} 0)
+Vclamp clamp_drive 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + T_EDGE} {vdd} {T_PRECHARGE} {vdd} {T_PRECHARGE + T_EDGE} 0
++ {T_LEAD} 0 {T_LEAD + T_EDGE} {vdd})
 Vshr shr 0 pwl(0 0 {T_SAMPLE} 0 {T_SAMPLE + T_EDGE} {vdd} {T_STROBE} {vdd} {T_STROBE + T_EDGE} 0)
 Rwake wake_drive wake 2k
 Rsel sel_drive sel 2k
 Rpre pre_drive pre 2k
 Rclear clear_drive clear 2k
 Rloop loop_drive loop 2k
+Rclamp clamp_drive clamp 2k
 """
 
 
@@ -754,10 +807,14 @@ SAMPLES = """
 meas tran col_settle find v(col) when v(clear)=0.9 fall=1
 meas tran col_reset find v(col) when v(shr)=0.9 fall=1
 meas tran pd_reset find v(pd) when v(shr)=0.9 fall=1
-if length(col_settle) & length(col_reset) & length(pd_reset)
+meas tran fb_open find v(fb) when v(loop)=0.9 fall=1
+meas tran fb_reset find v(fb) when v(shr)=0.9 fall=1
+if length(col_settle) & length(col_reset) & length(pd_reset) & length(fb_open) & length(fb_reset)
   echo "col_settle = $&col_settle"
   echo "col_reset = $&col_reset"
   echo "pd_reset = $&pd_reset"
+  echo "fb_open = $&fb_open"
+  echo "fb_reset = $&fb_reset"
 end
 """
 
@@ -769,14 +826,15 @@ Vref vrefs 0 {VREF}
 Rref vrefs vref 1k
 {controls(vdd)}
 .include {ROOT / 'cells' / 'kr_column.spice'}
-Xcol vref col fb rg pd wake sel pre clear loop vdd 0 kr_column
+Xcol vref col fb rg pd wake sel pre clear loop clamp vdd 0 kr_column
+.include {FB_LINE}
+Xline fb vdd 0 kr_fb_line wire={C_WIRE}
 Ccol col 0 {C_COL}
-Cfb fb 0 {C_FB}
 Crg rg 0 {C_RG}
 Cpd pd 0 {C_PD}
 .ic v(pd)={PD_START}
 """ + control(f"""
-save v(col) v(pd) v(clear) v(shr)
+save v(col) v(pd) v(fb) v(clear) v(shr) v(loop)
 tran 5n {T_END} 0 5n
 {SAMPLES}
 """)
@@ -797,15 +855,15 @@ Rref vrefs vref 1k
 {controls(vdd)}
 * rg from the ramp block's run
 Vrg rg 0 pwl({pwl(rg_times, rg_values)})
-Ncol vref col fb rg pd wake sel pre loop vdd 0 kr_column_model
+* the fb line is the model's own cline
+Ncol vref col fb rg pd wake sel pre loop clamp vdd 0 kr_column_model
 {model_card(params)}
 Ccol col 0 {C_COL}
-Cfb fb 0 {C_FB}
 Cpd pd 0 {C_PD}
 .ic v(pd)={PD_START}
 """ + control(f"""
 pre_osdi {OSDI}
-save v(col) v(pd) v(clear) v(shr)
+save v(col) v(pd) v(fb) v(clear) v(shr) v(loop)
 tran 5n {T_END} 0 5n
 {SAMPLES}
 """)
@@ -819,9 +877,12 @@ def extract(folder, header, netlist, vdd, temp_c):
     closed loop sets."""
     params = {}
 
-    found = run_deck(folder, "loop", loop_deck(header, netlist, vdd), ("rg_loop", "pd_loop", "g_loop", "pd_g0"))
+    found = run_deck(folder, "loop", loop_deck(header, netlist, vdd),
+                     ("rg_loop", "pd_loop", "g_loop", "pd_g0", "pixel_load"))
     level, rg_loop, g_loop, level_g0 = found["pd_loop"], found["rg_loop"], found["g_loop"], found["pd_g0"]
     params["vpd0"] = level
+    pixel_load = found["pixel_load"]
+    params["cline"] = line_capacitance(pixel_load)
 
     run_deck(folder, "follower", follower_deck(header, netlist, vdd))
     pd_in, col, pix = read_table(folder / "follower.txt", 2)
@@ -873,6 +934,9 @@ def extract(folder, header, netlist, vdd, temp_c):
     params["roa"] = -1 / slope_at(vfb, iout, level, 0.005)
     params["cbl"] = found["cout_ff"] * 1e-15
     params["itail"] = found["itail"]
+    run_deck(folder, "clamp", clamp_deck(header, netlist, vdd, level))
+    params["vclamp"], clamp_conductance = clamp_point(*read_table(folder / "clamp.txt", 1))
+    params["arep"] = replica_gain(clamp_conductance, params["gma"], params["roa"])
     run_deck(folder, "open_loop", open_loop_deck(header, netlist, vdd, level, balance, params["vcol0"]))
     spectrum = fit_spectrum(*read_table(folder / "loop_noise.txt", 1))
     frequency, gain_re, gain_im = read_table(folder / "amplifier_ac.txt", 2)
@@ -917,7 +981,12 @@ def extract(folder, header, netlist, vdd, temp_c):
         "channel_share_ff": across * 1e15,
         "vos_mv": params["vos"] * 1e3,
         "a0": params["gma"] * params["roa"],
-        "amp_bw_mhz": 1 / (2 * math.pi * params["roa"] * (params["cbl"] + C_FB)) / 1e6,
+        "amp_bw_mhz": 1 / (2 * math.pi * params["roa"] * (params["cbl"] + params["cline"])) / 1e6,
+        "fb_pixel_load_ff": pixel_load * 1e15,
+        "cline_pf": params["cline"] * 1e12,
+        "vclamp_v": params["vclamp"],
+        "clamp_gain": params["gma"] * params["arep"] * params["roa"],
+        "arep": params["arep"],
         "inner_pole_mhz": params["finner"] / 1e6,
         "isink_ua": params["isink"] * 1e6,
         "l0": params["gma"] * params["roa"] * params["asf"],
@@ -965,7 +1034,7 @@ def main():
 
     params, derived = extract(folder, header, netlist, vdd, temp_c)
     rg_times, rg_values = ramp_waveform(folder, header, netlist, vdd)
-    names = ("col_settle", "col_reset", "pd_reset")
+    names = ("col_settle", "col_reset", "pd_reset", "fb_open", "fb_reset")
     transistors = run_deck(folder, "column", column_deck(header, netlist, vdd), names)
     model = run_deck(folder, "model", model_deck(vdd, temp_c, params, rg_times, rg_values), names)
 
@@ -977,6 +1046,8 @@ def main():
     figures.update({f"{name}_tr_mv": transistors[name] * 1e3 for name in names})
     figures["release_mv"] = (model["col_reset"] - model["col_settle"]) * 1e3
     figures["release_tr_mv"] = (transistors["col_reset"] - transistors["col_settle"]) * 1e3
+    figures["clamp_step_mv"] = (model["fb_reset"] - model["fb_open"]) * 1e3
+    figures["clamp_step_tr_mv"] = (transistors["fb_reset"] - transistors["fb_open"]) * 1e3
     figures["reset_err_mv"] = abs(model["col_reset"] - transistors["col_reset"]) * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -15,8 +15,9 @@ import model_bench as bench  # noqa: E402
 CYCLE = 100e-9
 SIGNAL_CYCLES = 4
 PRECHARGE_CYCLES = 5
-SETTLE_CYCLES = 90
+SETTLE_CYCLES = 150
 RAMP_CYCLES = 56
+CLAMP_LEAD_CYCLES = 10
 RESET_CYCLES = 2
 INTEGRATE_CYCLES = 100
 FULL_SCALE = 0.25
@@ -34,18 +35,26 @@ def load_params(path):
         raise bench.ModelBenchError(f"cannot read {path}: {error}") from None
     params = data.get("params", {})
     missing = [name for name in bench.MODEL_PARAMS if not isinstance(params.get(name), (int, float))]
+    derived = data.get("derived", {})
     if missing or any(key not in data for key in ("rg", "vdd", "temp_c", "derived")) \
-            or "rg_bias_v" not in data["derived"]:
-        raise bench.ModelBenchError(f"{path} lacks " + ", ".join(missing or ["rg, vdd, temp_c or rg_bias_v"]))
+            or not all(isinstance(derived.get(name), (int, float)) for name in ("rg_bias_v", "fb_pixel_load_ff")):
+        raise bench.ModelBenchError(f"{path} lacks " + ", ".join(
+            missing or ["rg, vdd, temp_c, rg_bias_v or fb_pixel_load_ff"]))
     return data
 
 
+def line_with_pixels(data, wire):
+    """The model's cline for an fb line of wire farads beside the other rows' pixels."""
+    if wire < 0:
+        raise bench.ModelBenchError(f"the fb line of {wire:g} F is negative")
+    return wire + bench.LINE_PIXELS * data["derived"]["fb_pixel_load_ff"] * 1e-15
+
+
 def noise_deck(data, line):
-    """.noise of the model at the transistors' g0/10 bias point, with an fb line of line farads."""
+    """.noise of the model at the transistors' g0/10 bias point, with line farads of wire on fb."""
     params = dict(data["params"])
     vdd, temp_c = data["vdd"], data["temp_c"]
-    if line < 0:
-        raise bench.ModelBenchError(f"the fb line of {line:g} F is negative")
+    params["cline"] = line_with_pixels(data, line)
     # the bias point of the transistors' loop at this corner, from the model bench
     level, rg_bias = params["vpd0"], data["derived"]["rg_bias_v"]
     return f"""kavel-reset photodiode reset noise at g0/10, Verilog-A model
@@ -57,11 +66,11 @@ Vwake wake 0 {vdd}
 Vsel sel 0 {vdd}
 Vpre pre 0 0
 Vloop loop 0 {vdd}
+Vclamp clamp 0 0
 Vrg rg 0 dc {rg_bias:.9g} ac 0
-Ncol vref col fb rg pd wake sel pre loop vdd 0 kr_column_model
+Ncol vref col fb rg pd wake sel pre loop clamp vdd 0 kr_column_model
 {bench.model_card(params)}
 Ccol col 0 {bench.C_COL}
-Cfb fb 0 {line:.6g}
 Cpd pd 0 {bench.C_PD}
 .nodeset v(pd)={level:.9g} v(fb)={level:.9g}
 """ + bench.control(f"""
@@ -75,12 +84,14 @@ echo "vn_pd_uv = $&vn_uv"
 
 
 def noise_sweep(data, lines, folder):
-    """Reset noise against the fb line; Cbl is the line and the amplifier's own capacitance."""
+    """Reset noise against the fb line's wire; Cbl is the wire, the other rows' pixels and the
+    amplifier's own capacitance."""
     rows = []
     for line in lines:
         name = f"noise_{line * 1e15:.0f}f"
         found = bench.run_deck(folder, name, noise_deck(data, line), ("vn_pd_uv", "pd_bias"))
-        rows.append({"line_pf": line * 1e12, "cbl_pf": (line + data["params"]["cbl"]) * 1e12,
+        cbl = line_with_pixels(data, line) + data["params"]["cbl"]
+        rows.append({"line_pf": line * 1e12, "cbl_pf": cbl * 1e12,
                      "vn_pd_uv": found["vn_pd_uv"]})
     return rows
 
@@ -141,7 +152,10 @@ def lag_deck(data, light, state, settle_cycles=SETTLE_CYCLES):
     sel = pulses(starts, phases["reset"][1], vdd, edge)
     pre = pulses(starts + phases["precharge"][0], PRECHARGE_CYCLES * CYCLE, vdd, edge)
     clear = pulses(starts + phases["precharge"][0], phases["settle"][1] - phases["precharge"][0], vdd, edge)
-    loop = pulses(starts + phases["precharge"][0], phases["ramp"][1] - phases["precharge"][0], vdd, edge)
+    # the sequencer holds wake throughout, so clamp is the complement of loop
+    loop_end = phases["ramp"][1] - CLAMP_LEAD_CYCLES * CYCLE
+    loop = pulses(starts + phases["precharge"][0], loop_end - phases["precharge"][0], vdd, edge)
+    clamp = pulses(starts + phases["precharge"][0], loop_end - phases["precharge"][0], 0.0, edge, low=vdd)
     shr = pulses(starts + phases["reset"][0], (RESET_CYCLES - 1) * CYCLE, vdd, edge)
     photo = [(0.0, 0.0)]
     for start, share in zip(starts, light):
@@ -174,13 +188,13 @@ Vsel sel 0 pwl({source(sel)})
 Vpre pre 0 pwl({source(pre)})
 Vclear clear 0 pwl({source(clear)})
 Vloop loop 0 pwl({source(loop)})
+Vclamp clamp 0 pwl({source(clamp)})
 Vshr shr 0 pwl({source(shr)})
 Vrg rg 0 pwl({source(rg)})
 Iph pd 0 pwl({source(photo)})
-Ncol vref col fb rg pd wake sel pre loop vdd 0 kr_column_model
+Ncol vref col fb rg pd wake sel pre loop clamp vdd 0 kr_column_model
 {bench.model_card(params)}
 Ccol col 0 {bench.C_COL}
-Cfb fb 0 {bench.C_FB}
 Cpd pd 0 {bench.C_PD}
 .ic v(pd)={state['pd']:.12g} v(fb)={state['fb']:.12g} v(col)={state['col']:.12g}
 """ + bench.control(f"""
@@ -202,7 +216,7 @@ def lag_record(data, light, folder, stretch=40, settle_cycles=SETTLE_CYCLES):
     """Reset level after each exposure, run in stretches because a long pwl slows ngspice.
     Each stretch starts from the state that the one before ended in."""
     params = data["params"]
-    state = {"pd": params["vpd0"], "fb": params["vpd0"], "col": params["vcol0"]}
+    state = {"pd": params["vpd0"], "fb": params["vclamp"], "col": params["vcol0"]}
     levels = []
     for first in range(0, len(light), stretch):
         part = light[first:first + stretch]
@@ -261,7 +275,7 @@ def main(argv=None):
     parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES,
                         help="a shorter settle phase shows what the record finds when the loop is cut short")
     parser.add_argument("--line-pf", default="0.1,0.25,0.5,1,2,4,8",
-                        help="fb line values; the bench's line is 0.5 pF")
+                        help="wire of the fb line beside the other rows' pixels; the bench's wire is 0.5 pF")
     args = parser.parse_args(argv)
 
     data = load_params(args.params)
