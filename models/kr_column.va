@@ -137,7 +137,10 @@ module kr_column_va(vref, col, fb, rg, pd, wake, sel, pre, loop, clamp, vdd, vss
     s_pre = level(V(pre, vss), vdd_level);
     s_loop = level(V(loop, vss), vdd_level);
     s_clamp = level(V(clamp, vss), vdd_level);
-    v_in = s_loop * (V(vref, vss) + vos - V(col, vss)) + s_clamp * arep * (vclamp - V(fb, vss));
+    // Written out term by term, because OpenVAF dropped the gain from col to fb in .ac and
+    // .noise when each input was factored as s_loop * (...) + s_clamp * (...).
+    v_in = s_loop * V(vref, vss) + s_loop * vos - s_loop * V(col, vss)
+           + s_clamp * arep * vclamp - s_clamp * arep * V(fb, vss);
     I(inner) <+ V(inner) - v_in + ddt(V(inner)) / (2 * `M_PI * finner);
     I(inner) <+ white_noise(enoise, "amplifier");
     I(inner) <+ flicker_noise(eflicker, 1, "amplifier_flicker");

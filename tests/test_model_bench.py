@@ -231,6 +231,15 @@ def test_replica_gain_out_of_range_fails():
         bench.replica_gain(300e-6, 100e-6, 1 / 14e-6)
 
 
+def test_model_amplifier_check():
+    params = {"gma": 100e-6, "roa": 70e3, "vclamp": 0.92}
+    bench.check_model_amplifier({"model_gain": 7.03, "model_clamp": 0.92003}, params)
+    for found in ({"model_gain": 0.001, "model_clamp": 0.92}, {"model_gain": 14, "model_clamp": 0.92},
+                  {"model_gain": 7, "model_clamp": 0.96}):
+        with pytest.raises(bench.ModelBenchError):
+            bench.check_model_amplifier(found, params)
+
+
 def test_line_capacitance_known_answer():
     assert bench.line_capacitance(8.8e-15) == pytest.approx(0.5e-12 + 499 * 8.8e-15, rel=1e-9)
     for bad in (0.0, -8.8e-15, 8.8e-12, float("nan")):

@@ -732,6 +732,46 @@ wrdata {name}.txt path_re path_im load_re load_im
 """)
 
 
+def model_amplifier_deck(vdd, temp_c, params):
+    """The model's amplifier with col held at balance and the reset device off: its gain in .ac
+    with loop high, then the level that it holds fb to with clamp high."""
+    return f"""kavel-reset model parameters: the model's amplifier
+.option sparse reltol=1e-6
+.temp {temp_c}
+Vdd vdd 0 {vdd}
+Vref vref 0 {VREF}
+Vwake wake 0 {vdd}
+Vsel sel 0 0
+Vpre pre 0 0
+Vloop loop 0 {vdd}
+Vclamp clamp 0 0
+Vrg rg 0 {vdd}
+Vcol col 0 dc {VREF + params["vos"]:.9g} ac 1
+Ncol vref col fb rg pd wake sel pre loop clamp vdd 0 kr_column_model
+{model_card(params)}
+Cpd pd 0 {C_PD}
+.nodeset v(fb)={params["vpd0"]:.9g} v(pd)={params["vpd0"]:.9g}
+""" + control(f"""
+pre_osdi {OSDI}
+ac lin 1 10 10
+let gain = mag(v(fb))
+echo "model_gain = $&gain"
+alter Vloop dc = 0
+alter Vclamp dc = {vdd}
+op
+echo "model_clamp = $&v(fb)"
+""")
+
+
+def check_model_amplifier(found, params):
+    """The compiled model's gain and clamp level must be those that its parameters give."""
+    gain = params["gma"] * params["roa"]
+    if abs(found["model_gain"] / gain - 1) > 0.02:
+        raise ModelBenchError(f"the model's amplifier gain reads {found['model_gain']:g} in .ac, not {gain:g}")
+    if abs(found["model_clamp"] - params["vclamp"]) > 1e-4:
+        raise ModelBenchError(f"the model clamps fb at {found['model_clamp']:g} V, not {params['vclamp']:g} V")
+
+
 def model_loop(params, frequency, path, load):
     """The model's loop gain, broken at the amplifier's input, from its pixel path.
 
@@ -948,6 +988,10 @@ def extract(folder, header, netlist, vdd, temp_c):
     for name in ("gma", "roa", "cbl", "itail", "gpre", "gsf", "isink", "cpix", "asf"):
         if not params[name] > 0:
             raise ModelBenchError(f"{name} came out at {params[name]:g}, not positive")
+
+    found = run_deck(folder, "model_amplifier", model_amplifier_deck(vdd, temp_c, params),
+                     ("model_gain", "model_clamp"))
+    check_model_amplifier(found, params)
 
     # LOOP GAIN
     # the transistors', and the model's through its own pixel path, at g0/10 and at g0
