@@ -23,7 +23,7 @@ NOISE_STOP = 3e6
 COUPLING_FLOOR = 1e-18      # fb to pd, below any drawn capacitance
 
 # ARRAY LOADS
-# lines of the undrawn array, as in the benches; the fb line is the wire and the other rows' pixels
+# lines of the undrawn array, as in the benches, with the fb line's wire beside its other pixels
 C_COL = 1e-12
 C_WIRE = 0.5e-12
 LINE_PIXELS = 499
