@@ -81,8 +81,9 @@ pixel path, next to the transistors' loop, both with the line. It does so at g0/
 ``pm_tr_deg``) and at g0 with rg at 0 V, where the settle runs (``pm_g0_deg``,
 ``pm_g0_tr_deg``). Its Python has tests in ``tests/test_model_bench.py``.
 
-At g0 the model's margin reads 1.2 to 4.4 degrees below the transistors', for example 46.0
-against 48.8 degrees at ss, 85 C. The channel's share to fb is fitted at g0/10, and towards g0
+At g0 the model's margin reads 1.2 to 4.4 degrees below the transistors' at the six points of
+the table below, and 4.5 degrees below at tt, 27 C. At ss, 85 C it reads 46.0 against 48.8
+degrees. The channel's share to fb is fitted at g0/10, and towards g0
 it grows with the slope of the gate charge. On the schematic of the column before the clamp, at
 tt, 27 C, it grew 2.7 times in the model and 1.7 times in the kit. The model's g0 also comes out
 8 to 14 % low, because the conductance fit is weighted evenly over three decades. Both leave the
