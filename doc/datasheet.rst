@@ -7,8 +7,9 @@ sequencer. During reset the pixel's follower, the column line and the bandlimite
 form a loop that drives the reset device's drain and holds the column on the 0.45 V
 reference. A 6 fF metal capacitance from the drain line to the photodiode neutralises the
 reset device's channel charge. The loop keeps regulating while a 0.5 V/us ramp tapers the reset
-gate off, so the reset noise frozen on the photodiode is about 0.3 of kT/C of the node in rms,
-25 e- at 27 C, with no lag.
+gate off. Between resets the amplifier clamps the drain line, which the column's 500 rows
+share, at one level, so every sample reads only the charge that its own reset left. That charge
+carries about 0.5 of the node's kT/C in rms, 43 e- at 27 C, with no lag.
 
 Pins
 ----
@@ -43,9 +44,10 @@ Pins
    * - en
      - input
      - enable; low puts the column asleep and resets the sequencer asynchronously
-   * - wake, sel, pre, clear, loop
+   * - wake, sel, pre, clear, loop, clamp
      - sequencer outputs
-     - bias and amplifier on, row select, precharge, ramp clear, amplifier output switch
+     - bias and amplifier on, row select, precharge, ramp clear, amplifier on the column line,
+       amplifier on its replica follower (fb clamp)
    * - shs, shr, ready
      - sequencer outputs
      - signal and reset sample strobes, column ready after wake-up
@@ -66,6 +68,7 @@ The times are at the 10 MHz clock.
      - pre
      - clear
      - loop
+     - clamp
      - strobe
    * - signal sample
      - 4
@@ -74,6 +77,7 @@ The times are at the 10 MHz clock.
      - low
      - low
      - low
+     - high
      - shs for the first 3 cycles
    * - precharge
      - 5
@@ -82,14 +86,16 @@ The times are at the 10 MHz clock.
      - high
      - high
      - high
+     - low
      -
    * - settle
-     - 90
-     - 9.0
+     - 150
+     - 15.0
      - high
      - low
      - high
      - high
+     - low
      -
    * - ramp
      - 56
@@ -97,7 +103,8 @@ The times are at the 10 MHz clock.
      - high
      - low
      - low
-     - high
+     - high for 46 cycles, then low
+     - low for 46 cycles, then high
      -
    * - reset sample
      - 2
@@ -106,6 +113,7 @@ The times are at the 10 MHz clock.
      - low
      - low
      - low
+     - high
      - shr for the first cycle
    * - integrate
      - 100
@@ -114,11 +122,13 @@ The times are at the 10 MHz clock.
      - low
      - low
      - low
+     - high
      -
 
-The row cycle is 257 cycles, 25.7 us. The integration length is the sequencer's parameter
-INTEGRATE_CYCLES. While loop is low the amplifier lets go of fb, which holds its reset level, so
-the neutralising capacitance moves no photodiode through the samples and the integration.
+The row cycle is 317 cycles, 31.7 us. The integration length is the sequencer's parameter
+INTEGRATE_CYCLES. While clamp is high the amplifier holds fb at the level where its replica
+follower's source sits on vref, so every sample sees the same fb. clamp is also high through
+the wake. Asleep, pre is low and fb floats, and the clamp takes it back at the wake.
 
 Operating conditions
 --------------------
@@ -146,9 +156,13 @@ Operating conditions
      -
      - 0.45
      -
-   * - column line, fb line, row line (pF)
+   * - column line, row line (pF)
      -
-     - 1, 0.5, 0.05
+     - 1, 0.05
+     -
+   * - fb line: wire and drains (pF), other rows
+     -
+     - 0.5, 499 pixels (4.9 pF in all)
      -
    * - photodiode swing at full scale (V)
      -

@@ -65,55 +65,66 @@ figure, with the plots.
 
 | row | limit | worst | at | run, netlist |
 |---|---|---|---|---|
-| function_tt, column reset level from 0.45 V | 25 mV | 3.40 mV | tt 27 C | M, extracted blocks |
-| function_tt on the drawn column | 25 mV | 3.45 mV | tt 27 C | C, extracted column |
-| function | 25 mV | 10.5 mV | ss -20 C | M, extracted blocks |
-| lag | 0.2 mV | 0 mV, below the bench's resolution of 0.001 mV | every point | M, extracted blocks |
-| noise at the photodiode, g0/10, 10 Hz to 100 MHz | 250 uV | 106 uV rms | ss 85 C | M, extracted blocks |
-| noise stretch (gates nothing) | 170 uV | 106 uV rms, met | ss 85 C | M, extracted blocks |
-| noise_electrons, reset noise in charge at 85 C (own row) | 30 e- rms | 29.8 e- rms | ss 85 C | M, extracted blocks |
-| noise_electrons_tt, reset noise in charge at tt 27 C (own row) | 25 e- rms | 24.96 e- rms | tt 27 C | M, extracted blocks |
-| phase margin at g0/10, 1 pF column | 50 deg | 123 deg | ss 85 C | M, extracted blocks |
-| phase_margin_g0, margin at g0 with rg at 0 V, where the settle runs (own row) | 45 deg | 47.0 deg | ss 85 C | M, extracted blocks |
+| function_tt, column reset level from 0.45 V | 25 mV | 1.21 mV | tt 27 C | M, extracted blocks |
+| function_tt on the drawn column, fb line lumped | 25 mV | 1.32 mV | tt 27 C | C, extracted column |
+| function | 25 mV | 12.5 mV | ff 85 C | M, extracted blocks |
+| lag | 0.2 mV | 0.001 mV | tt -20 C | M, extracted blocks |
+| lag_overexposed, after a frame at 20 times full scale (own row) | 0.2 mV | 0.001 mV | tt -20 C | M, extracted blocks |
+| noise at the photodiode, V(pd) at g0/10, 10 Hz to 100 MHz | 250 uV | 136 uV rms | ss 85 C | M, extracted blocks |
+| noise stretch (gates nothing) | 170 uV | 136 uV rms, met | ss 85 C | M, extracted blocks |
+| noise_electrons, reset noise as charge at 85 C (own row) | 30 e- rms | 51.9 e- rms, missed, pending | ss 85 C | M, extracted blocks |
+| noise_electrons_tt, reset noise as charge at tt 27 C (own row) | 25 e- rms | 43.1 e- rms, missed, pending | tt 27 C | M, extracted blocks |
+| phase margin at g0/10, 1 pF column, 500-row fb line | 50 deg | 86.1 deg | ss 85 C | M, extracted blocks |
+| phase_margin_g0, margin at g0 with rg at 0 V, where the settle runs (own row) | 45 deg | 47.4 deg | ss 85 C | M, extracted blocks |
+| row_coupling, another row across one row cycle, two seeds (own row) | 0.2 mV | 0.009 mV | ff 85 C | M, extracted blocks |
+| sleep_row, row after en drops against the same light without sleep (own row) | 0.2 mV | 0.211 mV, missed, pending | tt and ss -20 C | M, extracted blocks |
 | wake time | 3 us | 2.79 us | every point | M, extracted blocks |
-| wake bias error | 5 % | 2.21 % | tt -20 C | M, extracted blocks |
-| active current | 40 uA | 30.6 uA | tt 85 C | M, extracted blocks |
-| power-down current | 0.5 uA | 0.00167 uA | ff 85 C | M, extracted blocks |
-| reset-level sigma, 20 seeds | 6 mV | 1.79 mV | ss -20 C | M, extracted blocks |
+| wake bias error | 5 % | 2.26 % | tt -20 C | M, extracted blocks |
+| active current | 40 uA | 32.8 uA | tt 85 C | M, extracted blocks |
+| power-down current | 0.5 uA | 0.0023 uA | ff 85 C | M, extracted blocks |
+| reset-level sigma, 20 seeds | 6 mV | SIGMA_FIG | SIGMA_AT | M, extracted blocks |
 | bias start-up current | at least 0.5 uA | 1.53 uA | ss -20 C | M and D, extracted blocks |
-| model agreement, reset level of the model less the transistors | 4 mV | 0.795 mV | ff 85 C | M, Verilog-A model against extracted blocks |
+| model agreement, reset level of the model less the transistors | 4 mV | 0.484 mV | ss 85 C | M, Verilog-A model against extracted blocks |
 | sequencer bench failures | 0 | 0 | Icarus | M, RTL |
 | sequencer routing DRC and antenna violations | 0 | 0 | stock flow | M, routed sky130hd cells |
-| sequencer setup slack, 5 % derate | at least 0 ns | 9.31 ns | slow Liberty | M, routed sky130hd cells |
-| sequencer hold slack, 5 % derate | at least 0 ns | 0.160 ns | fast Liberty | M, routed sky130hd cells |
-| photodiode swing of the full-scale frame | 225 to 275 mV | 247 to 251 mV | own row | M, extracted blocks |
-| follower gain between the samples | at least 0.8 | 0.846 | own row | M, extracted blocks |
+| sequencer setup slack, 5 % derate | at least 0 ns | FLOW_SETUP | slow Liberty | M, routed sky130hd cells |
+| sequencer hold slack, 5 % derate | at least 0 ns | FLOW_HOLD | fast Liberty | M, routed sky130hd cells |
+| photodiode swing of the full-scale frame | 225 to 275 mV | 247 to 250 mV | own row | M, extracted blocks |
+| follower gain between the samples | at least 0.8 | 0.847 | own row | M, extracted blocks |
 | ramp slope | 0.325 to 0.675 V/us | 0.334 to 0.638 V/us | own row | M and D, extracted blocks |
 | ramp reach to 1.6 V | 5.6 us | 4.95 us | own row | M, extracted blocks |
 | pixel follower gain into the load | at least 0.8 | 0.842 | own row | D, extracted blocks |
 | load sink current at the bottom of the swing | 3.5 to 8.5 uA | 3.59 to 6.25 uA | own row | D, extracted blocks |
 
 The photodiode is a 20 fF bench capacitor, but the follower, the wiring and the neutralising
-capacitance add to it while sel is high. The noise bench measures the node and converts its
-figure to electrons. These figures are printed by run M and judged by no limit but the two rows
-in electrons:
+capacitance add to it while sel is high. The noise bench measures V(pd) for the locked row and,
+beside it, the charge that stays on the photodiode: the noise of V(pd) - k V(fb), with
+k = C(fb,pd)/C(pd) from an extracted pixel with its reset device off. Other rows move fb
+between a row's reset and its next read, so the charge is what the sensor reads. The two rows
+in electrons count it. These figures are printed by run M:
 
-| figure (no row) | ss 85 C | ff 85 C | tt 85 C | tt 27 C |
+| figure | ss 85 C | ff 85 C | tt 85 C | tt 27 C |
 |---|---|---|---|---|
 | photodiode node, sel high | 44.8 fF | 45.4 fF | 45.1 fF | 45.1 fF |
+| k, fb to pd over the node | 0.138 | 0.136 | 0.137 | 0.137 |
 | conversion gain at the column | 3.06 uV/e- | 3.03 uV/e- | 3.05 uV/e- | 3.06 uV/e- |
-| reset noise | 106 uV, 29.8 e- rms | 96.4 uV, 27.3 e- rms | 101 uV, 28.3 e- rms | 88.6 uV, 24.96 e- rms |
-| reset noise over kT/C of the node, rms | 0.32 | 0.29 | 0.30 | 0.29 |
+| reset noise as charge (rows in electrons) | 185 uV, 51.9 e- rms | 171 uV, 48.5 e- rms | 178 uV, 50.0 e- rms | 153 uV, 43.1 e- rms |
+| V(pd) (locked noise row) | 136 uV, 38.2 e- rms | 114 uV, 32.4 e- rms | 124 uV, 34.9 e- rms | 101 uV, 28.5 e- rms |
+| charge over kT/C of the node, rms | 0.56 | 0.52 | 0.54 | 0.51 |
+| the clamp's own noise at pd, each sample | 20.7 uV | 19.8 uV | 20.3 uV | 18.0 uV |
 
 The reference (Low Noise Readout using Active Reset for CMOS APS, Measured Results) measured
-15 e- rms on a 25.3 fF photodiode, kT/18C. The column gives 24.96 e- rms at tt, 27 C on
-45.1 fF, kT/11.7C. Its noise in charge fell from 45.7 to 29.8 e- rms at ss, 85 C since the
-release. doc/notes/noise_charge.rst gives the budget part by part and the trade between the
-loop gain and the margin at g0.
+15 e- rms on a 25.3 fF photodiode. The 29.8 e- rms that the noise step printed at ss, 85 C
+counted V(pd) while fb still held the same row's level. Counted as charge, that design gave
+47.8 e-, and the column on the full-height fb line with its lower gain gives 51.9 e-. The rows in
+electrons stand in signoff/pending for the next step. doc/notes/noise_charge.rst gives the
+charge part by part.
 
 The frame bench's light is 1.26 nA for 9 us, 11.3 fC, so that the full-scale frame takes 0.25 V
-off the 45 fF node. The lag bench prints both reset levels with the seven significant digits
-that ngspice's meas keeps, which sets its resolution. At the release, a run by hand with the
+off the 45 fF node. The lag bench prints the reset levels with the seven significant digits
+that ngspice's meas keeps, which sets its resolution. Its overexposed frame saturates the
+photodiode near 0 V and still overshoots by 159 to 274 mV in the next settle, which the
+150-cycle settle waits out. At the release, a run by hand with the
 settle phase cut to 2 cycles showed a lag of 34 to 94 mV at tt and ss, -20 and 27 C (Column
 loop, "Lag below the bench's resolution").
 
@@ -129,15 +140,17 @@ run's frame.txt.
 
 models/kr_column.va is a continuous-time Verilog-A model of the column. The model bench takes
 its parameters from block runs at the corner that it runs at, then resets the model and the
-transistor column side by side. It fits the neutralising capacitance from the pixel, and the
-amplifier drives fb only while loop is high. The two agree on the reset level within
-0.263 to 0.795 mV (run M). At g0/10 the model's phase margin is within 1.5 degrees of
-the transistors'. At g0 it reads 4.5 to 8.1 degrees low, because the channel's share to fb is
-fitted at g0/10 (doc/notes/model.rst). The long records run on the model. Over 1000 frames of
-random exposure, the reset level moves by 0.026 uV at most (`make model-lag`). Reset noise
-against the bandlimiting capacitance is plotted in the datasheet from `make model-noise`, with
-the transistors at four of the same fb lines. doc/notes/model.rst gives the model, its records
-and their commands.
+transistor column side by side. It fits the neutralising capacitance from the pixel, the fb
+line from one other row's pixel seen from fb (4.87 to 4.90 pF), and the clamp level from a
+clamped amplifier run (0.869 to 0.977 V), and the amplifier takes the column line while loop is
+high and its replica while clamp is high. The two agree on the reset level within 0.038 to
+0.484 mV (run M). At g0/10 the model's phase margin is within 1.2 degrees of the transistors'.
+At g0 it reads 1.5 to 4.8 degrees low, because the channel's share to fb is fitted at g0/10
+(doc/notes/model.rst). The long records run on the model. Over 1000 frames of random exposure,
+the reset level moves by 0.002 uV at most (`make model-lag`, in `make datasheet-plots`). Reset
+noise against the fb line's wire is plotted in the datasheet from `make model-noise`, with the
+transistors at four of the same lines. doc/notes/model.rst gives the model, its records and
+their commands.
 
 ### Sequencer
 
@@ -178,10 +191,13 @@ must make a passing row fail.
 | no_gain_resistor | the amplifier's gain resistor left out of schematic and layout; the neutralised loop keeps its margin at g0/10 | phase_margin_g0, run M |
 | shs_strobe_overrun | the signal strobe decoded with <= in the sequencer | sequencer_bench, run M |
 | pair_order_slip | one finger of the input pair's lower row drawn as the other device | LVS, run D |
-| sink_width_slip | the column sink drawn and netlisted at W 0.42 um fingers in place of 2.5 um; at tt, 27 C the model bench sees g0 fall from 67.6 to 34.4 nS, the released charge from 0.46 to 0.35 fC and the offset from -9.0 to -5.7 mV (run by hand on a patched copy) | load_sink, run D |
+| sink_width_slip | the column sink drawn and netlisted at W 0.42 um fingers in place of 2.5 um; at tt, 27 C the model bench sees g0 fall from 67.6 to 34.4 nS, the released charge from 0.46 to 0.35 fC and the offset from -9.0 to -5.7 mV (run by hand on a patched copy of the noise step's design) | load_sink, run D |
 
-The last line of each of runs M, D and C is SIGNOFF PASS. `signoff/pending`, which CI prints,
-lists the sixteen-column array and the column converter, which are not built yet.
+Runs D and C end in SIGNOFF PASS. Run M ends in SIGNOFF OPEN, because three own rows are
+missed and stand in `signoff/pending`, which CI prints: the two rows of reset noise as charge
+and the row after sleep, each with its figure and reason. The list also holds the neutralising
+capacitance's device line, which signoff's LVS cannot take (its reason starts with 'tool:'),
+and the sixteen-column array and the column converter, which are not built yet.
 
 ## Tools
 
