@@ -189,46 +189,64 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - limit
      - run
    * - reset level less 0.45 V, after a full-scale frame (mV)
-     - 0.71
-     - 3.40
-     - 10.5
+     - 2.93
+     - 1.21
+     - 12.5
      - 25
      - M, T
    * - lag, after full scale against after dark (mV)
      - 0
-     - 0
-     - 0
+     - LAGTYP
+     - 0.001
      - 0.2
+     - M, T
+   * - lag after a frame at twenty times full scale (mV)
+     - 0
+     - LAGOXTYP
+     - 0.001
+     - 0.2 (own row)
      - M, T
    * - lag over 1000 random frames, worst step (mV)
      -
-     - 0.000026
+     - 0.000002
      -
      - 0.2
      - model, ``make model-lag``
-   * - reset noise at pd, g0/10, 10 Hz to 100 MHz (uV rms)
-     - 96.4 (ff 85 C)
-     - 88.6
-     - 106 (ss 85 C)
+   * - reset noise V(pd), g0/10, 10 Hz to 100 MHz (uV rms)
+     - 114 (ff 85 C)
+     - 101
+     - 136 (ss 85 C)
      - 250 at 85 C
      - M at 85 C, T
    * - reset noise as charge on the node (e- rms)
-     - 27.3 (ff 85 C)
-     - 24.96
-     - 29.8 (ss 85 C)
-     - 30 at 85 C, 25 at tt 27 C
+     - 48.5 (ff 85 C)
+     - 43.1
+     - 51.9 (ss 85 C)
+     - 30 at 85 C, 25 at tt 27 C (own rows, missed)
      - M
-   * - loop phase margin at g0/10 (deg)
-     - 123
-     - 148
-     - 154
+   * - loop phase margin at g0/10, 500-row fb line (deg)
+     - 86.1
+     - 116
+     - 142
      - 50
      - M, T
    * - loop phase margin at g0, rg at 0 V (deg)
-     - 47.0 (ss 85 C)
-     - 86.9
-     - 129
-     - 45
+     - 47.4 (ss 85 C)
+     - 59.5
+     - 91.6
+     - 45 (own row)
+     - M, T
+   * - another row across one row cycle, two seeds (mV)
+     - 0.004
+     -
+     - 0.009
+     - 0.2 (own row)
+     - M
+   * - row after sleep against the same light without sleep (mV)
+     - 0.065
+     - 0.144
+     - 0.211 (tt, ss -20 C)
+     - 0.2 (own row, missed)
      - M, T
    * - wake-up, en to ready (us)
      - 2.79
@@ -237,35 +255,35 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 3
      - M, T
    * - bias error after ready (%)
-     - 0.93
-     - 1.61
-     - 2.21 (tt -20 C)
+     - 0.94
+     - 1.63
+     - 2.26 (tt -20 C)
      - 5
      - M, T
    * - active supply current (uA)
-     - 23.8 (tt -20 C)
-     - 26.9
-     - 30.6 (tt 85 C)
+     - 25.7 (tt -20 C)
+     - 28.9
+     - 32.8 (tt 85 C)
      - 40 at tt
      - M, T
    * - power-down current (uA)
      -
-     - 0.0004
-     - 0.0017 (ff 85 C)
+     - 0.0014
+     - 0.0023 (ff 85 C)
      - 0.5 at ff 85 C
      - M, T
    * - reset-level sigma over 20 seeds (mV)
-     - 1.65
-     - 1.70
-     - 1.79
+     - 2.07
+     - 2.32
+     - 2.53
      - 6
      - M, DS
    * - model less transistors, reset level (mV)
-     - 0.26
-     - 0.58
-     - 0.80
+     - 0.038
+     - 0.048
+     - 0.484
      - 4
-     - model and M, T
+     - model and M, DS
    * - bias start-up current (uA)
      - 1.53
      - 1.97
@@ -275,11 +293,11 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
    * - photodiode swing of the full-scale frame (mV)
      - 247
      - 249
-     - 251
+     - 250
      - 225 to 275
      - M, T
    * - follower gain between the samples
-     - 0.846
+     - 0.847
      - 0.854
      - 0.859
      - at least 0.8
@@ -296,23 +314,26 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 4.95
      - 5.6
      - M, T
-   * - reset level less 0.45 V on the drawn column (mV)
+   * - reset level less 0.45 V on the drawn column, fb line lumped (mV)
      -
-     - 3.45
+     - 1.32
      -
      - 25
      - drawn column, ``signoff run signoff/kavel_reset_column.toml``
 
 The first reset after sleep and the wake-up figures come from the whole column with its
-sequencer in d_cosim. The reset level is the column on the falling edge of shr.
+sequencer in d_cosim. The reset level is the column on the falling edge of shr. Every bench
+that closes the loop carries the 500-row fb line (0.5 pF and 499 extracted pixels, 4.9 pF).
 
 Noise in electrons
 ------------------
 
 The specification's noise figure of 250 uV is set against kT/C of the 20 fF photodiode, 497 uV
-at 85 C. While sel is high, the follower, the wiring and the 6 fF neutralising capacitance add
-to the node. The noise bench measures the node, and its script converts the noise to electrons.
-These figures come from run M.
+at 85 C, and is read at the photodiode. While sel is high, the follower, the wiring and the 6 fF
+neutralising capacitance add to the node. Other rows move fb between a row's reset and its next
+read, so the sensor reads the charge that the reset left, the noise of V(pd) - k V(fb). The
+noise bench prints both, and its script converts them to electrons. These figures come from
+run M.
 
 .. list-table::
    :header-rows: 1
@@ -327,36 +348,41 @@ These figures come from run M.
      - 45.1
      - 45.4
      - 45.1
+   * - k, fb to pd over the node
+     - 0.138
+     - 0.137
+     - 0.136
+     - 0.137
    * - conversion gain at the column (uV/e-)
      - 3.06
      - 3.05
      - 3.03
      - 3.06
-   * - reset noise (uV rms)
-     - 106
+   * - reset noise as charge (uV rms, e- rms)
+     - 185, 51.9
+     - 178, 50.0
+     - 171, 48.5
+     - 153, 43.1
+   * - V(pd), the specification's figure (uV rms)
+     - 136
+     - 124
+     - 114
      - 101
-     - 96.4
-     - 88.6
-   * - reset noise (e- rms)
-     - 29.8
-     - 28.3
-     - 27.3
-     - 24.96
-   * - reset noise over kT/C of the node, rms
-     - 0.32
-     - 0.30
-     - 0.29
-     - 0.29
-   * - reset noise over the 497 uV of the specification
-     - 0.21
-     - 0.20
-     - 0.19
+   * - charge over kT/C of the node, rms
+     - 0.56
+     - 0.54
+     - 0.52
+     - 0.51
+   * - V(pd) over the 497 uV of the specification
+     - 0.27
+     - 0.25
+     - 0.23
      -
 
-The stretch goal of 170 uV is met at every corner. At tt, 27 C the noise power is kT/11.7C of
-the node, against kT/18C and 15 e- on 25.3 fF in the reference (Low Noise Readout using Active
-Reset for CMOS APS, Measured Results). The parts of the noise are in the note on reset noise in
-charge.
+The locked noise row and its stretch of 170 uV hold on V(pd). The own rows in electrons, 30 e-
+at 85 C and 25 e- at tt, 27 C, count the charge and are missed. The reference (Low Noise
+Readout using Active Reset for CMOS APS, Measured Results) measured 15 e- on 25.3 fF. The parts
+of the noise are in the note on reset noise in charge.
 
 Sequencer
 ---------
@@ -372,16 +398,16 @@ Liberty. It routes with no DRC or antenna violation.
      - slow
      - fast
    * - worst setup slack (ns)
-     - 9.31
+     - 9.39
      - 9.71
    * - worst hold slack (ns)
-     - 0.63
+     - 0.64
      - 0.16
    * - power, the flow's default activity (uW)
-     - 25.2
-     - 35.3
+     - 28.6
+     - 40.4
 
-It has 121 cells without fill and taps, on 1242 um^2. The worst setup path is the 10 ns bound
+It has 132 cells without fill and taps, on 1406 um^2. The worst setup path is the 10 ns bound
 on the asynchronous en. The power uses the flow's default switching activity, not the row
 cycle.
 
@@ -392,15 +418,14 @@ All plots are written by ``tools/plot_datasheet.py`` through ``make datasheet-pl
 
 .. image:: datasheet/frame_corners.png
 
-The frame bench at each corner's own temperature, on the extracted blocks. The first reset
-wakes the column, the pulsed light takes 0.25 V off the photodiode, and the second reset brings
-it back.
+The frame bench at each corner's own temperature, on the extracted blocks. The column starts
+asleep with fb floating near vdd, the first reset after the wake brings pd to its level, the
+pulsed light takes 0.25 V off the photodiode, and the second reset brings it back.
 
 .. image:: datasheet/noise_cbl.png
 
-Reset noise against the bandlimiting capacitance at ss, 85 C. The model follows the
-transistors within 12 % from 2 pF up, but reads 43 % high at the design's 0.5 pF line and twice
-the transistors' at 0.1 pF (Column model, "Reset noise against Cbl").
+Reset noise against the wire part of the fb line at ss, 85 C, beside the 499 other rows'
+pixels. The model and the transistors are compared in the note on the column model.
 
 .. image:: datasheet/lag_record.png
 

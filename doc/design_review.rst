@@ -5,7 +5,9 @@ The plan was reviewed before design work, by reading only, against the specifica
 locked limits. A second reading added three cases (S1 to S3), and the review of the first
 landing four more (L1 to L4). The review of the release added L5 to L8, and the review of the
 plan beyond it N1 to N5. N1 and N2 concern the noise step. N3 to N5 concern the array and the
-converter, which are not built yet and stand in signoff/pending. Each row gives the failing case, its severity, what was done and
+converter, which are not built yet and stand in signoff/pending. The review of the noise step
+added L9 to L14, and the review of the plan for the charge step F1 to F5. F2 and F3 belong to
+the next step on reset noise in charge and F4 to the converter. Each row gives the failing case, its severity, what was done and
 the run that covers it. Results of R1 to R12 and S1 to S3 are from ``signoff sim`` runs of the
 schematic at the corners named, unless the row says otherwise.
 
@@ -22,7 +24,7 @@ schematic at the corners named, unless the row says otherwise.
      - A five-transistor OTA balances with its output at the mirror's VGS, about 0.45 V below
        the photodiode level, so the column would sit 35 to 45 mV below the reference.
      - fatal
-     - Long mirror in strong inversion (W 5.5 um, L 8 um), sized so that its VGS brackets the
+     - Long mirror in strong inversion (W 4.5 um, L 8 um, W 5.5 um until the full fb line), sized so that its VGS brackets the
        photodiode level from -20 to 85 C. The low amplifier gain of this design makes the
        term (Vpd - Vbal)/A the main part of the reset error, so it is centred over temperature.
      - frame bench, every corner at -20 and 85 C: reset error at most 12.4 mV against 25 mV.
@@ -246,3 +248,106 @@ schematic at the corners named, unless the row says otherwise.
      - CI runs one row cycle of the array at every corner, and the frame is a recorded make
        target.
      - none yet. The array is not built and stands in signoff/pending.
+   * - L9
+     - Every corner, a column of many rows. With 6.2 fF from fb to pd (k = 0.137), the noise
+       bench read V(pd) while fb held the same row's level, 106.4 uV (29.8 e-) at ss, 85 C.
+       Other rows' resets move fb, so the sensor reads the charge, 170.8 uV (47.8 e-).
+     - serious
+     - The noise bench prints k from an extracted pixel, the noise of V(pd) - k V(fb) at the
+       same bias point with each block's part, and its electrons, and the own rows in
+       electrons count that charge. fb is clamped between resets (F1), so no fb-freeze term is
+       left. The charge rows are missed and stand in signoff/pending for the next step.
+     - noise bench in run M: V(pd) 136.5 uV at worst against the locked 250 uV, charge 48.5 to
+       51.9 e- at 85 C and 43.1 e- at tt, 27 C against 30 and 25 (missed, pending), k 0.136
+       to 0.138, the clamp's own noise 18 to 21 uV at pd.
+   * - L10
+     - ss, 85 C, a column of 500 rows. Each row's pixel loads fb, but every bench loaded fb
+       with 0.5 pF, and on a 2.1 pF line the margin at g0 fell to 38.3 degrees.
+     - serious
+     - Every bench that closes the loop, and the model bench's block decks, load fb with
+       benches/fb_line.inc: 0.5 pF of wire and drains and 499 times an extracted pixel seen
+       from fb with its reset device off, sel low and its photodiode floating. The gain
+       resistor went from 175 to 110 um (L0 5.9 to 6.4) and the mirror from W 5.5 to 4.5 um
+       to hold the margin at g0 on that line.
+     - loop bench in run M: 8.8 fF a pixel, 4.9 pF in all, margin at g0 47.4 degrees at worst
+       (ss, 85 C) against 45, at g0/10 86 degrees at worst against 50.
+   * - L11
+     - Two rows on one fb line. The fb level that a reset leaves spreads by 3.2 mV sigma, so
+       another row keeps k times the difference between its own fb level and the new one,
+       about 0.6 mV for two rows a sigma apart.
+     - medium
+     - fb is clamped to one level between resets (F1). The rows bench reads another row's
+       pixel before and after one row cycle of the reset row, with mismatch on, against the
+       same pixel in a twin column whose fb stays clamped.
+     - rows bench, own row row_coupling in run M: 0.004 to 0.009 mV against 0.2 mV, two seeds at
+       six points. The other row dips by 87 to 104 mV while fb is precharged, down to 0.79 V.
+   * - L12
+     - Schematic. The neutralising capacitance has no device line in the pixel's schematic.
+     - medium
+     - The kit's cap_vpp_02p4x04p6_m1m2_noshield was placed as a subcell with its device
+       line. signoff flattens the layout before Magic extracts it, so the cell is only metal
+       and LVS counts no device in the layout. The capacitance stays drawn fingers, and the
+       item stands in signoff/pending with a reason that starts with 'tool:'. No single m1m2
+       cell gives 6 fF (4.4 and 7.8 fF).
+     - LVS of kr_pixel in run D with the device line: no device in the layout. Without it,
+       run D is clean and the extraction carries 6.0 fF.
+   * - L13
+     - Margins of the own rows at the noise step: noise_electrons_tt 24.96 of 25 e-,
+       phase_margin_g0 47.0 of 45 degrees, ramp_slope 0.334 of 0.325 V/us, load_sink 3.59 of
+       3.5 uA.
+     - minor
+     - Not improved in this step. The rows in electrons now count the charge and are missed
+       by far, the margin at g0 keeps 2.4 degrees on the full fb line, and the ramp and the
+       sink are unchanged.
+     - run M: phase_margin_g0 47.4 degrees, ramp_slope 0.334 V/us. Run D: load_sink as at the
+       noise step.
+   * - L14
+     - ff, -20 C. A photodiode overexposed to near 0 V overshoots by 100 to 138 mV in the next
+       reset, and the excess drains only through the subthreshold reset device.
+     - serious
+     - The lag bench gains a frame at twenty times full scale whose photocurrent fades as pd
+       nears 0 V. On the full fb line it left 6.3 mV at ff, -20 C (probe). The settle is
+       150 cycles, so the row is 31.7 us. The overshoot stays (167 to 268 mV in run M) and is
+       waited out, as the note on reset noise in charge says.
+     - lag bench, own row lag_overexposed in run M: at most 0.0002 mV at every point against
+       0.2 mV. At the crossings, run by hand on the extraction, 0.072 mV at worst (ff with res
+       and cap high, -20 C).
+   * - F1
+     - Rolling read, ss, 85 C. After a row's reset fb moves with that row's frozen charge
+       error, and the next row's signal sample carries 0.58 of it.
+     - high
+     - The sequencer's clamp output switches the amplifier's input from the column line to a
+       replica follower from 1 us before the end of the ramp until the next precharge, so fb
+       sits at one level at every sample. The replica runs at a sixth of the pixel
+       follower's density, so the level sits near the fb level that the ramp leaves.
+     - sigma bench in run M: the step of fb as the clamp takes it, -0.9 to 9.5 mV over
+       20 seeds at tt, 27 C (make datasheet-plots), at most 1.3 mV at pd. rows bench
+       (L11). Sequencer bench in run M: 0 failures.
+   * - F2
+     - Noise budget. Cn sets a floor of kT Cn on the charge at any gain, and the in-loop part
+       is 76 uV at ss, 85 C.
+     - high
+     - For the next step on reset noise in charge.
+     - noise bench parts in charge, printed in run M.
+   * - F3
+     - A gain switched after the settle leaves most of the settle gain's noise frozen.
+     - high
+     - For the next step on reset noise in charge. No switched gain is built.
+     - none yet.
+   * - F4
+     - Converter, dark frame. A dark pixel's difference spreads to both sides of zero and
+       would wrap.
+     - high
+     - For the converter, which is not built and stands in signoff/pending.
+     - none yet.
+   * - F5
+     - en dropped between two rows. fb sat at 0 V through sleep and wake, so the first signal
+       sample read about 130 mV low.
+     - medium
+     - The clamp holds fb from the wake on. The precharge no longer holds fb at 0 V asleep,
+       because the starved release of its gate then delayed fb past the first sample at ss,
+       85 C (0.58 mV in a run of the six points). Asleep, fb floats. It droops toward 0.5 V
+       through the amplifier's mirror within microseconds, and over a long sleep the drains'
+       junctions pull it toward vdd. The clamp takes it from either at the wake.
+     - sleep bench, own row sleep_row in run M: 0.065 to 0.211 mV against 0.2 mV, missed at tt and ss,
+       -20 C by the bias still settling after ready, and pending.

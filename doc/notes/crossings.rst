@@ -397,3 +397,85 @@ Every figure meets its limit. The tight ones:
   and the start-up current at least 1.52 uA.
 
 The supply, power-down, sigma, colamp and model benches were not run at the crossings.
+
+Clamp and full fb line
+----------------------
+
+The amplifier gained the clamp, its replica follower and a shorter gain resistor, the benches the
+500-row fb line, and the sequencer a 150-cycle settle (Reset noise in charge, "Charge on a
+full-height column"). The crossings ran again on the extracted blocks for the benches that the
+change touches, with ``signoff sim signoff/crossings/kavel_reset_crossings.toml BENCH --at
+temp=-20,85`` for frame, lag, loop and noise, by hand and not in CI. The crossings configuration
+runs no post script, so the noise is V(pd) only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - function (mV)
+     - lag (mV)
+     - lag after overexposure (mV)
+     - margin at g0 (deg)
+     - margin at g0/10 (deg)
+     - noise V(pd) (uV)
+   * - ss_vdd_high, -20 C
+     - 10.64
+     - 0
+     - 0
+     - 79.93
+     - 135.7
+     - 84.84
+   * - ss_vdd_high, 85 C
+     - 4.393
+     - 0
+     - 0.0001
+     - 50.08
+     - 99.19
+     - 122.6
+   * - ff_vdd_low, -20 C
+     - 6.114
+     - 0.0001
+     - 0.0001
+     - 74.35
+     - 129.5
+     - 86.14
+   * - ff_vdd_low, 85 C
+     - 12
+     - 0
+     - 0.0001
+     - 48.63
+     - 93.68
+     - 126.4
+   * - ss_rc_low, -20 C
+     - 7.178
+     - 0
+     - 0
+     - 63.93
+     - 119.3
+     - 93.63
+   * - ss_rc_low, 85 C
+     - 10.36
+     - 0
+     - 0.0001
+     - 47.64
+     - 84.56
+     - 139.6
+   * - ff_rc_high, -20 C
+     - 9.605
+     - 0.0013
+     - 0.0724
+     - 94.52
+     - 146.4
+     - 69.18
+   * - ff_rc_high, 85 C
+     - 5.653
+     - 0.0001
+     - 0.0001
+     - 55.13
+     - 112
+     - 110.8
+
+Every figure meets its limit. The margin at g0 is least at ss_rc_low, 85 C, and the lag after
+overexposure most at ff_rc_high, -20 C, where g0 is lowest. The ramp, start-up, wake, readout,
+supply, power-down, sigma, rows, sleep and model benches were not run at the crossings for this
+change.

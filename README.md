@@ -82,13 +82,13 @@ figure, with the plots.
 | wake bias error | 5 % | 2.26 % | tt -20 C | M, extracted blocks |
 | active current | 40 uA | 32.8 uA | tt 85 C | M, extracted blocks |
 | power-down current | 0.5 uA | 0.0023 uA | ff 85 C | M, extracted blocks |
-| reset-level sigma, 20 seeds | 6 mV | SIGMA_FIG | SIGMA_AT | M, extracted blocks |
+| reset-level sigma, 20 seeds | 6 mV | 2.53 mV | ss -20 C | M, extracted blocks |
 | bias start-up current | at least 0.5 uA | 1.53 uA | ss -20 C | M and D, extracted blocks |
 | model agreement, reset level of the model less the transistors | 4 mV | 0.484 mV | ss 85 C | M, Verilog-A model against extracted blocks |
 | sequencer bench failures | 0 | 0 | Icarus | M, RTL |
 | sequencer routing DRC and antenna violations | 0 | 0 | stock flow | M, routed sky130hd cells |
-| sequencer setup slack, 5 % derate | at least 0 ns | FLOW_SETUP | slow Liberty | M, routed sky130hd cells |
-| sequencer hold slack, 5 % derate | at least 0 ns | FLOW_HOLD | fast Liberty | M, routed sky130hd cells |
+| sequencer setup slack, 5 % derate | at least 0 ns | 9.39 ns | slow Liberty | M, routed sky130hd cells |
+| sequencer hold slack, 5 % derate | at least 0 ns | 0.163 ns | fast Liberty | M, routed sky130hd cells |
 | photodiode swing of the full-scale frame | 225 to 275 mV | 247 to 250 mV | own row | M, extracted blocks |
 | follower gain between the samples | at least 0.8 | 0.847 | own row | M, extracted blocks |
 | ramp slope | 0.325 to 0.675 V/us | 0.334 to 0.638 V/us | own row | M and D, extracted blocks |
@@ -155,9 +155,9 @@ their commands.
 ### Sequencer
 
 `make flow` takes rtl/kr_seq.sv through the stock OpenROAD flow on sky130hd at 10 MHz, with
-the slow and fast Liberty and a 5 % derate. The routed sequencer has 121 cells on 1242 um^2,
-with no violation, and 9.31 ns of setup slack and 0.160 ns of hold slack
-(run M).
+the slow and fast Liberty and a 5 % derate. The routed sequencer has 132 cells on 1406 um^2,
+with no violation, and 9.39 ns of setup slack and 0.163 ns of hold slack
+(`make flow`, as run M runs it).
 
 ### Layout
 
