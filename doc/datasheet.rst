@@ -196,13 +196,13 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - M, T
    * - lag, after full scale against after dark (mV)
      - 0
-     - LAGTYP
+     - 0
      - 0.001
      - 0.2
      - M, T
    * - lag after a frame at twenty times full scale (mV)
      - 0
-     - LAGOXTYP
+     - 0
      - 0.001
      - 0.2 (own row)
      - M, T
