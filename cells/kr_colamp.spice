@@ -61,6 +61,6 @@ XMrd rbias rbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 XMrs rep rbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica sink, as XMrd
 
 * BANDLIMIT AND PRECHARGE
-XCbl fb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ smallest MIM, the 500-row line holds about 3 pF more
+XCbl fb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ smallest MIM, the 500-row line holds about 4.9 pF more
 XMpre fb preg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the 20 uA tail by far, fb under 0.1 V in precharge
 .ends

@@ -6,7 +6,8 @@ XMrst pd rg fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.4
 * The reset device's channel charge splits between pd and fb, so pd falls as fb rises: a
 * right-half-plane zero near twenty times the photodiode pole. About 6 fF from fb to pd cancels
 * it, and past that lets fb steer pd capacitively as the ramp turns the device off. It is drawn
-* as met1 and met2 fingers and has no device line here, because LVS refuses an ideal capacitor.
+* as met1 and met2 fingers and has no device line here, because LVS refuses an ideal capacitor
+* and signoff's flat extraction does not see the kit's cap_vpp cells as devices.
 * Every bench runs on the extraction, which carries the drawn value.
 
 * READOUT

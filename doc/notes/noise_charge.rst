@@ -114,6 +114,28 @@ Lag after an overexposed frame
   so this fix waits it out and does not stop it. A limit on fb's top during the settle that
   tracks the reset level is the design change that would stop it, and it was not built.
 
+Clamp at the wake
+-----------------
+
+- Seen: the row read after a sleep differed from the same light read awake by 0.58 mV at
+  ss, 85 C, with fb 5.6 mV short of the clamp level at the first sample (sleep bench, six
+  points on the extraction).
+- Cause: the precharge held fb at 0 V asleep. At the wake its gate falls at the starved slope
+  of the soft release, whose current comes from vbp, so fb only left 0 V about 2 us after en.
+- Fix: pre is low asleep and fb floats, so the clamp only has to correct its droop. fb is then
+  within 0.004 mV at the first sample, and the row after sleep reads 0.065 to 0.211 mV off.
+  The rest is the sink's bias still settling after ready, and sleep_row stays in
+  signoff/pending.
+
+Whole column's frame on the lumped line
+---------------------------------------
+
+- Seen: the frame of run C stopped with "unknown subckt" for the line's pixel.
+- Cause: run C simulates the flat extraction of kr_column, which holds no kr_pixel to copy.
+- Fix: the column configuration includes benches/fb_line_lumped.inc ahead of the deck, whose
+  kr_fb_line is the 0.5 pF wire and 499 times the 8.79 fF that run M's loop bench measures. ngspice
+  keeps that first definition and ignores the deck's own.
+
 Gain on the full line
 ---------------------
 
