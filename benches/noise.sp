@@ -1,4 +1,4 @@
-kavel-reset photodiode reset noise at g0/10, closed loop
+kavel-reset photodiode reset noise at g0/10 and where the charge freezes, closed loop
 .option sparse
 
 * SUPPLY AND REFERENCE
@@ -60,8 +60,29 @@ Xcload ccol cbn 0 kr_load
 Vcbn cbn 0 0.5
 Cccol ccol 0 1p
 
+* RAMP AT ITS START
+* the column's ramp generator, cleared and released, sets how fast g falls where the charge
+* freezes; its gate load is one pixel's reset gate and the rg row line
+Xramp rgr clr wake vbp vdd 0 kr_ramp
+Vclr clrs 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+Rclr clrs clr 2k
+Xrpix rfb rpd rgr 0 rcol vdd 0 kr_pixel
+Vrfb rfb 0 0.9
+Crpd rpd 0 20f
+Crcol rcol 0 1p
+Crgr rgr 0 50f
+
 .control
 set num_threads=1
+
+* RAMP SLOPE WHERE THE CHARGE FREEZES
+tran 5n 2u
+meas tran t_ra when v(rgr)=0.05 rise=1
+meas tran t_rb when v(rgr)=0.25 rise=1
+let ramp_start = 0.2/(t_rb - t_ra)
+let ramp_start_v_per_us = ramp_start*1e-6
+echo "ramp_start_v_per_us = $&ramp_start_v_per_us"
+set ramp_s = "$&ramp_start"
 
 * BIAS POINT AT G0/10
 op
@@ -80,6 +101,11 @@ let g0n = g0*1e9
 echo "g0_ns = $&g0n"
 echo "rg_bias_v = $&rg10"
 set rg_s = "$&rg10"
+set gplot = $curplot
+* e-folding time of g along the ramp, t_e = 1/(slope d(ln 1/g)/d rg)
+let lng = ln(abs(g) + 1e-18)
+let efold = -deriv(lng)
+let te = 1/($ramp_s*(abs(efold) + 1e-6))
 alter Vrg dc = $rg_s
 alter Vprg dc = $rg_s
 op
@@ -108,8 +134,49 @@ echo "fb_pd_cap_ff = $&fb_pd_cap_ff"
 echo "k_fb_pd = $&k_fb_pd"
 echo "col_gain = $&col_gain"
 set k_s = "$&k_fb_pd"
+set cpd_s = "$&pd_cap"
 alter @Vcpd[acmag] = 0
 alter @Vinj[acmag] = 1
+
+* WHERE THE CHARGE FREEZES
+* The charge follows g with the time constant tau = Ctot (1 + k L)/(g (1 + L)), while the ramp
+* takes g down by e every t_e. The charge stops following where tau reaches t_e, and the
+* variance that it holds there is what the photodiode keeps; at the settle's own g0 if tau
+* is already longer there. L is the loop gain at the bias point, taken at 10 Hz.
+ac lin 1 10 10
+let lloop = real(-v(colp)/v(colo))
+echo "loop_gain = $&lloop"
+set l_s = "$&lloop"
+setplot $gplot
+let tau = $cpd_s*(1 + $k_s*$l_s)/(g*(1 + $l_s))
+let frz = tau/te
+meas dc tau_b find tau at=$rg_s
+meas dc te_b find te at=$rg_s
+let tau_bias_ns = tau_b*1e9
+let te_bias_ns = te_b*1e9
+let tau_g0_ns = tau[0]*1e9
+let te_g0_ns = te[0]*1e9
+echo "tau_bias_ns = $&tau_bias_ns"
+echo "te_bias_ns = $&te_bias_ns"
+echo "tau_g0_ns = $&tau_g0_ns"
+echo "te_g0_ns = $&te_g0_ns"
+* rgf stays negative if the search fails, and then no freeze figure is printed
+let rgf = -1
+if frz[0] >= 1
+  let rgf = 0
+else
+  meas dc rgf_m when frz=1 rise=1
+  let rgf = rgf_m
+end
+set rgf_s = "$&rgf"
+if rgf >= 0
+  meas dc g_f find g at=$rgf_s
+  let g_freeze_ns = g_f*1e9
+  let g_freeze_over_g0 = g_f/g0
+  echo "rg_freeze_v = $&rgf"
+  echo "g_freeze_ns = $&g_freeze_ns"
+  echo "g_freeze_over_g0 = $&g_freeze_over_g0"
+end
 
 * NOISE AT PD
 * ngspice devices are silent in transient, so these small-signal figures are estimates
@@ -139,5 +206,23 @@ let vfb = onoise_total*1e6
 let vclamp = vfb*$k_s
 echo "vn_fb_clamp_uv = $&vfb"
 echo "vn_clamp_pd_uv = $&vclamp"
+
+* NOISE IN CHARGE WHERE IT FREEZES
+* the loop closed again, at the g where the charge stops following the ramp
+if $rgf_s >= 0
+  alter Vloop dc = $vdd_s
+  alter Vclamp dc = 0
+  alter Vrg dc = $rgf_s
+  alter Vprg dc = $rgf_s
+  op
+  echo "pd_freeze_v = $&v(pd)"
+  noise v(pd,q) Vinj dec 20 10 100meg 1
+  let vqf = onoise_total*1e6
+  echo "vn_charge_freeze_uv = $&vqf"
+  echo "freeze parts follow"
+  print all
+else
+  echo "noise: the charge's freeze point was not found, no freeze figure"
+end
 .endc
 .end

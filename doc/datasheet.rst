@@ -9,7 +9,8 @@ reference. A 6 fF metal capacitance from the drain line to the photodiode neutra
 reset device's channel charge. The loop keeps regulating while a 0.5 V/us ramp tapers the reset
 gate off. Between resets the amplifier clamps the drain line, which the column's 500 rows
 share, at one level, so every sample reads only the charge that its own reset left. That charge
-carries about 0.5 of the node's kT/C in rms, 43 e- at 27 C, with no lag.
+freezes near the start of the ramp and carries about 0.64 of the node's kT/C in rms, 54 e- at
+27 C, with no lag.
 
 Pins
 ----
@@ -173,7 +174,8 @@ Electrical characteristics
 --------------------------
 
 Min and max are over the slow, typical and fast corners (1.7, 1.8 and 1.9 V), each at -20 and
-85 C, or over the points that the row names. Typical is tt, 1.8 V, 27 C. Each figure comes from
+85 C, or over the points that the row names. Typical is tt, 1.8 V, 27 C. The margin is the
+worst figure's distance to its limit, in the row's unit. Each figure comes from
 the named run on the extracted leaf blocks, unless marked as the model, the drawn column or the
 RTL. Runs: M is ``signoff run signoff/kavel_reset.toml``, T is ``signoff sim
 signoff/kavel_reset.toml BENCH --corner tt --at temp=27``, and DS is ``make datasheet-plots``.
@@ -187,29 +189,34 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - typ
      - max
      - limit
+     - margin to the limit
      - run
    * - reset level less 0.45 V, after a full-scale frame (mV)
      - 2.93
      - 1.21
      - 12.5
      - 25
+     - 12.5
      - M, T
    * - lag, after full scale against after dark (mV)
      - 0
      - 0
      - 0.001
      - 0.2
+     - 0.199
      - M, T
    * - lag after a frame at twenty times full scale (mV)
      - 0
      - 0
      - 0.001
      - 0.2 (own row)
+     - 0.199
      - M, T
    * - lag over 1000 random frames, worst step (mV)
      -
      - 0.000002
      -
+     - 0.2
      - 0.2
      - model, ``make model-lag``
    * - reset noise V(pd), g0/10, 10 Hz to 100 MHz (uV rms)
@@ -217,108 +224,133 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 101
      - 136 (ss 85 C)
      - 250 at 85 C
+     - 114 (34 to the 170 uV stretch)
      - M at 85 C, T
-   * - reset noise as charge on the node (e- rms)
+   * - reset noise as charge where it freezes on the ramp (e- rms)
+     - 58.6 (ss 85 C)
+     - 54.1
+     - 62.1 (ff 85 C)
+     - 30 at 85 C, 25 at tt 27 C (own rows, missed)
+     - missed by 32.1 at 85 C and by 29.1 at tt 27 C
+     - M at 85 C and tt 27 C
+   * - reset noise as charge at g0/10, printed beside it (e- rms)
      - 48.5 (ff 85 C)
      - 43.1
      - 51.9 (ss 85 C)
-     - 30 at 85 C, 25 at tt 27 C (own rows, missed)
-     - M
+     -
+     - no row
+     - M at 85 C and tt 27 C
    * - loop phase margin at g0/10, 500-row fb line (deg)
      - 86.1
      - 116
      - 142
      - 50
+     - 36.1
      - M, T
    * - loop phase margin at g0, rg at 0 V (deg)
      - 47.4 (ss 85 C)
      - 59.5
      - 91.6
      - 45 (own row)
+     - 2.4
      - M, T
    * - another row across one row cycle, two seeds (mV)
      - 0.004
      -
      - 0.009
      - 0.2 (own row)
+     - 0.191
      - M
    * - row after sleep against the same light without sleep (mV)
      - 0.065
      - 0.144
      - 0.211 (tt, ss -20 C)
      - 0.2 (own row, missed)
+     - missed by 0.011
      - M, T
    * - wake-up, en to ready (us)
      - 2.79
      - 2.79
      - 2.79
      - 3
+     - 0.21
      - M, T
    * - bias error after ready (%)
      - 0.94
      - 1.63
      - 2.26 (tt -20 C)
      - 5
+     - 2.74
      - M, T
    * - active supply current (uA)
      - 25.7 (tt -20 C)
      - 28.9
      - 32.8 (tt 85 C)
      - 40 at tt
+     - 7.2
      - M, T
    * - power-down current (uA)
      -
      - 0.0014
      - 0.0023 (ff 85 C)
      - 0.5 at ff 85 C
+     - 0.498
      - M, T
    * - reset-level sigma over 20 seeds (mV)
      - 2.07
      - 2.32
      - 2.53
      - 6
+     - 3.47
      - M, DS
    * - model less transistors, reset level (mV)
      - 0.038
      - 0.048
      - 0.484
      - 4
+     - 3.52
      - model and M, DS
    * - bias start-up current (uA)
      - 1.53
      - 1.97
      - 2.63
      - at least 0.5
+     - 1.03
      - M, T
    * - photodiode swing of the full-scale frame (mV)
      - 247
      - 249
      - 250
      - 225 to 275
+     - 22
      - M, T
    * - follower gain between the samples
      - 0.847
      - 0.854
      - 0.859
      - at least 0.8
+     - 0.047
      - M, T
    * - ramp slope, 0.1 to 1.0 V (V/us)
      - 0.334
      - 0.470
      - 0.638
      - 0.325 to 0.675
+     - 0.009
      - M, T
    * - ramp reach to 1.6 V (us)
      - 2.52
      - 3.44
      - 4.95
      - 5.6
+     - 0.65
      - M, T
    * - reset level less 0.45 V on the drawn column, fb line lumped (mV)
      -
      - 1.32
      -
      - 25
+     - 23.7
      - drawn column, ``signoff run signoff/kavel_reset_column.toml``
 
 The first reset after sleep and the wake-up figures come from the whole column with its
@@ -329,11 +361,14 @@ Noise in electrons
 ------------------
 
 The specification's noise figure of 250 uV is set against kT/C of the 20 fF photodiode, 497 uV
-at 85 C, and is read at the photodiode. While sel is high, the follower, the wiring and the 6 fF
-neutralising capacitance add to the node. Other rows move fb between a row's reset and its next
-read, so the sensor reads the charge that the reset left, the noise of V(pd) - k V(fb). The
-noise bench prints both, and its script converts them to electrons. These figures come from
-run M.
+at 85 C, and is read at the photodiode at g0/10. While sel is high, the follower, the wiring and
+the 6 fF neutralising capacitance add to the node. Other rows move fb between a row's reset and
+its next read, so the sensor reads the charge that the reset left, the noise of V(pd) - k V(fb).
+The charge follows the loop only while its time constant is shorter than the time in which the
+ramp takes g down by e, so it freezes near the start of the ramp, and at g0 itself where the
+loop is slower than the ramp. The noise bench finds that point from the column's own ramp and
+prints the charge there beside the charge at g0/10; the own rows count the first. Its script
+converts both to electrons. These figures come from run M.
 
 .. list-table::
    :header-rows: 1
@@ -358,21 +393,41 @@ run M.
      - 3.05
      - 3.03
      - 3.06
-   * - reset noise as charge (uV rms, e- rms)
+   * - ramp slope at its start (V/us)
+     - 0.337
+     - 0.464
+     - 0.641
+     - 0.474
+   * - charge time constant over the ramp's e-folding time of g, at g0
+     - 0.22
+     - 0.45
+     - 0.90
+     - 1.20
+   * - g where the charge freezes, over g0
+     - 0.27
+     - 0.50
+     - 0.91
+     - 1
+   * - reset noise as charge where it freezes (uV rms, e- rms)
+     - 210, 58.6
+     - 214, 60.3
+     - 219, 62.1
+     - 192, 54.1
+   * - reset noise as charge at g0/10 (uV rms, e- rms)
      - 185, 51.9
      - 178, 50.0
      - 171, 48.5
      - 153, 43.1
-   * - V(pd), the specification's figure (uV rms)
+   * - V(pd) at g0/10, the specification's figure (uV rms)
      - 136
      - 124
      - 114
      - 101
-   * - charge over kT/C of the node, rms
-     - 0.56
-     - 0.54
-     - 0.52
-     - 0.51
+   * - charge where it freezes over kT/C of the node, rms
+     - 0.63
+     - 0.65
+     - 0.66
+     - 0.63
    * - V(pd) over the 497 uV of the specification
      - 0.27
      - 0.25
@@ -380,9 +435,10 @@ run M.
      -
 
 The locked noise row and its stretch of 170 uV hold on V(pd). The own rows in electrons, 30 e-
-at 85 C and 25 e- at tt, 27 C, count the charge and are missed. The reference (Low Noise
-Readout using Active Reset for CMOS APS, Measured Results) measured 15 e- on 25.3 fF. The parts
-of the noise are in the note on reset noise in charge.
+at 85 C and 25 e- at tt, 27 C, count the charge where it freezes and are missed by 32 and 29 e-.
+The reference (Low Noise Readout using Active Reset for CMOS APS, Measured Results) measured 15
+e- on 25.3 fF. The parts of the noise, the budget and the three attempts to lower it are in the
+note on reset noise in charge.
 
 Sequencer
 ---------

@@ -6,8 +6,8 @@ locked limits. A second reading added three cases (S1 to S3), and the review of 
 landing four more (L1 to L4). The review of the release added L5 to L8, and the review of the
 plan beyond it N1 to N5. N1 and N2 concern the noise step. N3 to N5 concern the array and the
 converter, which are not built yet and stand in signoff/pending. The review of the noise step
-added L9 to L14, and the review of the plan for the charge step F1 to F5. F2 and F3 belong to
-the next step on reset noise in charge and F4 to the converter. Each row gives the failing case, its severity, what was done and
+added L9 to L14, and the review of the plan for the charge step F1 to F5. F2 and F3 were taken
+in the step on reset noise in charge, and F4 belongs to the converter. Each row gives the failing case, its severity, what was done and
 the run that covers it. Results of R1 to R12 and S1 to S3 are from ``signoff sim`` runs of the
 schematic at the corners named, unless the row says otherwise.
 
@@ -296,9 +296,10 @@ schematic at the corners named, unless the row says otherwise.
        phase_margin_g0 47.0 of 45 degrees, ramp_slope 0.334 of 0.325 V/us, load_sink 3.59 of
        3.5 uA.
      - minor
-     - Not improved in this step. The rows in electrons now count the charge and are missed
-       by far, the margin at g0 keeps 2.4 degrees on the full fb line, and the ramp and the
-       sink are unchanged.
+     - Not improved. The rows in electrons now count the charge where it freezes and are
+       missed by far, the margin at g0 keeps 2.4 degrees on the full fb line (each attempt at
+       less charge noise took it under 45 degrees or left it there), and the ramp and the sink
+       are unchanged. The datasheet now prints each row's margin to its limit.
      - run M: phase_margin_g0 47.4 degrees, ramp_slope 0.334 V/us. Run D: load_sink as at the
        noise step.
    * - L14
@@ -327,13 +328,25 @@ schematic at the corners named, unless the row says otherwise.
      - Noise budget. Cn sets a floor of kT Cn on the charge at any gain, and the in-loop part
        is 76 uV at ss, 85 C.
      - high
-     - For the next step on reset noise in charge.
-     - noise bench parts in charge, printed in run M.
+     - Budgeted part by part in the note on reset noise in charge, with the amplifier's pole
+       added to the plan's formula (``tools/charge_budget.py``), and three recorded attempts:
+       less Cn (the margin at g0 falls to 38.5 to 43.4 degrees first), a faster amplifier
+       within the 40 uA row (one electron for 6 uA, no room on the margin), and the reset
+       device's length (no change). None was taken. noise_electrons and noise_electrons_tt
+       stay in signoff/pending with 62.1 and 54.1 e-.
+     - noise bench parts in charge, ``vq_*`` at g0/10 and ``vf_*`` where the charge freezes,
+       at every point of run M; the budget against .noise by ``tools/charge_budget.py`` on a
+       ``signoff sim ... noise loop`` run of the six points: within 3 % at g0/10 and 11 %
+       where the charge freezes at 85 C, 13 % at -20 C.
    * - F3
      - A gain switched after the settle leaves most of the settle gain's noise frozen.
      - high
-     - For the next step on reset noise in charge. No switched gain is built.
-     - none yet.
+     - No switched gain is built. The case is wider than a switched gain: with one gain, the
+       charge still freezes near the start of the ramp (0.27 g0 to g0), not at g0/10, and
+       its noise there is 4 to 14 e- higher. The noise bench finds the freeze point from the
+       column's own ramp (tau against t_e) and the own rows count the charge there.
+     - noise bench in run M: tau and t_e at g0 and at g0/10, the g of the freeze, and
+       vn_freeze_e, which noise_electrons and noise_electrons_tt judge.
    * - F4
      - Converter, dark frame. A dark pixel's difference spreads to both sides of zero and
        would wrap.

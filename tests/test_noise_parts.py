@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from noise_parts import CHARGE_MARK, bench_figure, block_noise, charge_figures, split_runs  # noqa: E402
+from noise_parts import CHARGE_MARK, FREEZE_MARK, bench_figure, block_noise, charge_figures, split_runs  # noqa: E402
 
 LOG = """\
 onoise_total = 9.0e-06
@@ -27,6 +27,7 @@ pd_cap_ff = 40.0
 col_gain = 0.85
 vn_pd_uv = 200.0
 vn_charge_uv = 400.0
+vn_charge_freeze_uv = 600.0
 """
 
 # the charge run's parts: the pixel doubled, the colamp absent
@@ -36,7 +37,13 @@ onoise_total.m.xpix.xmsf.msky130_fd_pr__nfet_01v8_lvt = 8.0e-06
 onoise_total.m.xbias.xmnc.msky130_fd_pr__nfet_01v8 = 2.0e-06
 """
 
-RUN_LOG = LOG + FIGURES + CHARGE_MARK + "\n" + CHARGE_LOG
+# the freeze run's parts: the pixel tripled
+FREEZE_LOG = """\
+onoise_total.m.xpix.xmrst.msky130_fd_pr__pfet_01v8 = 9.0e-06
+onoise_total.m.xpix.xmsf.msky130_fd_pr__nfet_01v8_lvt = 12.0e-06
+"""
+
+RUN_LOG = LOG + FIGURES + CHARGE_MARK + "\n" + CHARGE_LOG + FREEZE_MARK + "\n" + FREEZE_LOG
 
 
 def test_blocks_add_in_power():
@@ -92,17 +99,28 @@ def test_script_prints_figures(tmp_path):
     assert math.isclose(float(figures["vq_pixel_uv"]), 10.0, rel_tol=1e-3)
     assert float(figures["vq_colamp_uv"]) == 0.0
     assert math.isclose(float(figures["vn_charge_e"]), 2 * 49.93, rel_tol=1e-3)
+    assert math.isclose(float(figures["vf_pixel_uv"]), 15.0, rel_tol=1e-3)
+    assert float(figures["vf_bias_uv"]) == 0.0
+    assert math.isclose(float(figures["vn_freeze_e"]), 3 * 49.93, rel_tol=1e-3)
     assert all("." not in name for name in figures)
 
 
-def test_runs_split_at_the_mark():
-    voltage, charge = split_runs(RUN_LOG)
+def test_runs_split_at_the_marks():
+    voltage, charge, freeze = split_runs(RUN_LOG)
     assert block_noise(voltage)["colamp"] == pytest.approx(1.0)
     assert block_noise(charge)["pixel"] == pytest.approx(10.0)
+    assert block_noise(charge)["bias"] == pytest.approx(2.0)
+    assert block_noise(freeze)["pixel"] == pytest.approx(15.0)
 
 
-@pytest.mark.parametrize("text", [LOG + FIGURES, RUN_LOG + CHARGE_MARK + "\n" + CHARGE_LOG])
-def test_script_fails_without_one_mark(tmp_path, text):
+@pytest.mark.parametrize("text", [
+    LOG + FIGURES,
+    LOG + FIGURES + CHARGE_MARK + "\n" + CHARGE_LOG,
+    RUN_LOG + CHARGE_MARK + "\n" + CHARGE_LOG,
+    RUN_LOG + FREEZE_MARK + "\n" + FREEZE_LOG,
+    LOG + FIGURES + FREEZE_MARK + "\n" + FREEZE_LOG + CHARGE_MARK + "\n" + CHARGE_LOG,
+])
+def test_script_fails_without_each_mark_once_in_order(tmp_path, text):
     (tmp_path / "run.log").write_text(text)
     result = run_script(tmp_path, SIGNOFF_TEMP="27")
     assert result.returncode != 0
@@ -150,7 +168,7 @@ def test_missing_or_garbled_figure_fails(text):
         bench_figure(text, "pd_cap_ff")
 
 
-@pytest.mark.parametrize("drop", ["pd_cap_ff", "col_gain", "vn_pd_uv", "vn_charge_uv"])
+@pytest.mark.parametrize("drop", ["pd_cap_ff", "col_gain", "vn_pd_uv", "vn_charge_uv", "vn_charge_freeze_uv"])
 def test_script_fails_without_a_bench_figure(tmp_path, drop):
     kept = "".join(line + "\n" for line in FIGURES.splitlines() if not line.startswith(drop))
     (tmp_path / "run.log").write_text(LOG + kept + CHARGE_MARK + "\n" + CHARGE_LOG)

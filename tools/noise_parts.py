@@ -5,6 +5,7 @@ import sys
 
 BLOCKS = {"xpix": "pixel", "xamp": "colamp", "xload": "load", "xbias": "bias", "xline": "line"}
 CHARGE_MARK = "charge parts follow"
+FREEZE_MARK = "freeze parts follow"
 OTHER = "bench"
 LINE = re.compile(r"^onoise_total[._](?P<device>\S+?)\s*=\s*(?P<value>\S+)\s*$")
 FIGURE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)\s*$")
@@ -66,21 +67,30 @@ def charge_figures(noise_uv, cap_ff, col_gain, temp_c):
 
 
 def split_runs(text):
-    """Return the log before and after the deck's mark, which starts the charge run's parts."""
+    """Return the voltage run's log, the charge run's parts at the bias point and the charge
+    run's parts where the charge freezes, split at the deck's two marks, which come in order."""
     lines = text.splitlines()
-    marks = [index for index, line in enumerate(lines) if line.strip() == CHARGE_MARK]
-    if len(marks) != 1:
-        raise ValueError(f"expected one line {CHARGE_MARK!r}, found {len(marks)}")
-    return "\n".join(lines[:marks[0]]), "\n".join(lines[marks[0] + 1:])
+    found = []
+    for mark in (CHARGE_MARK, FREEZE_MARK):
+        marks = [index for index, line in enumerate(lines) if line.strip() == mark]
+        if len(marks) != 1:
+            raise ValueError(f"expected one line {mark!r}, found {len(marks)}")
+        found.append(marks[0])
+    charge, freeze = found
+    if freeze < charge:
+        raise ValueError(f"{FREEZE_MARK!r} comes before {CHARGE_MARK!r}")
+    return ("\n".join(lines[:charge]), "\n".join(lines[charge + 1:freeze]),
+            "\n".join(lines[freeze + 1:]))
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
-    voltage_log, charge_log = split_runs(text)
+    voltage_log, charge_log, freeze_log = split_runs(text)
     parts = block_noise(voltage_log)
     charge_parts = block_noise(charge_log)
+    freeze_parts = block_noise(freeze_log)
 
     # TEMPERATURE
     # kT/C needs the run's temperature, which the deck cannot print.
@@ -96,14 +106,19 @@ def main():
     col_gain = bench_figure(text, "col_gain")
     voltage = charge_figures(bench_figure(text, "vn_pd_uv"), cap_ff, col_gain, temp_c)
     charge = charge_figures(bench_figure(text, "vn_charge_uv"), cap_ff, col_gain, temp_c)
+    freeze = charge_figures(bench_figure(text, "vn_charge_freeze_uv"), cap_ff, col_gain, temp_c)
     for name, value in parts.items():
         print(f"vn_{name}_uv = {value:.4g}")
     for name, value in charge_parts.items():
         print(f"vq_{name}_uv = {value:.4g}")
+    for name, value in freeze_parts.items():
+        print(f"vf_{name}_uv = {value:.4g}")
     for name, value in voltage.items():
         print(f"{name} = {value:.4g}")
     print(f"vn_charge_e = {charge['vn_pd_e']:.4g}")
     print(f"charge_over_ktc = {charge['vn_over_ktc']:.4g}")
+    print(f"vn_freeze_e = {freeze['vn_pd_e']:.4g}")
+    print(f"freeze_over_ktc = {freeze['vn_over_ktc']:.4g}")
 
 
 if __name__ == "__main__":

@@ -479,3 +479,46 @@ Every figure meets its limit. The margin at g0 is least at ss_rc_low, 85 C, and 
 overexposure most at ff_rc_high, -20 C, where g0 is lowest. The ramp, start-up, wake, readout,
 supply, power-down, sigma, rows, sleep and model benches were not run at the crossings for this
 change.
+
+Charge where it freezes at the crossings
+----------------------------------------
+
+When the own rows in electrons moved to the charge where it freezes on the ramp, the noise
+bench alone was rerun at the four crossings, -20 and 85 C, on the same extracted blocks (no
+block changed)::
+
+    signoff sim signoff/crossings/kavel_reset_crossings.toml noise --at temp=-20,85 -j 8 \
+        --out build/scratch/xn
+
+.. list-table:: Charge at the crossings (e- rms)
+   :header-rows: 1
+
+   * - crossing
+     - g at the freeze over g0, 85 C
+     - at g0/10, 85 C
+     - where it freezes, 85 C
+     - where it freezes, -20 C
+   * - ss_vdd_high
+     - 0.43
+     - 49.5
+     - 58.2
+     - 43.3
+   * - ff_vdd_low
+     - 0.54
+     - 50.6
+     - 62.4
+     - 44.5
+   * - ss_rc_low
+     - 0.30
+     - 52.5
+     - 60.2
+     - 48.0
+   * - ff_rc_high
+     - 0.88
+     - 47.9
+     - 60.5
+     - 40.9
+
+The worst, 62.4 e- at ff_vdd_low, 85 C, is 0.3 e- above the worst of run M's points (62.1 e- at
+ff, 85 C). Both miss the own row's 30 e-, which stands in signoff/pending. The other benches
+were not rerun for this change, since no block changed.

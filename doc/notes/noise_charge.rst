@@ -6,10 +6,249 @@ counted the voltage at pd while fb still held the level that the same row's rese
 Through the 6.2 fF from fb to pd, fb held part of the loop's correction, and in a column of
 many rows every other row's reset moves fb. What the sensor reads is the charge that stays on
 the photodiode, the noise of V(pd) - k V(fb) with k = C(fb,pd)/C(pd). Counted that way the
-noise step's design gives 47.8 e- at ss, 85 C (170.8 uV). These notes give the column as it now
-stands on a full-height fb line, with fb clamped between resets, then the noise step that led
-to it. Every figure is from the extracted blocks unless it says otherwise, and the figures of
+noise step's design gives 47.8 e- at ss, 85 C (170.8 uV). The charge also freezes on the ramp
+well before g0/10, and counted where it freezes the design below gives 62.1 e- at 85 C. These
+notes give where the charge freezes, its budget and three attempts to lower it, then the column
+as it stands on a full-height fb line with fb clamped between resets, then the noise step that
+led to it. Every figure is from the extracted blocks unless it says otherwise, and the figures of
 the present design are those of run M (``signoff run signoff/kavel_reset.toml``).
+
+Where the charge freezes
+------------------------
+
+The rows in electrons first counted the charge at g0/10, the locked row's bias point. The
+charge does not follow the loop down to there. It follows g with the time constant
+tau = Ctot (1 + k L)/(g (1 + L)), while the ramp takes g down by e every t_e, and it stops
+following where tau reaches t_e. The noise bench now measures the slope of the column's own
+ramp over its first 0.05 to 0.25 V, takes t_e from the sweep of g against rg, finds the g where
+tau = t_e (g0 itself where the charge is already slower there), and runs the charge's .noise
+there too. It prints ``tau_g0_ns``, ``te_g0_ns``, ``tau_bias_ns``, ``te_bias_ns``,
+``g_freeze_over_g0``, ``vn_charge_freeze_uv`` and, from its script, ``vn_freeze_e`` and the
+parts ``vf_<block>_uv``. The own rows noise_electrons and noise_electrons_tt count
+``vn_freeze_e``. The variance held at that point is the .noise figure of the loop frozen there,
+an estimate of the usual freeze-out kind.
+
+.. list-table:: The freeze point, run of ``signoff sim signoff/kavel_reset.toml noise loop`` at
+   the six points and at tt, 27 C on the extracted blocks (the design of the readout issue)
+   :header-rows: 1
+
+   * - point
+     - ramp start (V/us)
+     - tau at g0 (ns)
+     - t_e at g0 (ns)
+     - tau at g0/10 (ns)
+     - g at the freeze over g0
+     - charge at g0/10 (e-)
+     - charge where it freezes (e-)
+   * - ss 85 C
+     - 0.337
+     - 59
+     - 261
+     - 587
+     - 0.27
+     - 51.9
+     - 58.6
+   * - tt 85 C
+     - 0.464
+     - 79
+     - 174
+     - 790
+     - 0.50
+     - 50.0
+     - 60.3
+   * - ff 85 C
+     - 0.641
+     - 105
+     - 118
+     - 1053
+     - 0.91
+     - 48.5
+     - 62.1
+   * - tt 27 C
+     - 0.474
+     - 164
+     - 137
+     - 1641
+     - 1
+     - 43.1
+     - 54.1
+   * - ss -20 C
+     - 0.387
+     - 241
+     - 144
+     - 2406
+     - 1
+     - 38.8
+     - 47.4
+   * - tt -20 C
+     - 0.491
+     - 374
+     - 111
+     - 3735
+     - 1
+     - 37.7
+     - 43.8
+   * - ff -20 C
+     - 0.636
+     - 563
+     - 85
+     - 5626
+     - 1
+     - 36.9
+     - 41.3
+
+At g0/10 tau is 3 to 48 times t_e at every point, so the charge froze long before; at 85 C it
+freezes between 0.27 g0 and 0.91 g0, and at 27 C and below at g0 itself, where the settle runs.
+The charge there is 4 to 14 e- above the g0/10 figure, because the loop at the freeze point
+runs at about 1/t_e, where the amplifier's pole on the 4.9 pF line takes part of its gain and
+its margin (47.4 degrees at g0 at ss, 85 C). The worst own-row figure is 62.1 e- at ff, 85 C
+and 54.1 e- at tt, 27 C. At the crossings (note on the crossings) the worst is 62.4 e- at
+ff with a 1.7 V supply, 85 C.
+
+The charge budget
+~~~~~~~~~~~~~~~~~
+
+The budget of the plan is q^2 = kT (Ctot + L Cn)/(1 + L) + the in-loop sources, with
+Cn = k Ctot. It assumes a loop gain that is flat over the charge's band. With the amplifier's
+pole p2 in the loop, the reset device's part becomes
+
+    q^2 = kT (Ctot + L Cn)/(1 + L) (1 + (1 + L) x)/(1 + x),  x = g/(Ctot p2)
+
+which is the variance of a node with conductance g in a loop of gain L whose amplifier rolls
+off at p2 (the loop bench's ``f_p2`` at g0/10). ``tools/charge_budget.py`` prints both forms
+against the reset device's own line of the two charge runs; the figures below are from it on
+the runs of the table above.
+
+.. list-table:: Reset device's part at pd, budget against .noise (uV rms)
+   :header-rows: 1
+
+   * - point
+     - flat budget
+     - .noise at g0/10
+     - with p2 at the freeze
+     - .noise at the freeze
+   * - ss 85 C
+     - 167.6
+     - 172.7 (+3.0 %)
+     - 184.3
+     - 196.1 (+6.4 %)
+   * - tt 85 C
+     - 166.0
+     - 165.5 (-0.3 %)
+     - 184.9
+     - 201.2 (+8.8 %)
+   * - ff 85 C
+     - 164.6
+     - 159.9 (-2.8 %)
+     - 186.0
+     - 206.3 (+10.9 %)
+   * - ss -20 C
+     - 141.1
+     - 127.4 (-9.7 %)
+     - 151.3
+     - 155.7 (+2.9 %)
+   * - tt -20 C
+     - 139.3
+     - 123.4 (-11.4 %)
+     - 145.2
+     - 142.9 (-1.5 %)
+   * - ff -20 C
+     - 138.0
+     - 120.6 (-12.7 %)
+     - 141.5
+     - 134.0 (-5.3 %)
+
+At 85 C the flat budget holds within 3 % at g0/10, and with p2 within 11 % at the freeze
+point (ff, 85 C is the one beyond 10 %). At -20 C the flat budget is 10 to 13 % high at g0/10,
+where the reset device runs deep in subthreshold. The flat budget alone misses the freeze point
+by up to 25 %. The in-loop sources have no separate prediction here: their parts are the noise
+bench's own, per block, and the budget takes them as they are.
+
+.. list-table:: Charge parts at ss, 85 C (uV rms at pd), the noise step counted as charge
+   against the design of the readout issue
+   :header-rows: 1
+
+   * - part
+     - noise step, g0/10 (its review)
+     - readout issue, g0/10
+     - readout issue, where it freezes
+   * - reset device
+     - 152.6
+     - 172.7
+     - 196.1
+   * - follower and select
+     - 51.6
+     - 42.7
+     - 45.5
+   * - bias
+     - 37.7
+     - 42.2
+     - 44.8
+   * - colamp
+     - 31.3
+     - 20.9
+     - 27.5
+   * - sink
+     - 28.1
+     - 23.0
+     - 24.8
+   * - total
+     - 170.8
+     - 185.4
+     - 209.5
+   * - electrons
+     - 47.8
+     - 51.9
+     - 58.6
+
+The reset device's and the readout's lines come from the per-device lines of the two charge
+runs (the readout is the pixel's part less the reset device's); the other parts are the
+script's ``vq_*`` and ``vf_*``.
+
+Three attempts at less charge noise
+-----------------------------------
+
+Each attempt is a probe on the extracted netlists of the design above, with the change made in
+a copy of the extracted blocks (a capacitance, a device's size, added fingers), run by hand
+with the project's loop and noise decks at ss, tt and ff, 85 C and at tt, 27 C. The figures are
+the charge where it freezes (e-) and the margin at g0 (degrees, at least 45). The design of the
+readout issue gives 58.6, 54.1 and 62.1 e- at ss 85, tt 27 and ff 85 C, and 47.4 degrees.
+
+1. **Less Cn.** The budget's floor is kT Cn, and the fb line carries Cn in series with every
+   photodiode. At 4.5 fF: 56.3 and 59.9 e- at ss and ff, 85 C, margin 43.4 degrees at ss, 85 C.
+   At 3 fF: 53.8, 51.3 and 57.6 e-, margin 38.5 degrees. The lighter line (4.3 and 3.7 pF) does
+   not make up for the lost neutralisation, so the margin at g0 falls under its 45 degrees
+   before the charge falls by 5 e-. Not taken.
+2. **The amplifier's pole on the full line, within the current row.** Three more tail fingers
+   (26 uA, the active current near 39 of 40 uA). With the gain resistor unchanged L0 rises to
+   7.7: 56.7, 53.7 and 60.3 e-, margin 42.3 degrees. With the resistor cut to 85 um so that L0
+   stays at 6.3, the pole moves up instead: 57.6, 53.9 and 61.0 e-, margin 47.1 degrees, and
+   with Cn at 4.5 fF on top, 55.0, 52.1 and 58.4 e- at 42.5 degrees. One electron for 6 uA and
+   no room on the margin. Not taken.
+3. **The reset device's length** (W 0.42 um, the narrowest). L 3 um raises g0 and lowers the
+   channel's share: 58.0, 54.9 and 61.4 e-, margin 47.8 degrees. L 6 um lowers g0: 61.0, 53.0
+   and 61.4 e-, 46.8 degrees. The freeze point moves with g0, so the charge stays where it was.
+   Not taken.
+
+The rows noise_electrons and noise_electrons_tt stay in signoff/pending with the design's
+figures, 62.1 e- at 85 C and 54.1 e- at tt, 27 C.
+
+What the three attempts show. At the freeze point the loop's crossover sits near 1/t_e, set
+by the ramp (0.5 V/us within 35 %) and the reset device's subthreshold slope, not by g0. The
+suppression there needs the amplifier's pole well above 1/t_e with L well above 6, and the
+channel's share needs Cn near 6 fF for the margin at g0, which puts kT Cn L/(1 + L) near 32 e-
+at 85 C on its own. With the specification's pfet_01v8 reset device and 40 uA, the two bind
+together.
+
+Probes outside the specification's pixel, for the record only (the specification names a
+pfet_01v8 reset device, so none of these can be taken). Same probe, W 0.42 um:
+
+- pfet_01v8_hvt, L 1 um, Cn 2 fF: 50.2, 45.1 and 53.9 e-, margin 40.7 degrees. L 1.5 um,
+  Cn 3 fF: 52.8, 42.8 and 56.2 e-, margin 45.2 degrees.
+- pfet_g5v0d10v5 (thick oxide), L 4 um, no Cn: 44.2, 32.0 and 40.0 e-, margin 57.6 degrees,
+  fb line 2.3 pF, since its channel's share is about 0.7 fF against 2.4 fF. At -20 C its g0
+  falls to about 1 nS (35 times under 85 C, against 12 times for pfet_01v8 L 4 um), so the
+  settle no longer finishes: lag 12.6 to 21.8 mV and reset level 28.9 to 38.6 mV from 0.45 V.
 
 Charge on a full-height column
 ------------------------------
@@ -78,9 +317,9 @@ shares.
      - 0.51
 
 k is 0.136 to 0.138 and the node 44.8 to 45.4 fF. The locked noise row (V(pd), 250 uV) holds
-with 136.5 uV at worst, and so does its stretch. The rows in charge, noise_electrons at 30 e-
-and noise_electrons_tt at 25 e-, are missed at 48.5 to 51.9 e- and 43.1 e-, and they stand in
-signoff/pending for the next step. Against the noise step counted as charge (47.8 and 41.2 e-)
+with 136.5 uV at worst, and so does its stretch. Counted at g0/10, as the rows in charge first
+were, the charge is 48.5 to 51.9 e- at 85 C and 43.1 e- at tt, 27 C; the rows now count it where
+it freezes (above). Against the noise step counted as charge (47.8 and 41.2 e-)
 the lower gain costs 4 and 2 e-. The clamp adds 17.9 to 20.7 uV at pd at each sample (k times
 the noise of the clamped fb, vn_clamp_pd_uv), which the table does not hold. The line's part
 is the 499 pixels' own noise through one pixel, scaled as one device 499 times, which is

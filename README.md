@@ -72,8 +72,8 @@ figure, with the plots.
 | lag_overexposed, after a frame at 20 times full scale (own row) | 0.2 mV | 0.001 mV | tt -20 C | M, extracted blocks |
 | noise at the photodiode, V(pd) at g0/10, 10 Hz to 100 MHz | 250 uV | 136 uV rms | ss 85 C | M, extracted blocks |
 | noise stretch (gates nothing) | 170 uV | 136 uV rms, met | ss 85 C | M, extracted blocks |
-| noise_electrons, reset noise as charge at 85 C (own row) | 30 e- rms | 51.9 e- rms, missed, pending | ss 85 C | M, extracted blocks |
-| noise_electrons_tt, reset noise as charge at tt 27 C (own row) | 25 e- rms | 43.1 e- rms, missed, pending | tt 27 C | M, extracted blocks |
+| noise_electrons, reset noise as charge where it freezes on the ramp, 85 C (own row) | 30 e- rms | 62.1 e- rms, missed, pending | ff 85 C | M, extracted blocks |
+| noise_electrons_tt, reset noise as charge where it freezes on the ramp, tt 27 C (own row) | 25 e- rms | 54.1 e- rms, missed, pending | tt 27 C | M, extracted blocks |
 | phase margin at g0/10, 1 pF column, 500-row fb line | 50 deg | 86.1 deg | ss 85 C | M, extracted blocks |
 | phase_margin_g0, margin at g0 with rg at 0 V, where the settle runs (own row) | 45 deg | 47.4 deg | ss 85 C | M, extracted blocks |
 | row_coupling, another row across one row cycle, two seeds (own row) | 0.2 mV | 0.009 mV | ff 85 C | M, extracted blocks |
@@ -100,25 +100,33 @@ The photodiode is a 20 fF bench capacitor, but the follower, the wiring and the 
 capacitance add to it while sel is high. The noise bench measures V(pd) for the locked row and,
 beside it, the charge that stays on the photodiode: the noise of V(pd) - k V(fb), with
 k = C(fb,pd)/C(pd) from an extracted pixel with its reset device off. Other rows move fb
-between a row's reset and its next read, so the charge is what the sensor reads. The two rows
-in electrons count it. These figures are printed by run M:
+between a row's reset and its next read, so the charge is what the sensor reads. The charge
+follows the loop only while its time constant is shorter than the time in which the ramp takes
+g down by e; the bench finds the g where the two meet from the column's own ramp and runs the
+charge's .noise there too. The two rows in electrons count the charge there. These figures are
+printed by run M:
 
 | figure | ss 85 C | ff 85 C | tt 85 C | tt 27 C |
 |---|---|---|---|---|
 | photodiode node, sel high | 44.8 fF | 45.4 fF | 45.1 fF | 45.1 fF |
 | k, fb to pd over the node | 0.138 | 0.136 | 0.137 | 0.137 |
 | conversion gain at the column | 3.06 uV/e- | 3.03 uV/e- | 3.05 uV/e- | 3.06 uV/e- |
-| reset noise as charge (rows in electrons) | 185 uV, 51.9 e- rms | 171 uV, 48.5 e- rms | 178 uV, 50.0 e- rms | 153 uV, 43.1 e- rms |
+| g where the charge freezes, over g0 | 0.27 | 0.91 | 0.50 | 1 |
+| reset noise as charge where it freezes (rows in electrons) | 210 uV, 58.6 e- rms | 219 uV, 62.1 e- rms | 214 uV, 60.3 e- rms | 192 uV, 54.1 e- rms |
+| reset noise as charge at g0/10 | 185 uV, 51.9 e- rms | 171 uV, 48.5 e- rms | 178 uV, 50.0 e- rms | 153 uV, 43.1 e- rms |
 | V(pd) (locked noise row) | 136 uV, 38.2 e- rms | 114 uV, 32.4 e- rms | 124 uV, 34.9 e- rms | 101 uV, 28.5 e- rms |
-| charge over kT/C of the node, rms | 0.56 | 0.52 | 0.54 | 0.51 |
+| charge where it freezes over kT/C of the node, rms | 0.63 | 0.66 | 0.65 | 0.63 |
 | the clamp's own noise at pd, each sample | 20.7 uV | 19.8 uV | 20.3 uV | 18.0 uV |
 
 The reference (Low Noise Readout using Active Reset for CMOS APS, Measured Results) measured
 15 e- rms on a 25.3 fF photodiode. The 29.8 e- rms that the noise step printed at ss, 85 C
 counted V(pd) while fb still held the same row's level. Counted as charge, that design gave
-47.8 e-, and the column on the full-height fb line with its lower gain gives 51.9 e-. The rows in
-electrons stand in signoff/pending for the next step. doc/notes/noise_charge.rst gives the
-charge part by part.
+47.8 e-, and the column on the full-height fb line with its lower gain gives 51.9 e- at g0/10.
+Counted where it freezes, 0.27 g0 to g0 at 85 C, the charge is 58.6 to 62.1 e-. Three recorded
+attempts (less Cn, a faster amplifier within the 40 uA row, the reset device's length) gained
+at most 5 e- and each broke the margin at g0 or gained nothing, so the rows in electrons stand
+in signoff/pending with these figures. doc/notes/noise_charge.rst gives the freeze point, the
+budget part by part against .noise (``tools/charge_budget.py``) and the attempts.
 
 The frame bench's light is 1.26 nA for 9 us, 11.3 fC, so that the full-scale frame takes 0.25 V
 off the 45 fF node. The lag bench prints the reset levels with the seven significant digits
