@@ -23,14 +23,14 @@ XRs degen vss vss sky130_fd_pr__res_high_po w=0.69 l=75.2 $ about 37 kohm, tuned
 XMpc vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ vbp unit feeding the vbn diode
 XMnc vbn vbn vdegen vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ vbn unit, diode
 XRnc vdegen vss vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 2.5 times the sink's degeneration, so the sink copies 2.5 units
-XMcapa vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling, 800 um2 in all, cuts vbn noise from 185 to 81 uV rms at tt 27 C
+XMcapa vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling, 400 um2 in all: vbn settles after a wake within the first row's signal sample at -20 C, for 0.5 e- more charge noise at 85 C than 800 um2
 XMcapb vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling
 XMcapc vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling
 XMcapd vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling
-XMcape vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling
-XMcapf vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling
-XMcapg vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling
-XMcaph vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling, twice as much would slow wake-up past 2 us at ss 85 C
+XMcape vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, gate at vss; on vbn it made the row after a sleep read 0.21 mV off at -20 C
+XMcapf vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, gate at vss; on vbn it made the row after a sleep read 0.21 mV off at -20 C
+XMcapg vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, gate at vss; on vbn it made the row after a sleep read 0.21 mV off at -20 C
+XMcaph vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, gate at vss; on vbn it made the row after a sleep read 0.21 mV off at -20 C
 
 * VBP DECOUPLING
 XMcpa vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 300 um2 holds vbp against the kick of the amplifier tail

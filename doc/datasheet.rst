@@ -9,7 +9,7 @@ reference. A 6 fF metal capacitance from the drain line to the photodiode neutra
 reset device's channel charge. The loop keeps regulating while a 0.5 V/us ramp tapers the reset
 gate off. Between resets the amplifier clamps the drain line, which the column's 500 rows
 share, at one level, so every sample reads only the charge that its own reset left. That charge
-freezes near the start of the ramp and carries about 0.64 of the node's kT/C in rms, 54 e- at
+freezes near the start of the ramp and carries about 0.64 of the node's kT/C in rms, 55 e- at
 27 C, with no lag.
 
 Pins
@@ -201,16 +201,16 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
    * - lag, after full scale against after dark (mV)
      - 0
      - 0
-     - 0.001
+     - 0.0001
      - 0.2
-     - 0.199
+     - 0.2
      - M, T
    * - lag after a frame at twenty times full scale (mV)
      - 0
      - 0
-     - 0.001
+     - 0.0002
      - 0.2 (own row)
-     - 0.199
+     - 0.2
      - M, T
    * - lag over 1000 random frames, worst step (mV)
      -
@@ -220,23 +220,23 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 0.2
      - model, ``make model-lag``
    * - reset noise V(pd), g0/10, 10 Hz to 100 MHz (uV rms)
-     - 114 (ff 85 C)
-     - 101
-     - 136 (ss 85 C)
+     - 115 (ff 85 C)
+     - 102
+     - 138 (ss 85 C)
      - 250 at 85 C
-     - 114 (34 to the 170 uV stretch)
+     - 112 (32 to the 170 uV stretch)
      - M at 85 C, T
    * - reset noise as charge where it freezes on the ramp (e- rms)
-     - 58.6 (ss 85 C)
-     - 54.1
-     - 62.1 (ff 85 C)
+     - 59.1 (ss 85 C)
+     - 54.6
+     - 62.5 (ff 85 C)
      - 30 at 85 C, 25 at tt 27 C (own rows, missed)
-     - missed by 32.1 at 85 C and by 29.1 at tt 27 C
+     - missed by 32.5 at 85 C and by 29.6 at tt 27 C
      - M at 85 C and tt 27 C
    * - reset noise as charge at g0/10, printed beside it (e- rms)
-     - 48.5 (ff 85 C)
-     - 43.1
-     - 51.9 (ss 85 C)
+     - 48.9 (ff 85 C)
+     - 43.4
+     - 52.3 (ss 85 C)
      -
      - no row
      - M at 85 C and tt 27 C
@@ -256,17 +256,17 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - M, T
    * - another row across one row cycle, two seeds (mV)
      - 0.004
-     -
-     - 0.009
+     - 0.007
+     - 0.010 (ff -20 C)
      - 0.2 (own row)
-     - 0.191
-     - M
+     - 0.190
+     - M, T
    * - row after sleep against the same light without sleep (mV)
-     - 0.065
-     - 0.144
-     - 0.211 (tt, ss -20 C)
-     - 0.2 (own row, missed)
-     - missed by 0.011
+     - 0.085
+     - 0.081
+     - 0.138 (ss 85 C)
+     - 0.2 (own row)
+     - 0.062
      - M, T
    * - wake-up, en to ready (us)
      - 2.79
@@ -276,11 +276,11 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 0.21
      - M, T
    * - bias error after ready (%)
-     - 0.94
-     - 1.63
-     - 2.26 (tt -20 C)
+     - 1.86
+     - 2.06
+     - 2.44 (ss -20 C)
      - 5
-     - 2.74
+     - 2.56
      - M, T
    * - active supply current (uA)
      - 25.7 (tt -20 C)
@@ -304,9 +304,9 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 3.47
      - M, DS
    * - model less transistors, reset level (mV)
-     - 0.038
-     - 0.048
-     - 0.484
+     - 0.031
+     - 0.042
+     - 0.481
      - 4
      - 3.52
      - model and M, DS
@@ -409,33 +409,33 @@ converts both to electrons. These figures come from run M.
      - 0.91
      - 1
    * - reset noise as charge where it freezes (uV rms, e- rms)
-     - 210, 58.6
-     - 214, 60.3
-     - 219, 62.1
-     - 192, 54.1
+     - 211, 59.1
+     - 216, 60.8
+     - 221, 62.5
+     - 194, 54.6
    * - reset noise as charge at g0/10 (uV rms, e- rms)
-     - 185, 51.9
-     - 178, 50.0
-     - 171, 48.5
-     - 153, 43.1
+     - 187, 52.3
+     - 179, 50.3
+     - 173, 48.9
+     - 154, 43.4
    * - V(pd) at g0/10, the specification's figure (uV rms)
-     - 136
-     - 124
-     - 114
-     - 101
+     - 138
+     - 125
+     - 115
+     - 102
    * - charge where it freezes over kT/C of the node, rms
-     - 0.63
+     - 0.64
      - 0.65
-     - 0.66
-     - 0.63
+     - 0.67
+     - 0.64
    * - V(pd) over the 497 uV of the specification
-     - 0.27
+     - 0.28
      - 0.25
      - 0.23
      -
 
 The locked noise row and its stretch of 170 uV hold on V(pd). The own rows in electrons, 30 e-
-at 85 C and 25 e- at tt, 27 C, count the charge where it freezes and are missed by 32 and 29 e-.
+at 85 C and 25 e- at tt, 27 C, count the charge where it freezes and are missed by 32.5 and 29.6 e-.
 The reference (Low Noise Readout using Active Reset for CMOS APS, Measured Results) measured 15
 e- on 25.3 fF. The parts of the noise, the budget and the three attempts to lower it are in the
 note on reset noise in charge.

@@ -106,8 +106,8 @@ schematic at the corners named, unless the row says otherwise.
      - Bias noise on vbn reaches the photodiode through the sink, and the lag bench needs a
        tight reltol.
      - minor
-     - vbn is decoupled by 800 um^2 of gate and vbp by 300 um^2 in the bias. The lag bench runs at
-       reltol 1e-5.
+     - vbn is decoupled by 800 um^2 of gate and vbp by 300 um^2 in the bias (vbn by 400 um^2
+       since the step on reset noise in charge, see F5). The lag bench runs at reltol 1e-5.
      - noise bench at ss, 85 C: bias 76 uV and sink 66 uV of the 195 uV total. On the
        extracted blocks, with the model bench and the sequencer's flow, .ci/run took 10 min
        21 s on 8 cores, lag bench included.
@@ -257,8 +257,9 @@ schematic at the corners named, unless the row says otherwise.
        same bias point with each block's part, and its electrons, and the own rows in
        electrons count that charge. fb is clamped between resets (F1), so no fb-freeze term is
        left. The charge rows are missed and stand in signoff/pending for the next step.
-     - noise bench in run M: V(pd) 136.5 uV at worst against the locked 250 uV, charge 48.5 to
-       51.9 e- at 85 C and 43.1 e- at tt, 27 C against 30 and 25 (missed, pending), k 0.136
+     - noise bench in run M of the readout issue: V(pd) 136.5 uV at worst against the locked
+       250 uV, charge 48.5 to 51.9 e- at 85 C and 43.1 e- at tt, 27 C at g0/10 against 30 and
+       25 (missed, pending), k 0.136
        to 0.138, the clamp's own noise 18 to 21 uV at pd.
    * - L10
      - ss, 85 C, a column of 500 rows. Each row's pixel loads fb, but every bench loaded fb
@@ -279,7 +280,7 @@ schematic at the corners named, unless the row says otherwise.
      - fb is clamped to one level between resets (F1). The rows bench reads another row's
        pixel before and after one row cycle of the reset row, with mismatch on, against the
        same pixel in a twin column whose fb stays clamped.
-     - rows bench, own row row_coupling in run M: 0.004 to 0.009 mV against 0.2 mV, two seeds at
+     - rows bench, own row row_coupling in run M: 0.004 to 0.010 mV against 0.2 mV, two seeds at
        six points. The other row dips by 87 to 104 mV while fb is precharged, down to 0.79 V.
    * - L12
      - Schematic. The neutralising capacitance has no device line in the pixel's schematic.
@@ -333,7 +334,7 @@ schematic at the corners named, unless the row says otherwise.
        less Cn (the margin at g0 falls to 38.5 to 43.4 degrees first), a faster amplifier
        within the 40 uA row (one electron for 6 uA, no room on the margin), and the reset
        device's length (no change). None was taken. noise_electrons and noise_electrons_tt
-       stay in signoff/pending with 62.1 and 54.1 e-.
+       stay in signoff/pending with 62.5 and 54.6 e- (run M).
      - noise bench parts in charge, ``vq_*`` at g0/10 and ``vf_*`` where the charge freezes,
        at every point of run M; the budget against .noise by ``tools/charge_budget.py`` on a
        ``signoff sim ... noise loop`` run of the six points: within 3 % at g0/10 and 11 %
@@ -362,5 +363,7 @@ schematic at the corners named, unless the row says otherwise.
        85 C (0.58 mV in a run of the six points). Asleep, fb floats. It droops toward 0.5 V
        through the amplifier's mirror within microseconds, and over a long sleep the drains'
        junctions pull it toward vdd. The clamp takes it from either at the wake.
-     - sleep bench, own row sleep_row in run M: 0.065 to 0.211 mV against 0.2 mV, missed at tt and ss,
-       -20 C by the bias still settling after ready, and pending.
+     - sleep bench, own row sleep_row in run M: 0.085 to 0.138 mV against 0.2 mV. Before
+       the third attempt it was 0.065 to 0.211 mV, missed at tt and ss, -20 C by the sink's
+       bias still settling after ready; the vbn decoupling is now half (400 um^2 of gate), for
+       0.5 e- more charge noise at 85 C (note on reset noise in charge, Clamp at the wake).

@@ -204,7 +204,9 @@ def draw_array(block):
 
 
 def draw_decoupling(block):
-    """Eight vbn decoupling gates in four rows, each pair of rows on one shared gate bar."""
+    """Eight decoupling gates in four rows, each pair of rows on one shared gate bar. The lower
+    pair decouples vbn. The upper pair's bar is tied to its own source and drain strips, so its
+    four gates sit at vss as spares and vbn settles twice as fast after a wake."""
     y = 1.0
     taps = []
     bars = []
@@ -222,9 +224,15 @@ def draw_decoupling(block):
             block.box("met1", centre - 0.115, y1 - 0.1, centre + 0.115, tap_y + 0.2)
         taps.append(tap_y)
 
-        # shared bar to the gate vertical
         bar = lower.bars["top"]
-        block.box("met1", DECAP_GATE_X - SPINE / 2, bar[1], bar[2], bar[3])
+        if pair == 0:
+            # shared bar to the gate vertical
+            block.box("met1", DECAP_GATE_X - SPINE / 2, bar[1], bar[2], bar[3])
+        else:
+            # spare gates: the bar down to the lower row's first strip, at vss
+            centre, y0, y1 = lower.strips[0]
+            block.box("met1", centre - 0.115, y1 - 0.1, centre + 0.115, bar[3])
+            block.box("met1", centre - 0.115, bar[1], bar[2], bar[3])
         bars.append(bar)
         y = tap_y + drawing.TAP_WIDTH + 0.35
     block.box("met1", DECAP_GATE_X - SPINE / 2, bars[0][1], DECAP_GATE_X + SPINE / 2, bars[1][3])

@@ -480,45 +480,59 @@ overexposure most at ff_rc_high, -20 C, where g0 is lowest. The ramp, start-up, 
 supply, power-down, sigma, rows, sleep and model benches were not run at the crossings for this
 change.
 
-Charge where it freezes at the crossings
-----------------------------------------
+Charge where it freezes, and the halved vbn decoupling, at the crossings
+--------------------------------------------------------------------------
 
-When the own rows in electrons moved to the charge where it freezes on the ramp, the noise
-bench alone was rerun at the four crossings, -20 and 85 C, on the same extracted blocks (no
-block changed)::
+When the own rows in electrons moved to the charge where it freezes on the ramp, and half the
+vbn decoupling in kr_bias became spare gates, the benches that the bias change reaches and that
+the crossings configuration holds were rerun at the four crossings, -20 and 85 C, on the
+extracted blocks with the new kr_bias::
 
-    signoff sim signoff/crossings/kavel_reset_crossings.toml noise --at temp=-20,85 -j 8 \
-        --out build/scratch/xn
+    signoff sim signoff/crossings/kavel_reset_crossings.toml noise startup wake \
+        --at temp=-20,85 -j 6 --out build/scratch/xb
 
-.. list-table:: Charge at the crossings (e- rms)
+.. list-table:: Charge, wake and start-up at the crossings
    :header-rows: 1
 
    * - crossing
      - g at the freeze over g0, 85 C
-     - at g0/10, 85 C
-     - where it freezes, 85 C
-     - where it freezes, -20 C
+     - charge where it freezes, 85 C (e-)
+     - where it freezes, -20 C (e-)
+     - V(pd), 85 C (uV)
+     - wake bias error, worst (%)
+     - start-up current, least (uA)
    * - ss_vdd_high
      - 0.43
-     - 49.5
-     - 58.2
-     - 43.3
+     - 58.7
+     - 43.8
+     - 123.8
+     - 2.37
+     - 1.56
    * - ff_vdd_low
      - 0.54
-     - 50.6
-     - 62.4
-     - 44.5
+     - 62.9
+     - 45.0
+     - 127.7
+     - 1.93
+     - 2.01
    * - ss_rc_low
      - 0.30
-     - 52.5
-     - 60.2
-     - 48.0
+     - 60.6
+     - 48.5
+     - 141.3
+     - 1.90
+     - 2.07
    * - ff_rc_high
      - 0.88
-     - 47.9
-     - 60.5
-     - 40.9
+     - 61.0
+     - 41.3
+     - 111.5
+     - 2.41
+     - 1.52
 
-The worst, 62.4 e- at ff_vdd_low, 85 C, is 0.3 e- above the worst of run M's points (62.1 e- at
-ff, 85 C). Both miss the own row's 30 e-, which stands in signoff/pending. The other benches
-were not rerun for this change, since no block changed.
+Wake-up is 2.793 us at every crossing, against 3 us, and the bias error at ready at most
+2.41 %, against 5 %. V(pd) holds the locked 250 uV with 141.3 uV at worst. The charge where it
+freezes is 62.9 e- at worst (ff_vdd_low, 85 C), 0.4 e- above run M's worst point, and misses the
+own row's 30 e-, which stands in signoff/pending. The crossings configuration has no sleep
+bench, so sleep_row was not run at the crossings; the frame, lag, loop, ramp and readout
+benches were not rerun for this change, which touches only vbn's decoupling.

@@ -7,7 +7,7 @@ Through the 6.2 fF from fb to pd, fb held part of the loop's correction, and in 
 many rows every other row's reset moves fb. What the sensor reads is the charge that stays on
 the photodiode, the noise of V(pd) - k V(fb) with k = C(fb,pd)/C(pd). Counted that way the
 noise step's design gives 47.8 e- at ss, 85 C (170.8 uV). The charge also freezes on the ramp
-well before g0/10, and counted where it freezes the design below gives 62.1 e- at 85 C. These
+well before g0/10, and counted where it freezes the column now gives 62.5 e- at 85 C. These
 notes give where the charge freezes, its budget and three attempts to lower it, then the column
 as it stands on a full-height fb line with fb clamped between resets, then the noise step that
 led to it. Every figure is from the extracted blocks unless it says otherwise, and the figures of
@@ -102,8 +102,12 @@ freezes between 0.27 g0 and 0.91 g0, and at 27 C and below at g0 itself, where t
 The charge there is 4 to 14 e- above the g0/10 figure, because the loop at the freeze point
 runs at about 1/t_e, where the amplifier's pole on the 4.9 pF line takes part of its gain and
 its margin (47.4 degrees at g0 at ss, 85 C). The worst own-row figure is 62.1 e- at ff, 85 C
-and 54.1 e- at tt, 27 C. At the crossings (note on the crossings) the worst is 62.4 e- at
-ff with a 1.7 V supply, 85 C.
+and 54.1 e- at tt, 27 C. These figures, the budget and the attempts below are those of the
+readout issue's design. The column now has half the vbn decoupling (Clamp at the wake, below),
+which adds about 0.5 e-: run M gives 59.1, 60.8 and 62.5 e- where the charge freezes at ss, tt
+and ff, 85 C, and 54.6 e- at tt, 27 C (52.3, 50.3, 48.9 and 43.4 e- at g0/10; V(pd) 138.1 uV at
+worst). At the crossings (note on the crossings) the worst is 62.9 e- at ff with a 1.7 V
+supply, 85 C.
 
 The charge budget
 ~~~~~~~~~~~~~~~~~
@@ -230,8 +234,9 @@ readout issue gives 58.6, 54.1 and 62.1 e- at ss 85, tt 27 and ff 85 C, and 47.4
    and 61.4 e-, 46.8 degrees. The freeze point moves with g0, so the charge stays where it was.
    Not taken.
 
-The rows noise_electrons and noise_electrons_tt stay in signoff/pending with the design's
-figures, 62.1 e- at 85 C and 54.1 e- at tt, 27 C.
+The rows noise_electrons and noise_electrons_tt stay in signoff/pending with run M's figures
+for the column as it now stands, 62.5 e- at 85 C and 54.6 e- at tt, 27 C (62.1 and 54.1 e-
+before the vbn decoupling was halved).
 
 What the three attempts show. At the freeze point the loop's crossover sits near 1/t_e, set
 by the ramp (0.5 V/us within 35 %) and the reset device's subthreshold slope, not by g0. The
@@ -276,7 +281,8 @@ The clamp level against the fb level at the loop's opening is printed by the sig
 clamp_step_mv. At pd it is k times that, a fixed offset of the reset level that every row
 shares.
 
-.. list-table:: Noise at g0/10, run M (noise bench with its post script)
+.. list-table:: Noise at g0/10, run M of the readout issue, with 800 um^2 on vbn (noise bench
+   with its post script)
    :header-rows: 1
 
    * - part (uV rms at pd)
@@ -362,9 +368,18 @@ Clamp at the wake
 - Cause: the precharge held fb at 0 V asleep. At the wake its gate falls at the starved slope
   of the soft release, whose current comes from vbp, so fb only left 0 V about 2 us after en.
 - Fix: pre is low asleep and fb floats, so the clamp only has to correct its droop. fb is then
-  within 0.004 mV at the first sample, and the row after sleep reads 0.065 to 0.211 mV off.
-  The rest is the sink's bias still settling after ready, and sleep_row stays in
-  signoff/pending.
+  within 0.004 mV at the first sample, and the row after sleep read 0.065 to 0.211 mV off, over
+  the 0.2 mV of sleep_row at tt and ss, -20 C. The rest was the sink's bias still settling
+  after ready: the follower's source moves with the sink current and takes pd with it through
+  the follower's gate.
+- Third attempt (step on reset noise in charge): half the vbn decoupling. Four of the eight
+  W 10 um, L 10 um gates in kr_bias are now spares with their gate at vss (the layout ties
+  their shared bar to its own strips), so vbn settles twice as fast after the wake. Run M:
+  sleep_row 0.085 to 0.138 mV (ss, 85 C worst), wake bias error 1.86 to 2.44 %. The price is
+  the bias's part of the charge noise where it freezes, 44.8 to 52.8 uV at ss, 85 C, which
+  adds 0.5 e- to each row in electrons (59.1 against 58.6 e- at ss, 85 C, 54.6 against 54.1 e-
+  at tt, 27 C). The rows in electrons are missed by about 30 e- either way, and sleep_row
+  leaves signoff/pending.
 
 Whole column's frame on the lumped line
 ---------------------------------------

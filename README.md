@@ -68,23 +68,23 @@ figure, with the plots.
 | function_tt, column reset level from 0.45 V | 25 mV | 1.21 mV | tt 27 C | M, extracted blocks |
 | function_tt on the drawn column, fb line lumped | 25 mV | 1.32 mV | tt 27 C | C, extracted column |
 | function | 25 mV | 12.5 mV | ff 85 C | M, extracted blocks |
-| lag | 0.2 mV | 0.001 mV | tt -20 C | M, extracted blocks |
-| lag_overexposed, after a frame at 20 times full scale (own row) | 0.2 mV | 0.001 mV | tt -20 C | M, extracted blocks |
-| noise at the photodiode, V(pd) at g0/10, 10 Hz to 100 MHz | 250 uV | 136 uV rms | ss 85 C | M, extracted blocks |
-| noise stretch (gates nothing) | 170 uV | 136 uV rms, met | ss 85 C | M, extracted blocks |
-| noise_electrons, reset noise as charge where it freezes on the ramp, 85 C (own row) | 30 e- rms | 62.1 e- rms, missed, pending | ff 85 C | M, extracted blocks |
-| noise_electrons_tt, reset noise as charge where it freezes on the ramp, tt 27 C (own row) | 25 e- rms | 54.1 e- rms, missed, pending | tt 27 C | M, extracted blocks |
+| lag | 0.2 mV | 0.0001 mV | ff -20 C | M, extracted blocks |
+| lag_overexposed, after a frame at 20 times full scale (own row) | 0.2 mV | 0.0002 mV | ff -20 C | M, extracted blocks |
+| noise at the photodiode, V(pd) at g0/10, 10 Hz to 100 MHz | 250 uV | 138 uV rms | ss 85 C | M, extracted blocks |
+| noise stretch (gates nothing) | 170 uV | 138 uV rms, met | ss 85 C | M, extracted blocks |
+| noise_electrons, reset noise as charge where it freezes on the ramp, 85 C (own row) | 30 e- rms | 62.5 e- rms, missed, pending | ff 85 C | M, extracted blocks |
+| noise_electrons_tt, reset noise as charge where it freezes on the ramp, tt 27 C (own row) | 25 e- rms | 54.6 e- rms, missed, pending | tt 27 C | M, extracted blocks |
 | phase margin at g0/10, 1 pF column, 500-row fb line | 50 deg | 86.1 deg | ss 85 C | M, extracted blocks |
 | phase_margin_g0, margin at g0 with rg at 0 V, where the settle runs (own row) | 45 deg | 47.4 deg | ss 85 C | M, extracted blocks |
-| row_coupling, another row across one row cycle, two seeds (own row) | 0.2 mV | 0.009 mV | ff 85 C | M, extracted blocks |
-| sleep_row, row after en drops against the same light without sleep (own row) | 0.2 mV | 0.211 mV, missed, pending | tt and ss -20 C | M, extracted blocks |
+| row_coupling, another row across one row cycle, two seeds (own row) | 0.2 mV | 0.010 mV | ff -20 C | M, extracted blocks |
+| sleep_row, row after en drops against the same light without sleep (own row) | 0.2 mV | 0.138 mV | ss 85 C | M, extracted blocks |
 | wake time | 3 us | 2.79 us | every point | M, extracted blocks |
-| wake bias error | 5 % | 2.26 % | tt -20 C | M, extracted blocks |
+| wake bias error | 5 % | 2.44 % | ss -20 C | M, extracted blocks |
 | active current | 40 uA | 32.8 uA | tt 85 C | M, extracted blocks |
 | power-down current | 0.5 uA | 0.0023 uA | ff 85 C | M, extracted blocks |
 | reset-level sigma, 20 seeds | 6 mV | 2.53 mV | ss -20 C | M, extracted blocks |
 | bias start-up current | at least 0.5 uA | 1.53 uA | ss -20 C | M and D, extracted blocks |
-| model agreement, reset level of the model less the transistors | 4 mV | 0.484 mV | ss 85 C | M, Verilog-A model against extracted blocks |
+| model agreement, reset level of the model less the transistors | 4 mV | 0.481 mV | ss 85 C | M, Verilog-A model against extracted blocks |
 | sequencer bench failures | 0 | 0 | Icarus | M, RTL |
 | sequencer routing DRC and antenna violations | 0 | 0 | stock flow | M, routed sky130hd cells |
 | sequencer setup slack, 5 % derate | at least 0 ns | 9.39 ns | slow Liberty | M, routed sky130hd cells |
@@ -112,20 +112,21 @@ printed by run M:
 | k, fb to pd over the node | 0.138 | 0.136 | 0.137 | 0.137 |
 | conversion gain at the column | 3.06 uV/e- | 3.03 uV/e- | 3.05 uV/e- | 3.06 uV/e- |
 | g where the charge freezes, over g0 | 0.27 | 0.91 | 0.50 | 1 |
-| reset noise as charge where it freezes (rows in electrons) | 210 uV, 58.6 e- rms | 219 uV, 62.1 e- rms | 214 uV, 60.3 e- rms | 192 uV, 54.1 e- rms |
-| reset noise as charge at g0/10 | 185 uV, 51.9 e- rms | 171 uV, 48.5 e- rms | 178 uV, 50.0 e- rms | 153 uV, 43.1 e- rms |
-| V(pd) (locked noise row) | 136 uV, 38.2 e- rms | 114 uV, 32.4 e- rms | 124 uV, 34.9 e- rms | 101 uV, 28.5 e- rms |
-| charge where it freezes over kT/C of the node, rms | 0.63 | 0.66 | 0.65 | 0.63 |
+| reset noise as charge where it freezes (rows in electrons) | 211 uV, 59.1 e- rms | 221 uV, 62.5 e- rms | 216 uV, 60.8 e- rms | 194 uV, 54.6 e- rms |
+| reset noise as charge at g0/10 | 187 uV, 52.3 e- rms | 173 uV, 48.9 e- rms | 179 uV, 50.3 e- rms | 154 uV, 43.4 e- rms |
+| V(pd) (locked noise row) | 138 uV, 38.6 e- rms | 115 uV, 32.6 e- rms | 125 uV, 35.2 e- rms | 102 uV, 28.7 e- rms |
+| charge where it freezes over kT/C of the node, rms | 0.64 | 0.67 | 0.65 | 0.64 |
 | the clamp's own noise at pd, each sample | 20.7 uV | 19.8 uV | 20.3 uV | 18.0 uV |
 
 The reference (Low Noise Readout using Active Reset for CMOS APS, Measured Results) measured
 15 e- rms on a 25.3 fF photodiode. The 29.8 e- rms that the noise step printed at ss, 85 C
 counted V(pd) while fb still held the same row's level. Counted as charge, that design gave
-47.8 e-, and the column on the full-height fb line with its lower gain gives 51.9 e- at g0/10.
-Counted where it freezes, 0.27 g0 to g0 at 85 C, the charge is 58.6 to 62.1 e-. Three recorded
+47.8 e-, and the column on the full-height fb line with its lower gain gives 52.3 e- at g0/10.
+Counted where it freezes, 0.27 g0 to g0 at 85 C, the charge is 59.1 to 62.5 e-. Three recorded
 attempts (less Cn, a faster amplifier within the 40 uA row, the reset device's length) gained
 at most 5 e- and each broke the margin at g0 or gained nothing, so the rows in electrons stand
-in signoff/pending with these figures. doc/notes/noise_charge.rst gives the freeze point, the
+in signoff/pending with these figures. Half the vbn decoupling, which brought the row after a
+sleep within its 0.2 mV, costs 0.5 e- of them. doc/notes/noise_charge.rst gives the freeze point, the
 budget part by part against .noise (``tools/charge_budget.py``) and the attempts.
 
 The frame bench's light is 1.26 nA for 9 us, 11.3 fC, so that the full-scale frame takes 0.25 V
@@ -151,8 +152,8 @@ its parameters from block runs at the corner that it runs at, then resets the mo
 transistor column side by side. It fits the neutralising capacitance from the pixel, the fb
 line from one other row's pixel seen from fb (4.87 to 4.90 pF), and the clamp level from a
 clamped amplifier run (0.869 to 0.977 V), and the amplifier takes the column line while loop is
-high and its replica while clamp is high. The two agree on the reset level within 0.038 to
-0.484 mV (run M). At g0/10 the model's phase margin is within 1.2 degrees of the transistors'.
+high and its replica while clamp is high. The two agree on the reset level within 0.031 to
+0.481 mV (run M). At g0/10 the model's phase margin is within 1.2 degrees of the transistors'.
 At g0 it reads 1.5 to 4.8 degrees low, because the channel's share to fb is fitted at g0/10
 (doc/notes/model.rst). The long records run on the model. Over 1000 frames of random exposure,
 the reset level moves by 0.002 uV at most (`make model-lag`, in `make datasheet-plots`). Reset
@@ -201,9 +202,9 @@ must make a passing row fail.
 | pair_order_slip | one finger of the input pair's lower row drawn as the other device | LVS, run D |
 | sink_width_slip | the column sink drawn and netlisted at W 0.42 um fingers in place of 2.5 um; at tt, 27 C the model bench sees g0 fall from 67.6 to 34.4 nS, the released charge from 0.46 to 0.35 fC and the offset from -9.0 to -5.7 mV (run by hand on a patched copy of the noise step's design) | load_sink, run D |
 
-Runs D and C end in SIGNOFF PASS. Run M ends in SIGNOFF OPEN, because three own rows are
-missed and stand in `signoff/pending`, which CI prints: the two rows of reset noise as charge
-and the row after sleep, each with its figure and reason. The list also holds the neutralising
+Runs D and C end in SIGNOFF PASS. Run M ends in SIGNOFF OPEN, because two own rows are
+missed after three recorded attempts and stand in `signoff/pending`, which CI prints: the two
+rows of reset noise as charge, each with its figure and reason. The list also holds the neutralising
 capacitance's device line, which signoff's LVS cannot take (its reason starts with 'tool:'),
 and the sixteen-column array and the column converter, which are not built yet.
 
