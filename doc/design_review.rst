@@ -337,8 +337,8 @@ schematic at the corners named, unless the row says otherwise.
        stay in signoff/pending with 62.5 and 54.6 e- (run M).
      - noise bench parts in charge, ``vq_*`` at g0/10 and ``vf_*`` where the charge freezes,
        at every point of run M; the budget against .noise by ``tools/charge_budget.py`` on a
-       ``signoff sim ... noise loop`` run of the six points: within 3 % at g0/10 and 11 %
-       where the charge freezes at 85 C, 13 % at -20 C.
+       ``signoff sim ... noise loop`` run of the six points: at 85 C within 3 % at g0/10 and
+       11 % where the charge freezes; at -20 C within 13 % at g0/10 and 6 % at the freeze.
    * - F3
      - A gain switched after the settle leaves most of the settle gain's noise frozen.
      - high

@@ -224,7 +224,8 @@ readout issue gives 58.6, 54.1 and 62.1 e- at ss 85, tt 27 and ff 85 C, and 47.4
    not make up for the lost neutralisation, so the margin at g0 falls under its 45 degrees
    before the charge falls by 5 e-. Not taken.
 2. **The amplifier's pole on the full line, within the current row.** Three more tail fingers
-   (26 uA, the active current near 39 of 40 uA). With the gain resistor unchanged L0 rises to
+   (26 uA; from the tail alone the active current would go from 32.8 to about 39 uA of the 40,
+   which was not simulated). With the gain resistor unchanged L0 rises to
    7.7: 56.7, 53.7 and 60.3 e-, margin 42.3 degrees. With the resistor cut to 85 um so that L0
    stays at 6.3, the pole moves up instead: 57.6, 53.9 and 61.0 e-, margin 47.1 degrees, and
    with Cn at 4.5 fF on top, 55.0, 52.1 and 58.4 e- at 42.5 degrees. One electron for 6 uA and
