@@ -162,6 +162,17 @@ datasheet-plots: seq model layout model-lag model-noise model-noise-check
 	    --lag $(RECORDS)/lag_$(LAG_CORNER)_$(LAG_TEMP)/lag.csv \
 	    --sigma $(DATASHEET_RUNS)/sigma/spec/sigma --layout $(GDS)/kr_column.gds --out doc/datasheet
 
+# CHARGE BUDGET
+# The noise and loop benches at the six points, then the reset device's part of the charge
+# noise against the plan's budget, with and without the amplifier's pole.
+CHARGE_BUDGET_RUN := build/charge_budget
+
+.PHONY: charge-budget
+charge-budget: layout
+	signoff sim signoff/kavel_reset.toml noise loop --corner tt,ss,ff --at temp=-20,85 -j 2 \
+	    --out $(CHARGE_BUDGET_RUN)
+	$(PYTHON) -B tools/charge_budget.py $(CHARGE_BUDGET_RUN)/spec
+
 # COLUMN
 .PHONY: setup frame test signoff check
 setup:

@@ -27,10 +27,10 @@ XMcapa vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 XMcapb vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling
 XMcapc vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling
 XMcapd vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ vbn decoupling
-XMcape vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, gate at vss; on vbn it made the row after a sleep read 0.21 mV off at -20 C
-XMcapf vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, gate at vss; on vbn it made the row after a sleep read 0.21 mV off at -20 C
-XMcapg vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, gate at vss; on vbn it made the row after a sleep read 0.21 mV off at -20 C
-XMcaph vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, gate at vss; on vbn it made the row after a sleep read 0.21 mV off at -20 C
+XMcape vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, gate at vss; on vbn it made the row after a sleep read 0.21 mV off at -20 C, kept drawn so the block's placement stays
+XMcapf vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, as XMcape
+XMcapg vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, as XMcape
+XMcaph vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ spare, as XMcape
 
 * VBP DECOUPLING
 XMcpa vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 300 um2 holds vbp against the kick of the amplifier tail

@@ -10,7 +10,7 @@ of a node with conductance g, in a loop of gain L whose amplifier rolls off at p
 to the first as p2 grows. Both are compared with the reset device's own line of the noise
 bench's charge runs, at the bias point (g0/10) and where the charge freezes.
 
-Usage: python3 tools/charge_budget.py RUN_SPEC_FOLDER
+Usage: python3 tools/charge_budget.py RUN_SPEC_FOLDER (or make charge-budget)
 where RUN_SPEC_FOLDER holds noise/<point>/run.log and loop/<point>/run.log, as `signoff run`
 or `signoff sim ... noise loop` write them. Only points that ran both benches are printed.
 """
@@ -20,23 +20,12 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from noise_parts import split_runs  # noqa: E402
+from noise_parts import bench_figure as figure, split_runs  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 # the reset device is the pixel's only pfet_01v8 between fb and pd; the extraction names it
 # x10 in the pixel, and the script fails if that line is missing
 RESET_LINE = re.compile(r"^onoise_total\.m\.xpix\.x10\.msky130_fd_pr__pfet_01v8\s*=\s*(\S+)\s*$", re.M)
-
-
-def figure(text, name):
-    """Return the last value that a log printed under name, which must be finite."""
-    values = re.findall(r"^%s\s*=\s*(\S+)\s*$" % re.escape(name), text, re.M)
-    if not values:
-        raise ValueError(f"no {name} in the log")
-    value = float(values[-1])
-    if not math.isfinite(value):
-        raise ValueError(f"bad value of {name}: {values[-1]!r}")
-    return value
 
 
 def reset_part_uv(segment):

@@ -120,8 +120,10 @@ pole p2 in the loop, the reset device's part becomes
 
 which is the variance of a node with conductance g in a loop of gain L whose amplifier rolls
 off at p2 (the loop bench's ``f_p2`` at g0/10). ``tools/charge_budget.py`` prints both forms
-against the reset device's own line of the two charge runs; the figures below are from it on
-the runs of the table above.
+against the reset device's own line of the two charge runs; ``make charge-budget`` runs both
+benches at the six points and then the tool. The figures below are from the tool on the runs of
+the table above (the readout issue's design). The reset device's part does not depend on the
+bias's decoupling, so run M of the present column prints the same lines at 85 C.
 
 .. list-table:: Reset device's part at pd, budget against .noise (uV rms)
    :header-rows: 1
@@ -381,6 +383,27 @@ Clamp at the wake
   adds 0.5 e- to each row in electrons (59.1 against 58.6 e- at ss, 85 C, 54.6 against 54.1 e-
   at tt, 27 C). The rows in electrons are missed by about 30 e- either way, and sleep_row
   leaves signoff/pending.
+
+Freeze search in the noise bench
+--------------------------------
+
+- Seen: the first version of the freeze search stopped with "argument out of range for
+  divide" and printed no t_e.
+- Cause: the sweep of g against rg reaches flat or zero sections at its far end, where
+  d ln g/d rg is 0 and the log of g is undefined.
+- Fix: the bench takes the log of |g| + 1e-18 and floors d ln g/d rg at 1e-6 per volt, far
+  under the 11 to 19 per volt that the bench finds at g0 at the six points. If the search still fails, the bench
+  prints no freeze figure, and the rows in electrons fail.
+
+Spare decoupling gates in kr_bias
+---------------------------------
+
+- Seen: the first drawing of the spare gates failed ``signoff extract`` on kr_bias, with one
+  floating gate net in the layout.
+- Cause: the met1 tie ran up from the lower row's first strip, but the gate bar's met1 covers
+  only the span of its contacts, in the middle of the bar, so the two never met.
+- Fix: a met1 run along the bar joins the tie to the bar's metal. kr_bias is then clean in DRC
+  and LVS (run D).
 
 Whole column's frame on the lumped line
 ---------------------------------------

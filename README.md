@@ -242,6 +242,7 @@ This runs the tests and then every configuration in `signoff/`, and is what CI r
 | `make model-noise` | runs the model bench at ss, 85 C and the model's reset noise against Cbl |
 | `make model-noise-check` | runs the transistors' noise bench at ss, 85 C at a few of the same fb lines |
 | `make datasheet-plots` | makes the runs behind the datasheet's plots and writes them into doc/datasheet/ |
+| `make charge-budget` | runs the noise and loop benches at the six points and prints the reset device's charge noise against the budget |
 | `make test` | runs pytest on tests/ |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ and prints the pending list |
 
