@@ -128,7 +128,7 @@ tables:
 # One script draws the five leaf blocks and the column into build/gds. The
 # column's configuration reads a schematic that holds the leaf subcircuits too.
 GDS := build/gds
-LEAF_CELLS := kr_pixel kr_colamp kr_ramp kr_load kr_bias
+LEAF_CELLS := kr_pixel kr_colamp kr_ramp kr_load kr_bias kr_rowdrv
 
 .PHONY: layout column-netlist
 layout:

@@ -16,7 +16,8 @@ Vrg rg 0 0
 * Vinj sits at the amplifier input, so it breaks the loop for .ac and is the
 * noise input reference, while the operating point stays closed
 Xbias wake vbp vbn vdd 0 kr_bias
-Xpix fb pd rg sel colp vdd 0 kr_pixel
+Xrowdrv sel sel_row vdd 0 kr_rowdrv
+Xpix fb pd rg sel_row colp vdd 0 kr_pixel
 Xload colp vbn 0 kr_load
 Vinj colo colp dc 0 ac 1
 Xamp vref colo fb wake pre loop clamp vbp vdd 0 kr_colamp

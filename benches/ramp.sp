@@ -18,7 +18,8 @@ Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 * LOADS
 * The next stage is one pixel's reset gate. Crg is the rg row line of the
 * undrawn array, which no extraction holds.
-Xpix fb rg_pd rg sel pixel_col vdd 0 kr_pixel
+Xrowdrv sel sel_row vdd 0 kr_rowdrv
+Xpix fb rg_pd rg sel_row pixel_col vdd 0 kr_pixel
 Vfb fb_drive 0 0.45
 Rfb fb_drive fb 1k
 Vsel sel_drive 0 0

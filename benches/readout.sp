@@ -18,7 +18,8 @@ Rpd pd_drive pd 1k
 * The reset device is held off, and pd is driven over the signal range from the
 * reset level near 0.95 V down by 0.25 V. Vsense reads the sink current.
 Xbias wake vbp vbn vdd 0 kr_bias
-Xpix fb pd rg sel col vdd 0 kr_pixel
+Xrowdrv sel sel_row vdd 0 kr_rowdrv
+Xpix fb pd rg sel_row col vdd 0 kr_pixel
 Vsense col sink 0
 Xload sink vbn 0 kr_load
 

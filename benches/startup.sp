@@ -31,7 +31,8 @@ Rloop loop_drive loop 2k
 Cfb amp_fb 0 0.5p
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
 * one pixel's reset gate, and Crg for the rg row line of the undrawn array
-Xpix fb rg_pd rg sel col vdd 0 kr_pixel
+Xrowdrv sel sel_row vdd 0 kr_rowdrv
+Xpix fb rg_pd rg sel_row col vdd 0 kr_pixel
 Vfb fb_drive 0 0.45
 Rfb fb_drive fb 1k
 Vsel sel_drive 0 0

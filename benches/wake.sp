@@ -45,7 +45,8 @@ Vload_return load_vss 0 0
 * COLUMN, AS IN KR_COLUMN
 Xbias wake vbp vbn vdd_bias 0 kr_bias
 Xramp rg clear wake vbp vdd_ramp 0 kr_ramp
-Xpix fb pd rg sel col vdd_pix 0 kr_pixel
+Xrowdrv sel sel_row vdd_pix 0 kr_rowdrv
+Xpix fb pd rg sel_row col vdd_pix 0 kr_pixel
 Xload col vbn load_vss kr_load
 Xamp vref col fb wake pre loop clamp vbp vdd_amp 0 kr_colamp
 
