@@ -11,6 +11,7 @@ NEUTRALISING_LENGTH = 17.45      # um of pd finger in all, about 0.29 fF to fb f
 FINGER_WIDTH = 0.14
 FINGER_SPACE = 0.14
 SPINE = 0.32
+SELECT_X = 18.3                  # sel's pad, on the side facing the row driver
 
 
 def neutralising_capacitor(block, pd_x, spine_x, y0, total, shield):
@@ -79,21 +80,11 @@ def draw_block():
     # RESET DEVICE
     reset = draw.mos_row(block, 2.0, 12.3 + lift, "p", 0.42, 4.0, ["top"])
 
-    # ROW DRIVER
-    first = draw.inverter(block, 11.0, 9.9 + lift, 12.3 + lift)
-    second = draw.inverter(block, 13.5, 9.9 + lift, 12.3 + lift)
-
     # WELLS AND TAPS
     rail_y = 14.1 + lift
     block.box("nwell", 1.5, 11.9 + lift, 18.6, 14.6 + lift)
     draw.tap(block, 1.9, 13.9 + lift, 18.2, 14.31 + lift, "n")
-    draw.tap(block, 10.0, 9.1 + lift, PITCH - EDGE - draw.TAP_WIDTH, 9.51 + lift, "p")
     draw.ring(block, EDGE, EDGE, PITCH - EDGE, height, "p")
-    for layer in ("li", "met1"):
-        block.box(layer, PITCH - EDGE - 0.6, 9.14 + lift, PITCH - EDGE - 0.3, 9.47 + lift)
-    for stage in (first, second):
-        block.wire("met1", [(stage.vss_x, stage.vss_y + 0.2), (stage.vss_x, 9.3 + lift)], 0.23)
-        block.wire("met1", [(stage.vdd_x, stage.vdd_y - 0.2), (stage.vdd_x, rail_y)], 0.23)
 
     # PHOTODIODE NODE
     gate_bar = follower.bars["top"]
@@ -133,14 +124,10 @@ def draw_block():
     pad(block, "col", column_x, top, "met2")
 
     # SELECT
-    block.wire("met2", [(first.output_x, first.middle), (second.input_x, second.middle)])
     select_bar = select.bars["top"]
     select_y = (select_bar[1] + select_bar[3]) / 2
-    block.wire("met2", [(second.output_x, second.middle), (second.output_x, select_y)])
-    block.via(second.output_x, select_y, "met1", "met2")
-    block.wire("met1", [(select_bar[2] - 0.1, select_y), (second.output_x, select_y)], 0.3)
-    block.wire("met2", [(first.input_x, first.middle), (10.3, first.middle), (10.3, 1.6)])
-    pad(block, "sel", 10.3, 1.6, "met2")
+    block.wire("met1", [(select_bar[2] - 0.1, select_y), (SELECT_X, select_y)], 0.3)
+    pad(block, "sel", SELECT_X, select_y)
 
     # SUPPLIES
     block.via(supply_x, 7.5, "met1", "met2")
