@@ -358,17 +358,19 @@ class Inverter:
         self.__dict__.update(places)
 
 
-def inverter(block, x0, yn, yp, wn=0.42, ln=0.5, wp=0.84, lp=0.5):
+def inverter(block, x0, yn, yp, wn=0.42, ln=0.5, wp=0.84, lp=0.5, fingers=1):
     """A CMOS inverter: nfet row at yn below the pfet row at yp, gate bars facing.
 
     The gates join in met1 between the rows. The input is a met2 via pad left
     of the gates at the rows' mid-height (input_x, middle); the output is a
     met2 line from the nfet drain to the pfet drain at output_x. The supply
     strips (vss_x below, vdd_x above) are left for the caller to extend.
+    wn and wp are each finger's width. With two fingers the output is the
+    middle strip, and the rows' last strips are supplies too.
     """
     shift = lp - ln
-    nrow = mos_row(block, x0 + shift, yn, "n", wn, ln, ["top"])
-    prow = mos_row(block, x0, yp, "p", wp, lp, ["bottom"])
+    nrow = mos_row(block, x0 + shift, yn, "n", wn, ln, ["top"] * fingers)
+    prow = mos_row(block, x0, yp, "p", wp, lp, ["bottom"] * fingers)
     n_bar, p_bar = nrow.bars["top"], prow.bars["bottom"]
     join_x0 = max(n_bar[0], p_bar[0])
     join_x1 = min(n_bar[2], p_bar[2])
