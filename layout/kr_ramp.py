@@ -9,8 +9,8 @@ from kr_load import pad
 WIDTH = 24.6
 
 
-def draw_block():
-    block = draw.Block("kr_ramp")
+def draw_block(name="kr_ramp", mim_size=23.0):
+    block = draw.Block(name)
     n_y, p_y = 2.0, 4.4
     supply_y = 6.2
 
@@ -100,8 +100,8 @@ def draw_block():
     block.via(riser_x, riser_y, "met2", "met4")
 
     # RAMP CAPACITOR
-    # 23 um square is 1.07 pF; its met4 top plate is rg.
-    bottom, top = draw.mim(block, 1.0, 10.2, 23.0, 23.0)
+    # The MIM's met4 top plate is rg, 1.07 pF at 23 um square and 0.85 pF at 20.5 um.
+    bottom, top = draw.mim(block, 1.0, 10.2, mim_size, mim_size)
     block.wire("met4", [(riser_x, riser_y), (riser_x, top[1] + 0.5)], 0.5)
     ground_x = bottom[2] - 0.4
     block.via(ground_x, draw.TAP_WIDTH / 2, "met1", "met2")
