@@ -7,14 +7,16 @@ import draw
 
 # FLOOR PLAN
 # The column's own blocks stack in one 20 um pitch, the amplifier at the
-# bottom, each 1.7 um above the one below. The bias and ramp sit at the
-# array's edge to the right, the bias with its vbp units beside the
-# amplifier's tail.
+# bottom, each 1.7 um above the one below. The bias, the row driver and the
+# ramp sit at the array's edge to the right, the bias with its vbp units
+# beside the amplifier's tail. The row driver rises with the pixel, its
+# sel_row pad level with the pixel's sel pad, and the ramp is right of it.
 EDGE_PLACES = {
     "kr_bias": (22.0, -8.0),
-    "kr_ramp": (22.6, 67.0),
+    "kr_ramp": (29.6, 67.0),
 }
 STACK_GAP = 1.7
+ROW_DRIVER_X = 22.4         # right of the rg and vbp tracks
 
 # ROUTING TRACKS
 # Vertical runs are met3 and horizontal runs met4, so two nets cross freely.
@@ -63,13 +65,20 @@ def label(block, layer, name, x, y):
     block.port(layer, name, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
+def port_y(block, name):
+    _, box = block.ports[name]
+    return (box[1] + box[3]) / 2
+
+
 def places(blocks):
-    """Where each block sits: the stack from its blocks' heights, the edge blocks fixed."""
+    """Where each block sits: the stack from its blocks' heights, the row driver by the pixel, the rest fixed."""
     spots = {"kr_colamp": (0.0, 0.0)}
     y = 0.0
     for below, name in (("kr_colamp", "kr_load"), ("kr_load", "kr_pixel")):
         y = draw.snap(y + blocks[below].bbox()[3] + STACK_GAP)
         spots[name] = (0.0, y)
+    row_y = y + port_y(blocks["kr_pixel"], "sel") - port_y(blocks["kr_rowdrv"], "sel_row")
+    spots["kr_rowdrv"] = (ROW_DRIVER_X, draw.snap(row_y))
     spots.update(EDGE_PLACES)
     return spots
 
@@ -134,6 +143,11 @@ def draw_block(blocks):
     column.wire("met3", [(bias_x, bias_y), (VBN_X, bias_y)], WIDE)
     route(column, [(VBN_X, bias_y), (VBN_X, vbn_y), (load_x, vbn_y), (load_x, load_y)])
 
+    # ROW SELECT
+    driver_x, _ = drop("kr_rowdrv", "sel_row", "met4")
+    pixel_x, pixel_y = drop("kr_pixel", "sel", "met4")
+    horizontal(column, pixel_y, driver_x, pixel_x)
+
     # WAKE AND CONTROLS
     amp_x, amp_y = drop("kr_colamp", "wake", "met3")
     bias_x, bias_y = drop("kr_bias", "wake", "met4")
@@ -147,7 +161,7 @@ def draw_block(blocks):
         amp_x, amp_y = drop("kr_colamp", port, "met3")
         vertical(column, amp_x, CONTROL_END_Y, amp_y)
         label(column, "met3", port, amp_x, CONTROL_END_Y)
-    for block_name, port in (("kr_colamp", "vref"), ("kr_pixel", "pd"), ("kr_pixel", "sel"), ("kr_ramp", "clear")):
+    for block_name, port in (("kr_colamp", "vref"), ("kr_pixel", "pd"), ("kr_rowdrv", "sel"), ("kr_ramp", "clear")):
         x, y = drop(block_name, port, "met3")
         label(column, "met3", port, x, y)
 
@@ -167,8 +181,10 @@ def draw_block(blocks):
     pixel_x, pixel_y = drop("kr_pixel", "vdd", "met4")
     route(column, [(pixel_x, pixel_y), (VDD_LEFT_X, pixel_y), (VDD_LEFT_X, VDD_RAIL_Y), (EDGE_VDD_X, VDD_RAIL_Y)])
     label(column, "met3", "vdd", VDD_LEFT_X, (VDD_RAIL_Y + pixel_y) / 2)
+    driver_x, driver_y = drop("kr_rowdrv", "vdd", "met3")
+    route(column, [(driver_x, driver_y), (driver_x, pixel_y), (pixel_x, pixel_y)])
     tops = []
-    for block_name in ("kr_load", "kr_pixel"):
+    for block_name in ("kr_load", "kr_pixel", "kr_rowdrv"):
         x, y = drop(block_name, "vss", "met4")
         horizontal(column, y, x, VSS_RIGHT_X)
         corner(column, VSS_RIGHT_X, y)

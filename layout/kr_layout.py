@@ -13,12 +13,17 @@ import kr_ramp
 import kr_rowdrv
 
 
-def main(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def draw_blocks():
     modules = (kr_pixel, kr_load, kr_colamp, kr_ramp, kr_bias, kr_rowdrv)
     blocks = {module.__name__: module.draw_block() for module in modules}
     blocks["kr_rowramp"] = kr_ramp.draw_block("kr_rowramp", 20.5)
+    return blocks
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks = draw_blocks()
     for name, block in blocks.items():
         draw.write([block], folder / f"{name}.gds")
     draw.write([kr_column.draw_block(blocks)], folder / "kr_column.gds")
