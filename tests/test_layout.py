@@ -13,7 +13,7 @@ import kr_column  # noqa: E402
 import kr_layout  # noqa: E402
 import kr_pixel  # noqa: E402
 
-LEAVES = ["kr_pixel", "kr_load", "kr_colamp", "kr_ramp", "kr_bias"]
+LEAVES = ["kr_pixel", "kr_load", "kr_colamp", "kr_ramp", "kr_bias", "kr_rowdrv", "kr_rowramp"]
 
 
 def shapes_on(block, layer):
@@ -102,18 +102,41 @@ def test_column_blocks_fit_the_pitch(drawn, cell):
 
 # FLOOR PLAN
 
-def test_the_column_stack_keeps_its_gaps(drawn):
-    blocks = {}
-    for cell in LEAVES:
-        library = gdstk.read_gds(str(drawn / f"{cell}.gds"))
-        block = draw.Block(cell)
-        block.cell = next(item for item in library.top_level() if item.name == cell)
-        blocks[cell] = block
+def test_the_column_stack_keeps_its_gaps():
+    blocks = kr_layout.draw_blocks()
     places = kr_column.places(blocks)
     for below, above in (("kr_colamp", "kr_load"), ("kr_load", "kr_pixel")):
         top = places[below][1] + blocks[below].bbox()[3]
         bottom = places[above][1] + blocks[above].bbox()[1]
         assert bottom - top >= kr_column.STACK_GAP - 1e-6
+
+
+def test_the_row_driver_sits_between_the_pixel_and_the_ramp():
+    blocks = kr_layout.draw_blocks()
+    places = kr_column.places(blocks)
+
+    def span(name):
+        x0, y0, x1, y1 = blocks[name].bbox()
+        x, y = places[name]
+        return x + x0, y + y0, x + x1, y + y1
+
+    pixel, driver, ramp = span("kr_pixel"), span("kr_rowdrv"), span("kr_ramp")
+    assert pixel[2] < kr_column.RG_X < kr_column.VBP_X < driver[0] < driver[2] < ramp[0]
+    assert pixel[1] < driver[1] and driver[3] < pixel[3]
+    select = places["kr_pixel"][1] + kr_column.port_y(blocks["kr_pixel"], "sel")
+    row_line = places["kr_rowdrv"][1] + kr_column.port_y(blocks["kr_rowdrv"], "sel_row")
+    assert abs(select - row_line) < draw.GRID
+
+
+def test_the_row_ramp_differs_in_its_capacitor():
+    blocks = kr_layout.draw_blocks()
+    sizes = {}
+    for name in ("kr_ramp", "kr_rowramp"):
+        (x0, y0, x1, y1), = shapes_on(blocks[name], "capm")
+        sizes[name] = (round(x1 - x0, 3), round(y1 - y0, 3))
+    assert sizes == {"kr_ramp": (23.0, 23.0), "kr_rowramp": (20.5, 20.5)}
+    for layer in ("diff", "tap", "poly", "li"):
+        assert shapes_on(blocks["kr_ramp"], layer) == shapes_on(blocks["kr_rowramp"], layer)
 
 
 def test_a_larger_neutralising_capacitor_only_grows_the_pixel_upwards(monkeypatch):
