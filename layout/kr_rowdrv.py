@@ -7,7 +7,7 @@ import draw
 from kr_load import pad
 
 WIDTH = 6.3
-ROW_Y = 2.0                 # sel_row's pad, level with the pixel's sel pad in kr_column
+ROW_Y = 2.0                 # sel_row's pad, which kr_column sets level with the pixel's sel
 
 
 def draw_block():
