@@ -140,6 +140,34 @@ build/cells/kr_column.spice: $(foreach cell,$(LEAF_CELLS),cells/$(cell).spice) c
 	@mkdir -p $(dir $@)
 	cat $^ > $@
 
+# ARRAY
+# The array's schematic joins the leaf subcircuits that it instantiates, and
+# Magic writes its LEF in a folder of its own under build/lef. The LEF is written
+# with -pinonly, so only the labelled shapes are pins. A plain 'lef write' follows
+# vdd through the wells onto the amplifier's well-only tap, which the lef check
+# refuses as metal off vdd.
+ARRAY_CELLS := kr_pixel kr_colamp kr_load kr_bias kr_rowramp kr_rowdrv
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEF := build/lef
+
+.PHONY: array-netlist lef array-plot
+array-netlist: build/cells/kr_array.spice
+
+build/cells/kr_array.spice: $(foreach cell,$(ARRAY_CELLS),cells/$(cell).spice) cells/kr_array.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
+
+lef: layout
+	@mkdir -p $(LEF)/magic
+	rm -f $(LEF)/kr_array.lef
+	cd $(LEF)/magic && printf 'gds read %s\nload kr_array\nlef write %s -pinonly\nquit -noprompt\n' \
+	    $(abspath $(GDS)/kr_array.gds) $(abspath $(LEF)/kr_array.lef) | \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) > lef.log 2>&1 || { cat lef.log; exit 1; }
+	@test -s $(LEF)/kr_array.lef || { cat $(LEF)/magic/lef.log; echo "magic wrote no $(LEF)/kr_array.lef"; exit 1; }
+
+array-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py $(GDS)/kr_array.gds doc/datasheet/array_layout.png 1400 340
+
 # DATASHEET
 # Its plots come from one script, on runs that it makes here: the frame at each
 # corner's own temperature, the sigma bench over its 20 seeds at tt, 27 C, and the
@@ -187,7 +215,7 @@ test: seq
 
 # Every configuration in signoff/ is run whole. SIGNOFF OPEN exits 0 and
 # prints the pending list; FAIL and ERROR stop the build.
-signoff: seq model layout column-netlist
+signoff: seq model layout column-netlist array-netlist lef
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; done
 	cat signoff/pending

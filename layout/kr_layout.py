@@ -4,6 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import draw
+import kr_array
 import kr_bias
 import kr_colamp
 import kr_column
@@ -22,6 +23,7 @@ def main(folder):
     for name, block in blocks.items():
         draw.write([block], folder / f"{name}.gds")
     draw.write([kr_column.draw_block(blocks)], folder / "kr_column.gds")
+    draw.write([kr_array.draw_block(blocks)], folder / "kr_array.gds")
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ def shapes_on(block, layer):
 
 
 def subcircuit_ports(cell):
-    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    text = re.sub(r"\n\+", " ", (ROOT / "cells" / f"{cell}.spice").read_text())
     match = re.search(rf"^\.subckt {cell} (.+)$", text, re.MULTILINE)
     return set(match.group(1).split())
 
@@ -122,3 +122,31 @@ def test_a_larger_neutralising_capacitor_only_grows_the_pixel_upwards(monkeypatc
     grown = kr_pixel.draw_block().bbox()
     assert grown[:3] == (x0, y0, x1)
     assert grown[3] > y1
+
+
+# ARRAY
+
+def array_labels(folder):
+    library = gdstk.read_gds(str(folder / "kr_array.gds"))
+    top = next(item for item in library.top_level() if item.name == "kr_array")
+    return {label.text: label.origin for label in top.labels}
+
+
+def test_every_array_port_is_labelled_once(drawn):
+    library = gdstk.read_gds(str(drawn / "kr_array.gds"))
+    top = next(item for item in library.top_level() if item.name == "kr_array")
+    texts = [label.text for label in top.labels]
+    assert sorted(texts) == sorted(subcircuit_ports("kr_array"))
+
+
+def test_column_labels_stay_in_their_pitch(drawn):
+    for name, (x, _) in array_labels(drawn).items():
+        match = re.fullmatch(r"(col|fb|pd)(\d+)", name)
+        if match:
+            index = int(match.group(2))
+            assert index * 20.0 < x < (index + 1) * 20.0
+
+
+def test_the_array_is_written_the_same_twice(drawn, tmp_path):
+    kr_layout.main(tmp_path)
+    assert (tmp_path / "kr_array.gds").read_bytes() == (drawn / "kr_array.gds").read_bytes()
