@@ -201,6 +201,17 @@ charge-budget: layout
 	    --out $(CHARGE_BUDGET_RUN)
 	$(PYTHON) -B tools/charge_budget.py $(CHARGE_BUDGET_RUN)/spec
 
+# ARRAY FRAME
+# The array's bright frame then dark frame with its sequencer, on the extracted leaf blocks at
+# one corner (ARRAY_FRAME_CORNER, tt by default). Too long for CI, so its result is recorded.
+ARRAY_FRAME_CORNER ?= tt
+ARRAY_FRAME_RUN := build/array_frame
+
+.PHONY: array-frame
+array-frame: seq layout
+	signoff sim signoff/records/kavel_reset_array_frame.toml array_frame \
+	    --corner $(ARRAY_FRAME_CORNER) -j 1 --out $(ARRAY_FRAME_RUN)
+
 # COLUMN
 .PHONY: setup frame test signoff check
 setup:
@@ -213,11 +224,23 @@ frame: seq
 test: seq
 	$(PYTHON) -B -m pytest -q -p no:cacheprovider tests
 
-# Every configuration in signoff/ is run whole. SIGNOFF OPEN exits 0 and
-# prints the pending list; FAIL and ERROR stop the build.
+# Every configuration in signoff/ is run whole. They run side by side, because the
+# array's flat run and the models configuration each take most of CI's time, and their
+# logs are printed in turn. SIGNOFF OPEN exits 0 and prints the pending list; FAIL and
+# ERROR fail the build.
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: seq model layout column-netlist array-netlist lef
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    echo "signoff run $$config"; signoff run $$config || exit 1; done
+	    log=$(SIGNOFF_LOGS)/$$(basename $$config .toml); \
+	    { signoff run $$config > $$log.log 2>&1; echo $$? > $$log.status; } & \
+	done; wait
+	@failed=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    log=$(SIGNOFF_LOGS)/$$(basename $$config .toml); \
+	    echo "signoff run $$config"; cat $$log.log; \
+	    test "$$(cat $$log.status 2>/dev/null)" = 0 || failed=1; done; \
+	test $$failed = 0
 	cat signoff/pending
 
 check: test signoff

@@ -1,20 +1,24 @@
 kavel-reset sixteen-column array, one row cycle with its sequencer, bright and dark neighbours
-.option sparse
+.option klu
 
-* SUPPLY, REFERENCE, CLOCK, ENABLE
+* SUPPLY, REFERENCE, ENABLE
 Vdd vdd 0 {vdd}
 Varray vdd vdd_array 0
 Vref vrefs 0 0.45
 Rref vrefs vref 1k
-Vclk clks 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
 Ven ens 0 pwl(0 0 1.05u 0 1.051u {vdd} 27.2u {vdd} 27.201u 0)
-Rclk clks clk 1k
 Ren ens en 1k
-Cclk clk 0 10f
 Cen en 0 10f
 
 * SEQUENCER
-abridge_seq_in [en clk] [en_d clk_d] kr_seq_bridge_in
+* The clock reaches only the sequencer's digital model, so it is a digital oscillator whose
+* edges fall where a 10 MHz source's would cross half the supply. On an analog clock node the
+* array took three times the timepoints.
+Vclock_rate clock_rate 0 1
+aclock clock_rate clk_d kr_clock
+.model kr_clock d_osc cntl_array=[0 2] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=142.2
++ rise_delay=1e-12 fall_delay=1e-12
+abridge_seq_in [en] [en_d] kr_seq_bridge_in
 aseq [en_d clk_d] [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d] kr_seq
 abridge_seq_out [clamp_d loop_d ready_d shr_d shs_d clear_d pre_d sel_d wake_d]
 + [clamp_o loop_o ready_o shr_o shs_o clear_o pre_o sel_o wake_o] kr_seq_bridge_out
@@ -38,12 +42,14 @@ Crdy ready 0 20f
 .include $ROOT/cells/kr_array.spice
 .include $ROOT/benches/fb_line.inc
 .include $ROOT/benches/array_loads.inc
+* the rg row wire beyond the pixels, for the schematic level only; the flat extraction holds it
+.param rowwire=90f
 Xarr vref pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15
 + rg vbp vbn wake sel pre clear loop clamp vdd_array 0 kr_array
 Xloads col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
-+ fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15 rg vdd 0 kr_array_loads
++ fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15 rg vdd 0 kr_array_loads rowwire={rowwire}
 
 * BIAS PROBES
 * unit replicas of the vbp and vbn users, bench probes only. No resistance is extracted, so every
@@ -148,41 +154,91 @@ Cpdo15 pdo15 0 20f
 
 
 * TWIN OF THE OTHER ROW
-* The same pixel with fb held at 0.9 V. The simulator's junction conductances move a floating
-* photodiode by about 0.7 mV over the row cycle, which the twin shows alike, so the other row's
-* change is taken against its twin's.
-Vtwinfb twinfb 0 0.9
-Xtwin0 twinfb pdt0 rgo selo col0 vdd 0 kr_pixel
+* The same pixel, whose fb follows the column's fb through the wake and is held from 4.1 us on,
+* before the signal sample ends. The simulator's junction conductances move a floating
+* photodiode by about 1 mV over the row cycle, and the twin shows that alike, so the other
+* row's change is taken against its twin's.
+Vhold hold 0 pwl(0 1 4.1u 1 4.101u 0)
+.model kr_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+Efb0 fbcopy0 0 fb0 0 1
+Shold0 fbcopy0 fbheld0 hold 0 kr_hold
+Chold0 fbheld0 0 1n
+Xtwin0 fbheld0 pdt0 rgo selo col0 vdd 0 kr_pixel
 Cpdt0 pdt0 0 20f
-Xtwin1 twinfb pdt1 rgo selo col1 vdd 0 kr_pixel
+Efb1 fbcopy1 0 fb1 0 1
+Shold1 fbcopy1 fbheld1 hold 0 kr_hold
+Chold1 fbheld1 0 1n
+Xtwin1 fbheld1 pdt1 rgo selo col1 vdd 0 kr_pixel
 Cpdt1 pdt1 0 20f
-Xtwin2 twinfb pdt2 rgo selo col2 vdd 0 kr_pixel
+Efb2 fbcopy2 0 fb2 0 1
+Shold2 fbcopy2 fbheld2 hold 0 kr_hold
+Chold2 fbheld2 0 1n
+Xtwin2 fbheld2 pdt2 rgo selo col2 vdd 0 kr_pixel
 Cpdt2 pdt2 0 20f
-Xtwin3 twinfb pdt3 rgo selo col3 vdd 0 kr_pixel
+Efb3 fbcopy3 0 fb3 0 1
+Shold3 fbcopy3 fbheld3 hold 0 kr_hold
+Chold3 fbheld3 0 1n
+Xtwin3 fbheld3 pdt3 rgo selo col3 vdd 0 kr_pixel
 Cpdt3 pdt3 0 20f
-Xtwin4 twinfb pdt4 rgo selo col4 vdd 0 kr_pixel
+Efb4 fbcopy4 0 fb4 0 1
+Shold4 fbcopy4 fbheld4 hold 0 kr_hold
+Chold4 fbheld4 0 1n
+Xtwin4 fbheld4 pdt4 rgo selo col4 vdd 0 kr_pixel
 Cpdt4 pdt4 0 20f
-Xtwin5 twinfb pdt5 rgo selo col5 vdd 0 kr_pixel
+Efb5 fbcopy5 0 fb5 0 1
+Shold5 fbcopy5 fbheld5 hold 0 kr_hold
+Chold5 fbheld5 0 1n
+Xtwin5 fbheld5 pdt5 rgo selo col5 vdd 0 kr_pixel
 Cpdt5 pdt5 0 20f
-Xtwin6 twinfb pdt6 rgo selo col6 vdd 0 kr_pixel
+Efb6 fbcopy6 0 fb6 0 1
+Shold6 fbcopy6 fbheld6 hold 0 kr_hold
+Chold6 fbheld6 0 1n
+Xtwin6 fbheld6 pdt6 rgo selo col6 vdd 0 kr_pixel
 Cpdt6 pdt6 0 20f
-Xtwin7 twinfb pdt7 rgo selo col7 vdd 0 kr_pixel
+Efb7 fbcopy7 0 fb7 0 1
+Shold7 fbcopy7 fbheld7 hold 0 kr_hold
+Chold7 fbheld7 0 1n
+Xtwin7 fbheld7 pdt7 rgo selo col7 vdd 0 kr_pixel
 Cpdt7 pdt7 0 20f
-Xtwin8 twinfb pdt8 rgo selo col8 vdd 0 kr_pixel
+Efb8 fbcopy8 0 fb8 0 1
+Shold8 fbcopy8 fbheld8 hold 0 kr_hold
+Chold8 fbheld8 0 1n
+Xtwin8 fbheld8 pdt8 rgo selo col8 vdd 0 kr_pixel
 Cpdt8 pdt8 0 20f
-Xtwin9 twinfb pdt9 rgo selo col9 vdd 0 kr_pixel
+Efb9 fbcopy9 0 fb9 0 1
+Shold9 fbcopy9 fbheld9 hold 0 kr_hold
+Chold9 fbheld9 0 1n
+Xtwin9 fbheld9 pdt9 rgo selo col9 vdd 0 kr_pixel
 Cpdt9 pdt9 0 20f
-Xtwin10 twinfb pdt10 rgo selo col10 vdd 0 kr_pixel
+Efb10 fbcopy10 0 fb10 0 1
+Shold10 fbcopy10 fbheld10 hold 0 kr_hold
+Chold10 fbheld10 0 1n
+Xtwin10 fbheld10 pdt10 rgo selo col10 vdd 0 kr_pixel
 Cpdt10 pdt10 0 20f
-Xtwin11 twinfb pdt11 rgo selo col11 vdd 0 kr_pixel
+Efb11 fbcopy11 0 fb11 0 1
+Shold11 fbcopy11 fbheld11 hold 0 kr_hold
+Chold11 fbheld11 0 1n
+Xtwin11 fbheld11 pdt11 rgo selo col11 vdd 0 kr_pixel
 Cpdt11 pdt11 0 20f
-Xtwin12 twinfb pdt12 rgo selo col12 vdd 0 kr_pixel
+Efb12 fbcopy12 0 fb12 0 1
+Shold12 fbcopy12 fbheld12 hold 0 kr_hold
+Chold12 fbheld12 0 1n
+Xtwin12 fbheld12 pdt12 rgo selo col12 vdd 0 kr_pixel
 Cpdt12 pdt12 0 20f
-Xtwin13 twinfb pdt13 rgo selo col13 vdd 0 kr_pixel
+Efb13 fbcopy13 0 fb13 0 1
+Shold13 fbcopy13 fbheld13 hold 0 kr_hold
+Chold13 fbheld13 0 1n
+Xtwin13 fbheld13 pdt13 rgo selo col13 vdd 0 kr_pixel
 Cpdt13 pdt13 0 20f
-Xtwin14 twinfb pdt14 rgo selo col14 vdd 0 kr_pixel
+Efb14 fbcopy14 0 fb14 0 1
+Shold14 fbcopy14 fbheld14 hold 0 kr_hold
+Chold14 fbheld14 0 1n
+Xtwin14 fbheld14 pdt14 rgo selo col14 vdd 0 kr_pixel
 Cpdt14 pdt14 0 20f
-Xtwin15 twinfb pdt15 rgo selo col15 vdd 0 kr_pixel
+Efb15 fbcopy15 0 fb15 0 1
+Shold15 fbcopy15 fbheld15 hold 0 kr_hold
+Chold15 fbheld15 0 1n
+Xtwin15 fbheld15 pdt15 rgo selo col15 vdd 0 kr_pixel
 Cpdt15 pdt15 0 20f
 .ic v(pdt0)=0.85 v(pdt1)=0.85 v(pdt2)=0.85 v(pdt3)=0.85 v(pdt4)=0.85 v(pdt5)=0.85 v(pdt6)=0.85 v(pdt7)=0.85 v(pdt8)=0.85 v(pdt9)=0.85 v(pdt10)=0.85 v(pdt11)=0.85 v(pdt12)=0.85 v(pdt13)=0.85 v(pdt14)=0.85 v(pdt15)=0.85
 
@@ -199,7 +255,7 @@ let failed = 0
 let worst_err = 0
 
 * FIFTEEN BRIGHT NEIGHBOURS
-tran 5n 27u 0 5n
+tran 5n 25.6u 0 5n
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bright_$i = 1e30
   meas tran bright_$i find v(col$i) when v(shr)=0.9 fall=1
@@ -292,6 +348,10 @@ end
 * OTHER ROW ACROSS THE ROW CYCLE
 * read before the precharge and 1.5 us into the integrate phase, both with fb on the clamp
 let t_before = t_pre - 50n
+if t_before < 4.15u
+  echo "the signal sample came before the twins' hold"
+  let failed = failed + 1
+end
 let t_after = t_shr + 1.5u
 let worst_change = 0
 let worst_dip = 0

@@ -1,9 +1,9 @@
 * UNDRAWN ROWS OF THE ARRAY
 * Each column keeps the 1 pF column line and the 500-row fb line of the undrawn rows. The rg
 * row wire is the drawn array's, so only the schematic level above the extracted blocks needs
-* its estimate, which is 35 fF for the 320 um run across sixteen pitches.
+* its estimate, 90 fF as the drawn array extracts it beyond the pixels' own wiring.
 .subckt kr_array_loads col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
-+ fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15 rg vdd vss rowwire=35f
++ fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15 rg vdd vss rowwire=90f
 Ccol0 col0 vss 1p
 Xline0 fb0 vdd vss kr_fb_line
 Ccol1 col1 vss 1p

@@ -53,7 +53,7 @@ Cpd15 rg_pd15 0 20f
 Vfb fb_drive 0 0.9
 Rfb fb_drive fb 1k
 Vcol pixel_col 0 0.45
-Crow rg 0 35f
+Crow rg 0 90f
 
 * BIAS USERS
 * One amplifier's tail is a load on vbp.

@@ -17,7 +17,7 @@ import kr_rowdrv
 def draw_blocks():
     modules = (kr_pixel, kr_load, kr_colamp, kr_ramp, kr_bias, kr_rowdrv)
     blocks = {module.__name__: module.draw_block() for module in modules}
-    blocks["kr_rowramp"] = kr_ramp.draw_block("kr_rowramp", 20.5)
+    blocks["kr_rowramp"] = kr_ramp.draw_block("kr_rowramp", 21.6)
     return blocks
 
 

@@ -100,7 +100,7 @@ def draw_block(name="kr_ramp", mim_size=23.0):
     block.via(riser_x, riser_y, "met2", "met4")
 
     # RAMP CAPACITOR
-    # The MIM's met4 top plate is rg, 1.07 pF at 23 um square and 0.85 pF at 20.5 um.
+    # The MIM's met4 top plate is rg, 1.07 pF at 23 um square and 0.94 pF at 21.6 um.
     bottom, top = draw.mim(block, 1.0, 10.2, mim_size, mim_size)
     block.wire("met4", [(riser_x, riser_y), (riser_x, top[1] + 0.5)], 0.5)
     ground_x = bottom[2] - 0.4

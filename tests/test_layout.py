@@ -134,7 +134,7 @@ def test_the_row_ramp_differs_in_its_capacitor():
     for name in ("kr_ramp", "kr_rowramp"):
         (x0, y0, x1, y1), = shapes_on(blocks[name], "capm")
         sizes[name] = (round(x1 - x0, 3), round(y1 - y0, 3))
-    assert sizes == {"kr_ramp": (23.0, 23.0), "kr_rowramp": (20.5, 20.5)}
+    assert sizes == {"kr_ramp": (23.0, 23.0), "kr_rowramp": (21.6, 21.6)}
     for layer in ("diff", "tap", "poly", "li"):
         assert shapes_on(blocks["kr_ramp"], layer) == shapes_on(blocks["kr_rowramp"], layer)
 
