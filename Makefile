@@ -125,7 +125,7 @@ tables:
 	$(PYTHON) tools/column_sizing.py
 
 # LAYOUT
-# One script draws the five leaf blocks and the column into build/gds. The
+# One script draws the seven leaf blocks, the column and the array into build/gds. The
 # column's configuration reads a schematic that holds the leaf subcircuits too.
 GDS := build/gds
 LEAF_CELLS := kr_pixel kr_colamp kr_ramp kr_load kr_bias kr_rowdrv
@@ -150,7 +150,11 @@ ARRAY_CELLS := kr_pixel kr_colamp kr_load kr_bias kr_rowramp kr_rowdrv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEF := build/lef
 
-.PHONY: array-netlist lef array-plot
+.PHONY: array-netlist lef array-plot pixel-extraction
+# the drawn pixel's extraction, for the array's flat run
+pixel-extraction: layout
+	signoff extract signoff/kavel_reset_drawn.toml kr_pixel
+
 array-netlist: build/cells/kr_array.spice
 
 build/cells/kr_array.spice: $(foreach cell,$(ARRAY_CELLS),cells/$(cell).spice) cells/kr_array.spice
@@ -230,7 +234,7 @@ test: seq
 # ERROR fail the build.
 SIGNOFF_LOGS := build/signoff_logs
 
-signoff: seq model layout column-netlist array-netlist lef
+signoff: seq model layout column-netlist array-netlist lef pixel-extraction
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    log=$(SIGNOFF_LOGS)/$$(basename $$config .toml); \

@@ -1,5 +1,5 @@
 kavel-reset sixteen-column array, one row cycle with its sequencer, bright and dark neighbours
-.option klu
+.option sparse
 
 * SUPPLY, REFERENCE, ENABLE
 Vdd vdd 0 {vdd}
@@ -110,13 +110,20 @@ Gph14 pd14 0 light 0 1n
 Gph15 pd15 0 light 0 1n
 .ic v(pd0)=0.95 v(pd1)=0.95 v(pd2)=0.95 v(pd3)=0.95 v(pd4)=0.95 v(pd5)=0.95 v(pd6)=0.95 v(pd7)=0.95 v(pd8)=0.95 v(pd9)=0.95 v(pd10)=0.95 v(pd11)=0.95 v(pd12)=0.95 v(pd13)=0.95 v(pd14)=0.95 v(pd15)=0.95
 
+* RUN SET
+* bright_run=0 leaves out the bright neighbours and the sleep, for the mismatch runs that judge
+* only the spread and the other row
+.param bright_run=1
+Vbright_run bright_run_flag 0 {bright_run}
+
 * ANOTHER ROW
-* A pixel of another row on every column's col and fb lines, integrating with its select low and
-* its reset gate at vdd as its own row driver and ramp hold them. With mismatch its devices are
-* drawn apart from the selected row's.
+* A pixel of another row on every column's col and fb lines, integrating with its reset gate at
+* vdd as its own row driver and ramp hold it. It is read for 1 us while the selected row is not,
+* during the wake and 0.2 us into the integrate phase, so both reads see the same col and
+* follower state. With mismatch its devices are drawn apart from the selected row's.
 Vrgo rgo_drive 0 {vdd}
 Rrgo rgo_drive rgo 2k
-Vselo selo_drive 0 0
+Vselo selo_drive 0 pwl(0 0 2.6u 0 2.601u {vdd} 3.6u {vdd} 3.601u 0 25.6u 0 25.601u {vdd} 26.6u {vdd} 26.601u 0)
 Rselo selo_drive selo 2k
 Xother0 fb0 pdo0 rgo selo col0 vdd 0 kr_pixel
 Cpdo0 pdo0 0 20f
@@ -154,12 +161,15 @@ Cpdo15 pdo15 0 20f
 
 
 * TWIN OF THE OTHER ROW
-* The same pixel, whose fb follows the column's fb through the wake and is held from 4.1 us on,
-* before the signal sample ends. The simulator's junction conductances move a floating
-* photodiode by about 1 mV over the row cycle, and the twin shows that alike, so the other
-* row's change is taken against its twin's.
-Vhold hold 0 pwl(0 1 4.1u 1 4.101u 0)
-.model kr_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+* The same pixel, whose fb follows the column's fb while the clamp holds it and keeps its last
+* value from the precharge until the clamp returns near the ramp's end. The simulator's junction
+* conductances move a floating photodiode by about 1 mV over the row cycle, and fb's clamp
+* level still drifts by a millivolt or two as the bias settles after the wake. The twin sees
+* both alike, so the other row's change less its twin's is what the selected row's reset leaves.
+.model kr_hold sw vt=0.9 vh=0.1 ron=1 roff=1e15
+* closed from the start as well, so the operating point gives the held fb its column's value
+Vearly early 0 pwl(0 1.8 1.5u 1.8 1.501u 0)
+Bhold hold 0 V=max(v(clamp), v(early))
 Efb0 fbcopy0 0 fb0 0 1
 Shold0 fbcopy0 fbheld0 hold 0 kr_hold
 Chold0 fbheld0 0 1n
@@ -244,6 +254,8 @@ Cpdt15 pdt15 0 20f
 
 .control
 set num_threads=1
+* 20 ns steps at most: at tt, 85 C the reset levels came within 4 uV of those at 5 ns, in half
+* the time
 save v(shr) v(sel) v(pre) v(clear) v(rg) i(Varray) v(en) v(ready) v(filt_p) v(filt_n)
 + v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7)
 + v(col8) v(col9) v(col10) v(col11) v(col12) v(col13) v(col14) v(col15)
@@ -251,29 +263,40 @@ save v(shr) v(sel) v(pre) v(clear) v(rg) i(Varray) v(en) v(ready) v(filt_p) v(fi
 + v(pdo8) v(pdo9) v(pdo10) v(pdo11) v(pdo12) v(pdo13) v(pdo14) v(pdo15)
 + v(pdt0) v(pdt1) v(pdt2) v(pdt3) v(pdt4) v(pdt5) v(pdt6) v(pdt7)
 + v(pdt8) v(pdt9) v(pdt10) v(pdt11) v(pdt12) v(pdt13) v(pdt14) v(pdt15)
++ v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7)
++ v(fb8) v(fb9) v(fb10) v(fb11) v(fb12) v(fb13) v(fb14) v(fb15) v(clamp)
 let failed = 0
 let worst_err = 0
+let full = @vbright_run[dc]
+set bright_victim = "1e30"
+set worst_bright = "0"
 
 * FIFTEEN BRIGHT NEIGHBOURS
-tran 5n 25.6u 0 5n
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bright_$i = 1e30
-  meas tran bright_$i find v(col$i) when v(shr)=0.9 fall=1
-  if bright_$i > 1e29
-    echo "measure bright_$i failed"
-    let failed = failed + 1
+if full > 0.5
+  tran 5n 25.6u 0 20n
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let bright_$i = 1e30
+    meas tran bright_$i find v(col$i) when v(shr)=0.9 fall=1
+    if bright_$i > 1e29
+      echo "measure bright_$i failed"
+      let failed = failed + 1
+    end
+    let err = abs(bright_$i - 0.45)
+    if err > worst_err
+      let worst_err = err
+    end
   end
-  let err = abs(bright_$i - 0.45)
-  if err > worst_err
-    let worst_err = err
-  end
+  set bright_victim = "$&bright_8"
+  set worst_bright = "$&worst_err"
 end
-set bright_victim = "$&bright_8"
-set worst_bright = "$&worst_err"
 
 * FIFTEEN DARK NEIGHBOURS
 alter Vlevel dc = 0
-tran 5n 34.2u 0 5n
+if full > 0.5
+  tran 5n 34.2u 0 20n
+else
+  tran 5n 27.1u 0 20n
+end
 let worst_err = $worst_bright
 let t_shr = 1e30
 let t_pre = 1e30
@@ -298,13 +321,12 @@ meas tran t_clear when v(clear)=0.9 fall=1
 meas tran t_low when v(rg)=0.1 rise=1 from=$&t_clear
 meas tran t_high when v(rg)=1.0 rise=1 from=$&t_clear
 meas tran t_reach when v(rg)=1.6 rise=1 from=$&t_clear
-meas tran isupply avg i(Varray) from=$&t_sel to=26.9u
+meas tran isupply avg i(Varray) from=$&t_sel to=$&t_shr
 
 * WAKE
 * bias error from ready on against its value 22 us later
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_ready when v(ready)=0.9 rise=1
-meas tran t_sleep when v(en)=0.9 fall=1
 let ip = v(filt_p)
 let in = v(filt_n)
 meas tran ip_final avg ip from=26u to=27u
@@ -316,9 +338,15 @@ meas tran err_n_max max err_n from=$&t_ready to=27u
 
 * SLEEP
 * 5 to 7 us after en falls, as in the column's power-down bench
-let t_from = t_sleep + 5u
-let t_to = t_sleep + 7u
-meas tran isleep avg i(Varray) from=$&t_from to=$&t_to
+if full > 0.5
+  meas tran t_sleep when v(en)=0.9 fall=1
+  let t_from = t_sleep + 5u
+  let t_to = t_sleep + 7u
+  meas tran isleep avg i(Varray) from=$&t_from to=$&t_to
+else
+  let t_sleep = 0
+  let isleep = 0
+end
 
 foreach name t_shr t_pre t_sel t_clear t_low t_high t_reach isupply t_en t_ready t_sleep ip_final in_final err_p_max err_n_max isleep
   if $name > 1e29
@@ -346,28 +374,36 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * OTHER ROW ACROSS THE ROW CYCLE
-* read before the precharge and 1.5 us into the integrate phase, both with fb on the clamp
-let t_before = t_pre - 50n
-if t_before < 4.15u
-  echo "the signal sample came before the twins' hold"
+* read at the end of each of its reads, both with fb on the clamp
+let t_before = 3.55u
+let t_after = 26.55u
+let t_idle = t_pre - 50n
+if t_sel < 3.65u | t_shr > 25.55u
+  echo "the selected row's cycle overlaps the other row's reads"
   let failed = failed + 1
 end
-let t_after = t_shr + 1.5u
 let worst_change = 0
 let worst_dip = 0
+let worst_drift = 0
 let lowest = 10
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let before_$i = 1e30
   let after_$i = 1e30
   let low_$i = 1e30
+  let idle_$i = 1e30
   let twin_before_$i = 1e30
   let twin_after_$i = 1e30
+  let fb_before_$i = 1e30
+  let fb_after_$i = 1e30
   meas tran before_$i find v(pdo$i) at=$&t_before
   meas tran after_$i find v(pdo$i) at=$&t_after
-  meas tran low_$i min v(pdo$i) from=$&t_before to=$&t_after
+  meas tran idle_$i find v(pdo$i) at=$&t_idle
+  meas tran low_$i min v(pdo$i) from=$&t_pre to=$&t_shr
   meas tran twin_before_$i find v(pdt$i) at=$&t_before
   meas tran twin_after_$i find v(pdt$i) at=$&t_after
-  if after_$i > 1e29 | before_$i > 1e29 | low_$i > 1e29 | twin_before_$i > 1e29 | twin_after_$i > 1e29
+  meas tran fb_before_$i find v(fb$i) at=$&t_before
+  meas tran fb_after_$i find v(fb$i) at=$&t_after
+  if after_$i > 1e29 | before_$i > 1e29 | low_$i > 1e29 | idle_$i > 1e29 | twin_before_$i > 1e29 | twin_after_$i > 1e29 | fb_before_$i > 1e29 | fb_after_$i > 1e29
     echo "measure of the other row on column $i failed"
     let failed = failed + 1
   end
@@ -375,7 +411,11 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if change > worst_change
     let worst_change = change
   end
-  let dip = before_$i - low_$i
+  let drift = abs(fb_after_$i - fb_before_$i)
+  if drift > worst_drift
+    let worst_drift = drift
+  end
+  let dip = idle_$i - low_$i
   if dip > worst_dip
     let worst_dip = dip
   end
@@ -389,9 +429,9 @@ if failed = 0
   let array_reset_err_mv = worst_err*1000
   let level_mean = level_sum/16
   let array_spread_mv = sqrt((level_squares - 16*level_mean*level_mean)/15)*1000
-  let array_crosstalk_mv = abs($bright_victim - dark_8)*1000
   let array_row_change_mv = worst_change*1000
   let array_row_dip_mv = worst_dip*1000
+  let array_fb_drift_mv = worst_drift*1000
   let array_row_min_v = lowest
   let array_ramp_v_per_us = 0.9/(t_high - t_low)*1e-6
   let array_ramp_reach_us = (t_reach - t_clear)*1e6
@@ -399,9 +439,13 @@ if failed = 0
   echo "array_reset_err_mv = $&array_reset_err_mv"
   echo "array_reset_level_v = $&level_mean"
   echo "array_spread_mv = $&array_spread_mv"
-  echo "array_crosstalk_mv = $&array_crosstalk_mv"
+  if full > 0.5
+    let array_crosstalk_mv = abs($bright_victim - dark_8)*1000
+    echo "array_crosstalk_mv = $&array_crosstalk_mv"
+  end
   echo "array_row_change_mv = $&array_row_change_mv"
   echo "array_row_dip_mv = $&array_row_dip_mv"
+  echo "array_fb_drift_mv = $&array_fb_drift_mv"
   echo "array_row_min_v = $&array_row_min_v"
   echo "array_ramp_v_per_us = $&array_ramp_v_per_us"
   echo "array_ramp_reach_us = $&array_ramp_reach_us"
@@ -419,7 +463,9 @@ if failed = 0
   echo "array_bias_err_n_pct = $&bias_err_n_pct"
   echo "array_unit_p_ua = $&unit_p_ua"
   echo "array_unit_n_ua = $&unit_n_ua"
-  echo "array_sleep_ua = $&array_sleep_ua"
+  if full > 0.5
+    echo "array_sleep_ua = $&array_sleep_ua"
+  end
 else
   echo "array: $&failed measures failed, no figures printed"
 end

@@ -1,5 +1,5 @@
 kavel-reset sixteen-column array with its sequencer, bright frame then dark frame
-.option klu
+.option sparse
 
 * SUPPLY, REFERENCE, ENABLE
 Vdd vdd 0 {vdd}
@@ -92,7 +92,7 @@ save v(shr) v(shs)
 + v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7)
 + v(col8) v(col9) v(col10) v(col11) v(col12) v(col13) v(col14) v(col15)
 + v(pd0) v(pd15)
-tran 5n 57.8u 0 5n
+tran 5n 57.8u 0 20n
 let failed = 0
 let worst_err = 0
 let worst_change = 0

@@ -1,7 +1,7 @@
 kavel-reset array reset noise, common to the sixteen columns and each column's own, in charge
-* In ngspice's hsa compatibility mode, which sky130 runs in, every point of the dc sweep is
-* solved from scratch, and direct iteration fails on the whole array before gmin stepping finds
-* the point. noopiter goes straight to gmin stepping, which halves the sweep's time.
+* In ngspice's hsa compatibility mode, which sky130 runs in, every operating point is solved from
+* scratch, and direct iteration fails on the whole array before gmin stepping finds the point.
+* noopiter goes straight to gmin stepping.
 .option sparse noopiter
 
 * SUPPLY AND CONTROLS
@@ -73,11 +73,13 @@ Crepcol repcolp 0 1p
 Xrepline repfb vdd 0 kr_fb_line
 
 * CONDUCTANCE PROBE
-* photodiode and drain forced 1 mV apart give dI/dV of the reset device
+* photodiode and drain forced 1 mV apart give dI/dV of the reset device. Its gate is swept in a
+* transient at 10 V/s, where the whole array is not solved from scratch at every point as in a
+* dc sweep; the gate's overlap current is then about 0.5 % of the probe's at g0/10.
 Xrepprobe pfb ppd prg sel pcol vdd 0 kr_pixel
 Vpfb pfb 0 1
 Vppd ppd 0 1
-Vprg prg 0 0
+Vprg prg 0 dc 0 pwl(0 -0.05 45m 0.4)
 Vpcol pcol 0 0.45
 Cpcol pcol 0 1p
 
@@ -132,7 +134,7 @@ Crpd13 rpd13 0 20f
 Crpd14 rpd14 0 20f
 Crpd15 rpd15 0 20f
 Crcol rcol 0 1p
-Crgr rgr 0 35f
+Crgr rgr 0 90f
 
 .control
 set num_threads=1
@@ -154,19 +156,24 @@ set vpd_s = "$&v(reppd)"
 set vpdm_s = "$&vpdm"
 alter Vpfb dc = $vpd_s
 alter Vppd dc = $vpdm_s
-dc Vprg 0 0.8 1m
+* The column's freeze and g0/10 points lie under 0.2 V at every point, so the sweep stops at
+* 0.4 V. rg is 10 V/s times time, from -50 mV so that the transient's first steps lie below g0's
+* point at 5 ms.
+tran 100u 45m 0 100u
 let g = i(Vppd)/1m
-let g0 = g[0]
+meas tran g0 find g at=5m
 let gt = g0/10
-meas dc rg10 when g=gt
+meas tran t10 when g=gt from=5m
+let rg10 = t10*10 - 0.05
 let g0n = g0*1e9
 echo "g0_ns = $&g0n"
 echo "rg_bias_v = $&rg10"
 set rg_s = "$&rg10"
+set t10_s = "$&t10"
 set gplot = $curplot
 * e-folding time of g along the ramp, t_e = 1/(slope d(ln 1/g)/d rg)
 let lng = ln(abs(g) + 1e-18)
-let efold = -deriv(lng)
+let efold = -deriv(lng)/10
 let te = 1/($ramp_s*(abs(efold) + 1e-6))
 alter Vreprg dc = $rg_s
 alter Vprg dc = $rg_s
@@ -209,30 +216,34 @@ set l_s = "$&lloop"
 setplot $gplot
 let tau = $cpd_s*(1 + $k_s*$l_s)/(g*(1 + $l_s))
 let frz = tau/te
-meas dc tau_b find tau at=$rg_s
-meas dc te_b find te at=$rg_s
+meas tran tau_b find tau at=$t10_s
+meas tran te_b find te at=$t10_s
 let tau_bias_ns = tau_b*1e9
 let te_bias_ns = te_b*1e9
-let tau_g0_ns = tau[0]*1e9
-let te_g0_ns = te[0]*1e9
+meas tran tau_g0 find tau at=5m
+meas tran te_g0 find te at=5m
+meas tran frz_g0 find frz at=5m
+let tau_g0_ns = tau_g0*1e9
+let te_g0_ns = te_g0*1e9
 echo "tau_bias_ns = $&tau_bias_ns"
 echo "te_bias_ns = $&te_bias_ns"
 echo "tau_g0_ns = $&tau_g0_ns"
 echo "te_g0_ns = $&te_g0_ns"
 * rgf stays negative if the search fails, and then no figure is printed
 let rgf = -1
-if frz[0] >= 1
+if frz_g0 >= 1
   let rgf = 0
 else
-  meas dc rgf_m when frz=1 rise=1
-  let rgf = rgf_m
+  meas tran tf_m when frz=1 rise=1 from=5m
+  let rgf = tf_m*10 - 0.05
 end
 set rgf_s = "$&rgf"
 
 * ARRAY NOISE WHERE THE CHARGE FREEZES
 * Each run's parts follow its mark, for tools/array_noise.py to split by instance path.
 if $rgf_s >= 0
-  meas dc g_f find g at=$rgf_s
+  let tf = (rgf + 0.05)/10
+  meas tran g_f find g at=$&tf
   let g_freeze_ns = g_f*1e9
   let g_freeze_over_g0 = g_f/g0
   echo "rg_freeze_v = $&rgf"

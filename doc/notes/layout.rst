@@ -1,14 +1,16 @@
 Layout
 ======
 
-The column is drawn by one gdstk script, ``layout/kr_layout.py``, with one module for each leaf
-block, ``layout/kr_column.py`` for the assembly, and a few drawing functions in
+The column and the array are drawn by one gdstk script, ``layout/kr_layout.py``, with one module
+for each leaf block (kr_rowramp comes from ``layout/kr_ramp.py`` with a smaller MIM),
+``layout/kr_column.py`` and ``layout/kr_array.py`` for the assemblies, and a few drawing functions in
 ``layout/draw.py``: a row of gates on one diffusion, taps and guard rings, res_high_po bodies
 with the kit's heads, a cap_mim_m3_1, an inverter and via stacks. ``make layout`` writes
-build/gds/, one GDS for each leaf block and one for kr_column. Nothing of it is committed but
-the scripts. Each leaf block passes DRC (KLayout and Magic's full rules) and LVS (netgen) on its
-own in signoff/kavel_reset_drawn.toml, and the assembled column passes again in
-signoff/kavel_reset_column.toml.
+build/gds/, one GDS for each leaf block, one for kr_column and one for kr_array. Nothing of it is
+committed but the scripts. Each leaf block passes DRC (KLayout and Magic's full rules) and LVS
+(netgen) on its own in signoff/kavel_reset_drawn.toml, the assembled column passes again in
+signoff/kavel_reset_column.toml, and the array in signoff/kavel_reset_array.toml, which also
+checks the LEF that ``make lef`` writes with Magic.
 
 Floor plan
 ----------
@@ -18,8 +20,9 @@ at least 0.5 um inside the pitch and its nwells further in, so that sixteen copi
 width rows of the drawn configuration hold each block to 19 um. Inside kr_column they stack from
 the bottom as amplifier, load and pixel, each 1.7 um above the top of the one below, so col and
 fb run straight up the column. The places and the routing tracks between the blocks follow the
-blocks' heights, so a block can grow without edits to kr_column. The bias and the ramp are
-blocks at the array's edge, to the right.
+blocks' heights, so a block can grow without edits to kr_column. The bias, the ramp and the row
+driver are blocks at the array's edge, to the right. In kr_column the row driver sits right of the
+pixel, level with its sel pad, and the ramp right of the row driver.
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +45,12 @@ blocks at the array's edge, to the right.
    * - kr_bias
      - 43.67 x 73.54
      - li, met1, met2
+   * - kr_rowdrv
+     - 6.66 x 6.12
+     - li, met1, met2
+   * - kr_rowramp
+     - as kr_ramp, with a 21.6 um MIM
+     - li, met1, met2; met3 and met4 only at the MIM
    * - kr_column
      - 71.10 x 114.65
      - met3 and met4 between the blocks

@@ -45,7 +45,7 @@ The model bench
 ---------------
 
 The bench ``model`` is a command bench, ``tools/model_bench.py``. At the corner it is run at,
-it simulates the five blocks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so in
+it simulates the five blocks and the row driver through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so in
 ``signoff/kavel_reset.toml`` they are the extracted blocks. The block runs are these:
 
 - The closed loop at g0/10 on the fb line, broken at the amplifier's input as in the loop

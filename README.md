@@ -14,8 +14,8 @@ its input from a replica follower instead of the column line and clamps fb at on
 near the level that a reset leaves, so every sample sees the same fb and reads only the charge
 that its own row's reset left on the photodiode. The reset noise that counts is that charge.
 
-The column has five analog blocks, each a hand-written ngspice subcircuit in `cells/`, and a
-SystemVerilog sequencer in `rtl/` that runs inside the whole-column transient through d_cosim and
+The column has five analog blocks and a row driver, each a hand-written ngspice subcircuit in
+`cells/`, and a SystemVerilog sequencer in `rtl/` that runs inside the whole-column transient through d_cosim and
 Verilator.
 
 ```
@@ -34,16 +34,34 @@ Verilator.
 
 | block | file | contents |
 |---|---|---|
-| kr_pixel | cells/kr_pixel.spice | PMOS reset device W 0.42 um L 4 um, 6 fF neutralising capacitance from fb to pd drawn as metal, LVT follower and row select, row-select buffer |
+| kr_pixel | cells/kr_pixel.spice | PMOS reset device W 0.42 um L 4 um, 6 fF neutralising capacitance from fb to pd drawn as metal, LVT follower and row select |
 | kr_colamp | cells/kr_colamp.spice | power-gated PMOS-input OTA, gain-setting res_high_po, input select from the column line to a replica follower that clamps fb, cap_mim_m3_1 on fb, NMOS precharge switch released at a slope |
 | kr_ramp | cells/kr_ramp.spice | PMOS source into 1.07 pF MIM at 0.5 V/us, NMOS clear switch, PMOS hold switch |
 | kr_load | cells/kr_load.spice | one NMOS sink of 5 uA, W 5 um L 2 um, with about 21 kohm of res_high_po in its source |
 | kr_bias | cells/kr_bias.spice | weak-inversion beta multiplier on res_high_po, degenerated vbn diode, start-up, power-down clamps |
-| kr_column | cells/kr_column.spice | the five blocks, instances only |
+| kr_rowdrv | cells/kr_rowdrv.spice | two inverters from the sequencer's sel to the row's select line, the second sized for sixteen select gates |
+| kr_rowramp | cells/kr_rowramp.spice | kr_ramp with a 0.94 pF MIM, for the row line of sixteen reset gates |
+| kr_column | cells/kr_column.spice | the five blocks and the row driver, instances only |
+| kr_array | cells/kr_array.spice | sixteen columns of kr_pixel, kr_load and kr_colamp, eight kr_bias tiles in parallel, one kr_rowramp and one kr_rowdrv, instances only |
 | kr_seq | rtl/kr_seq.sv | row sequencer, en low is its asynchronous reset |
 
 The neutralising capacitance has no device line in cells/kr_pixel.spice, because LVS refuses an
 ideal capacitor. Every bench runs on the extraction, which carries its drawn value.
+
+Sixteen columns repeat at the 20 um pitch in kr_array, one row of the sensor. The ramp, the row
+driver and the bias are shared at the array's edge, and each column keeps its own pixel, load
+and amplifier.
+
+```
+   sel   --> kr_rowdrv  --> sel_row ---+----------+-- ... --+      (row select, 16 gates)
+   clear --> kr_rowramp --> rg --------+----------+-- ... --+      (row reset gate, 16 gates)
+   wake  --> 8 x kr_bias --> vbp, vbn -+----------+-- ... --+      (every amplifier and load)
+                                       |          |         |
+                                   column 0   column 1 ... column 15
+                                   kr_pixel   kr_pixel     kr_pixel   pd_i, fb_i, col_i
+                                   kr_load    kr_load      kr_load
+                                   kr_colamp  kr_colamp    kr_colamp  <-- vref, pre, loop, clamp
+```
 
 ## Results
 
@@ -234,7 +252,7 @@ This runs the tests and then every configuration in `signoff/`, and is what CI r
 | `make seq` | builds the Verilator libraries of the sequencer for d_cosim into build/seq/ |
 | `make seq-test` | runs the self-checking sequencer testbench in Icarus |
 | `make tables` | builds the gm/ID tables and the reset-device sweep into build/gmid/ |
-| `make layout` | draws the five leaf blocks and the column into build/gds/ |
+| `make layout` | draws the seven leaf blocks, the column and the array into build/gds/ |
 | `make column-netlist` | joins the leaf subcircuits and kr_column for the column's configuration |
 | `make model` | compiles models/kr_column.va into build/model/ |
 | `make flow` | takes the sequencer through the stock flow and prints its violations, slack, cells, area and power |
