@@ -118,12 +118,13 @@ Vbright_run bright_run_flag 0 {bright_run}
 
 * ANOTHER ROW
 * A pixel of another row on every column's col and fb lines, integrating with its reset gate at
-* vdd as its own row driver and ramp hold it. It is read for 1 us while the selected row is not,
-* during the wake and 0.2 us into the integrate phase, so both reads see the same col and
-* follower state. With mismatch its devices are drawn apart from the selected row's.
+* vdd as its own row driver and ramp hold it. It is read while the selected row is not, during
+* the wake and 0.2 us into the integrate phase, so both reads see the same col and follower
+* state. The first read ends 1 us before ready, so that the vbn kick of its col lines has died
+* away when the selected row's sel rises. With mismatch its devices are drawn apart from the selected row's.
 Vrgo rgo_drive 0 {vdd}
 Rrgo rgo_drive rgo 2k
-Vselo selo_drive 0 pwl(0 0 2.6u 0 2.601u {vdd} 3.6u {vdd} 3.601u 0 25.6u 0 25.601u {vdd} 26.6u {vdd} 26.601u 0)
+Vselo selo_drive 0 pwl(0 0 2.0u 0 2.001u {vdd} 2.8u {vdd} 2.801u 0 25.6u 0 25.601u {vdd} 26.6u {vdd} 26.601u 0)
 Rselo selo_drive selo 2k
 Xother0 fb0 pdo0 rgo selo col0 vdd 0 kr_pixel
 Cpdo0 pdo0 0 20f
@@ -375,7 +376,7 @@ end
 
 * OTHER ROW ACROSS THE ROW CYCLE
 * read at the end of each of its reads, both with fb on the clamp
-let t_before = 3.55u
+let t_before = 2.75u
 let t_after = 26.55u
 let t_idle = t_pre - 50n
 if t_sel < 3.65u | t_shr > 25.55u

@@ -1,9 +1,9 @@
 .subckt kr_array vref pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15 rg vbp vbn wake sel pre clear loop clamp vdd vss
 * SHARED BIAS
-* Eight tiles of the drawn bias in parallel. The sixteen sinks' gate charge kicks vbn as their
-* column lines rise with sel, by 7.5% of the unit current over four tiles' decoupling and 4.3%
-* over eight, against the 5% that a wake allows.
+* Ten tiles of the drawn bias in parallel. The sixteen sinks' gate charge kicks vbn as their
+* column lines rise with sel, by 7.5% of the unit current over four tiles' decoupling at tt,
+* 27 C and 4.9% over eight at ss, -20 C, against the 5% that a wake allows.
 Xbias0 wake vbp vbn vdd vss kr_bias
 Xbias1 wake vbp vbn vdd vss kr_bias
 Xbias2 wake vbp vbn vdd vss kr_bias
@@ -12,6 +12,8 @@ Xbias4 wake vbp vbn vdd vss kr_bias
 Xbias5 wake vbp vbn vdd vss kr_bias
 Xbias6 wake vbp vbn vdd vss kr_bias
 Xbias7 wake vbp vbn vdd vss kr_bias
+Xbias8 wake vbp vbn vdd vss kr_bias
+Xbias9 wake vbp vbn vdd vss kr_bias
 
 * ROW EDGE
 Xramp rg clear wake vbp vdd vss kr_rowramp

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work, by reading only, against the specification and the
 locked limits. A second reading added three cases (S1 to S3), and the review of the first
 landing four more (L1 to L4). The review of the release added L5 to L8, and the review of the
-plan beyond it N1 to N5. N1 and N2 concern the noise step. N3 to N5 concern the array and the
-converter, which are not built yet and stand in signoff/pending. The review of the noise step
+plan beyond it N1 to N5. N1 and N2 concern the noise step, N2 and N5 the array too, and N3 and
+N4 the converter, which is not built yet and stands in signoff/pending. The review of the noise step
 added L9 to L14, and the review of the plan for the charge step F1 to F5. F2 and F3 were taken
 in the step on reset noise in charge, and F4 belongs to the converter. Each row gives the failing case, its severity, what was done and
 the run that covers it. Results of R1 to R12 and S1 to S3 are from ``signoff sim`` runs of the
@@ -221,14 +221,20 @@ schematic at the corners named, unless the row says otherwise.
        node's capacitance.
      - loop and noise benches in run M: g0 19 to 186 nS as at the release, node 44.8 to 45.4 fF.
    * - N2
-     - Wake-up. A filter on vbn that still lets the bias settle within the wake removes only a
-       part of the bias noise, and a filter must not slow the wake-up.
+     - Wake-up and array. A filter on vbn that still lets the bias settle within the wake
+       removes only a part of the bias noise, and a filter must not slow the wake-up. In the
+       array the bias noise is common to all sixteen columns, 0.43 of the rest for one core,
+       against the quarter allowed.
      - high
      - No filter was drawn, because ideal filters on vbn and vbp lowered the noise by 3 % in a
        probe on the schematic, the bias part being mostly flicker. The sink's degeneration
-       lowers the vbn part instead. With no filter there is no bypass to open. The array's
-       common noise is for the array step.
-     - wake bench in run M: wake_time 2.79 us and wake_bias 2.2 % at worst, read from ready on.
+       lowers the vbn part instead. With no filter there is no bypass to open. In kr_array ten
+       tiles of the drawn bias run in parallel, ten times the column's core current, which
+       also holds the vbn kick of sixteen sinks at sel's rise within the wake's 5 %.
+     - wake bench in run M: wake_time 2.79 us and wake_bias 2.44 % at worst. Array bench in run
+       M: array_wake 2.76 us and array_wake_bias ARRAY_WAKE_BIAS at worst. Array noise bench in
+       run M: the part common to the columns over each column's own, both as charge where it
+       freezes, ARRAY_COMMON at worst (array_common_noise, 0.25).
    * - N3
      - Ordinary operation of the converter. The row holds each level too briefly for a 12-bit
        conversion, and kr_cds without wake or bias would run while the column sleeps.
@@ -245,9 +251,16 @@ schematic at the corners named, unless the row says otherwise.
    * - N5
      - CI time. A 45 us array frame with its sequencer takes at least 32 minutes on one thread.
      - medium
-     - CI runs one row cycle of the array at every corner, and the frame is a recorded make
-       target.
-     - none yet. The array is not built and stands in signoff/pending.
+     - CI runs one row cycle of the array with its sequencer at every point (a run with bright
+       neighbours and one with dark), two short mismatch runs at every point for the spread and
+       the other row, and the flat array's row cycle at tt. The sequencer's clock is a digital
+       oscillator in the array benches, which took a third of the timepoints, and the steps are
+       20 ns at most. KLU was tried and left out (note on the array). The frame is the make
+       target ``array-frame``.
+     - ``make array-frame`` at tt, 27 C: 57.8 us of bright and dark frames in 2 min 51 s on one
+       thread, reset level 1.26 mV from 0.45 V after the bright frame. Run A's row cycle on the
+       flat extraction: 6 minutes. Local ``make signoff`` of all four configurations side by
+       side: WALL_TIME on 8 cores.
    * - L9
      - Every corner, a column of many rows. With 6.2 fF from fb to pd (k = 0.137), the noise
        bench read V(pd) while fb held the same row's level, 106.4 uV (29.8 e-) at ss, 85 C.
@@ -282,6 +295,8 @@ schematic at the corners named, unless the row says otherwise.
        same pixel in a twin column whose fb stays clamped.
      - rows bench, own row row_coupling in run M: 0.004 to 0.010 mV against 0.2 mV, two seeds at
        six points. The other row dips by 87 to 104 mV while fb is precharged, down to 0.79 V.
+       In the array, another row on every column's fb line, array_row_coupling in run M:
+       ARRAY_ROW at worst, two seeds at six points.
    * - L12
      - Schematic. The neutralising capacitance has no device line in the pixel's schematic.
      - medium

@@ -10,11 +10,11 @@ from kr_load import PITCH
 
 COLUMNS = 16
 STACK = ("kr_colamp", "kr_load", "kr_pixel")
-BIAS_TILES = 8
+BIAS_TILES = 10
 
 # FLOOR PLAN
 # Sixteen columns stack as in kr_column. Right of column 15 a channel of met3
-# spines joins the lines across the array to the edge blocks: eight bias tiles
+# spines joins the lines across the array to the edge blocks: ten bias tiles
 # in a row beside the amplifiers, with the ramp and the row driver above them.
 # The tiles sit where their vbp pads meet the amplifiers' vbp line, and rg
 # runs under the ramp to its spine.

@@ -5,7 +5,7 @@ kr_array is one row of sixteen pixels over sixteen column circuits at the 20 um 
 that are not drawn stay on each column in the benches, as its 1 pF column line and the 500-row
 fb line of ``benches/fb_line.inc``. Every column keeps its own kr_pixel, kr_load and kr_colamp.
 The edge blocks are shared: one kr_rowramp drives the rg row line of all sixteen reset gates,
-one kr_rowdrv drives the row's select line, and eight kr_bias tiles in parallel feed vbp and
+one kr_rowdrv drives the row's select line, and ten kr_bias tiles in parallel feed vbp and
 vbn to every column. One sequencer runs the row.
 
 .. list-table::
@@ -24,7 +24,7 @@ vbn to every column. One sequencer runs the row.
      - one, at the edge
      - sixteen reset gates and 90 fF of row wire, 0.94 pF MIM
    * - kr_bias
-     - eight tiles, outputs joined
+     - ten tiles, outputs joined
      - the vbn kick of sixteen sinks within the 5 % that a wake allows
 
 Row driver
@@ -47,15 +47,15 @@ block in run D's rowramp bench, against 0.33 to 0.64 V/us for kr_ramp in run M.
 Bias
 ----
 
-The bias is the drawn kr_bias repeated, so the core runs at eight times the column's current
-(about 3 uA a column) and its own noise falls by the square root of eight. The tiles' start-up
+The bias is the drawn kr_bias repeated, so the core runs at ten times the column's current
+(about 3.8 uA a column) and its own noise falls by the square root of ten. The tiles' start-up
 circuits all act on the joined lines.
 
 Four tiles were the first cut, as planned. They woke in time, but when sel rises the sixteen
 column lines climb from 0 to about 0.36 V together, and each sink moves from triode into
 saturation and pulls gate charge from vbn. Over four tiles' decoupling that kicked vbn by
 10.6 mV, 7.5 % of the unit current at tt, 27 C, while the single column sees a third of that.
-Eight tiles halve the kick.
+Ten tiles cut the kick to two fifths.
 
 Benches
 -------
@@ -75,21 +75,22 @@ continues into a sleep. From the two runs it prints:
 - the rg slope from 0.1 to 1.0 V and the time from clear to 1.6 V,
 - en to ready, and the largest error of the vbp and vbn unit currents from ready on, against
   their values 22 us later, through replicas as in the column's wake bench,
-- the mean supply current from the signal sample to 1.5 us into the integrate phase, over
-  sixteen,
+- the mean supply current from the signal sample to the reset sample, over sixteen,
 - the supply current 5 to 7 us after en falls,
 - the net change of another row's integrating pixel on every column's fb line.
 
-The other row is a pixel on each column's col and fb lines with its select low and its reset
-gate at vdd. The simulator's junction conductances move a floating photodiode by about 1 mV over
-a row cycle. So each other-row pixel has a twin whose fb follows the column's fb through the
-wake and is held from 4.1 us on, before the signal sample ends. The figure is the change of the
-other row less that of its twin, read before the precharge and 1.5 us into the integrate phase,
-both with fb on the clamp. The dip of the other row's photodiode during the precharge is printed
-too.
+The other row is a pixel on each column's col and fb lines with its reset gate at vdd. It is read
+for 0.8 us during the wake, ending 1 us before ready, and for 1 us from 0.2 us into the integrate
+phase, while the selected row is not read, and its photodiode is taken at the end of each read, so that both readings see the same col
+and follower state, as in the column's rows bench. A twin of it on the same col line has its fb
+held from the precharge until the clamp returns near the ramp's end, and the figure is the other
+row's change less the twin's. The twin takes out the simulator's junction conductances, which
+move a floating photodiode by about 1 mV over the row cycle, and the fb clamp level's drift
+after the wake. The dip of the other row's photodiode during the precharge is printed too.
 
-Every array row runs on two mismatch seeds at each point, so the two rows on a fb line and the
-sixteen columns are all drawn apart.
+The rows run on one nominal run at each point. The spread and the other row run on two
+mismatch runs at each point with ``bright_run = 0``, which leave out the bright neighbours and the
+sleep, so that the two rows on a fb line and the sixteen columns are drawn apart.
 
 ``benches/array_noise.sp`` holds the array at the point where the charge freezes, found as the
 column's noise bench finds it on a replica column in the same deck, and runs ``.noise`` of the
@@ -105,5 +106,48 @@ CPU
 
 The sequencer's clock reaches only its digital model, so the array benches generate it with a
 digital oscillator. On an analog clock node the array took three times the timepoints (3976
-against 1458 over the first 5 us at tt, 27 C). The transients use KLU. The .noise runs use the
-sparse solver, and their freeze search sweeps rg over 0.4 V in 2 mV steps.
+against 1458 over the first 5 us at tt, 27 C). With the clock gone, the transients' 5 ns step
+limit set most of the timepoints. At 20 ns the reset levels at tt, 85 C came within 4 uV of
+those at 5 ns, and the dark run took 1 min 46 s against 3 min 50 s, so the array benches use
+20 ns. The transients use the sparse solver (see the design failures). The noise bench's .noise
+runs use it too, and its freeze search sweeps the probe's rg in a transient.
+
+Design failures
+---------------
+
+- **Four bias tiles.** When sel rises, the sixteen column lines climb from 0 to about 0.36 V at
+  once, and each sink leaves triode and pulls gate charge from vbn. Over four tiles' decoupling
+  this kicked vbn by 10.6 mV, 7.5 % of the unit current at tt, 27 C, against the 5 % that the
+  wake row allows. Eight tiles gave 4.3 % at ss, -20 C in the same probe, but 4.91 % in run M's
+  nominal run there and up to 4.99 % with mismatch. Fix: ten tiles.
+- **Row ramp too fast.** With the MIM at 20.5 um, kr_rowramp ran 0.37 to 0.70 V/us in run D's
+  rowramp bench, 0.698 at ff, 85 C against 0.675, because the row's reset gates and wire load rg
+  less than the estimate. Fix: a 21.6 um MIM, 0.34 to 0.64 V/us.
+- **Light through the reset.** The first bright neighbours kept their photocurrent on through
+  the reset, so they integrated it between the ramp and the reset sample and read 160 mV low.
+  Fix: the light is a pulse during the wake, as in the column's frame.
+- **The other row against a still twin.** The other row started at 0.85 V, rose to 0.93 V with
+  fb through the wake, and drifted with the simulator's junction conductances, while a twin with
+  fb at 0.9 V stayed at 0.85 V and drifted otherwise (1.26 mV of difference at tt, 27 C). A twin
+  that follows fb, but with neither pixel read, left 0.21 to 0.59 mV at 85 C with mismatch, from
+  the floating follower sources, which each pixel's own leakage moves apart. Fix: both are read
+  before and after the cycle, 0.001 to 0.004 mV at tt, 85 C with mismatch.
+- **A read that hid the vbn kick.** The other row's first read ended 0.2 us before ready, and
+  the sinks' return to triode as its col lines fell pulled vbn the other way just before the
+  selected row's sel rose. The wake bias error read 2.2 to 2.9 % against 3.5 to 4.9 % without
+  the read. Fix: the read ends 1 us before ready, four of the bias lines' time constants.
+- **KLU.** It ran the array's transients 1.7 times faster, but two of twelve mismatch runs at
+  85 C stopped at the wake with "timestep too small" (gear integration did not help), and on the
+  flat extraction it had not finished the wake after 30 minutes. Fix: the sparse solver, which
+  ran the flat array's two transients in 4.5 minutes.
+- **Flat run without a pixel.** The flat extraction holds no kr_pixel for the bench's fb lines,
+  other row and twins, so the first flat run stopped on an unknown subcircuit. Fix: the array's
+  configuration loads the lumped fb line and the drawn pixel's own extraction.
+- **Noise bench's sweep.** A dc sweep of the probe's rg solves the whole array from scratch at
+  every point, 8 to 13 minutes a run. Sweeping rg in a transient took 1.3 minutes, but the
+  first version started at 0 V, where the transient's first steps gave an e-folding time of
+  0.5 ns and the freeze point at g0. Fix: the sweep starts at -50 mV and g0 is read at 0 V.
+- **LEF pins.** Magic's plain ``lef write`` followed the amplifier's small n-tap below XMqr,
+  whose li and met1 reach vdd only through the well, and put it under PIN vdd off the vdd
+  metal, which the lef check refused. ``make lef`` writes with ``-pinonly``. The tap is left as
+  drawn.

@@ -42,7 +42,7 @@ Verilator.
 | kr_rowdrv | cells/kr_rowdrv.spice | two inverters from the sequencer's sel to the row's select line, the second sized for sixteen select gates |
 | kr_rowramp | cells/kr_rowramp.spice | kr_ramp with a 0.94 pF MIM, for the row line of sixteen reset gates |
 | kr_column | cells/kr_column.spice | the five blocks and the row driver, instances only |
-| kr_array | cells/kr_array.spice | sixteen columns of kr_pixel, kr_load and kr_colamp, eight kr_bias tiles in parallel, one kr_rowramp and one kr_rowdrv, instances only |
+| kr_array | cells/kr_array.spice | sixteen columns of kr_pixel, kr_load and kr_colamp, ten kr_bias tiles in parallel, one kr_rowramp and one kr_rowdrv, instances only |
 | kr_seq | rtl/kr_seq.sv | row sequencer, en low is its asynchronous reset |
 
 The neutralising capacitance has no device line in cells/kr_pixel.spice, because LVS refuses an
@@ -55,7 +55,7 @@ and amplifier.
 ```
    sel   --> kr_rowdrv  --> sel_row ---+----------+-- ... --+      (row select, 16 gates)
    clear --> kr_rowramp --> rg --------+----------+-- ... --+      (row reset gate, 16 gates)
-   wake  --> 8 x kr_bias --> vbp, vbn -+----------+-- ... --+      (every amplifier and load)
+   wake  --> 10 x kr_bias -> vbp, vbn -+----------+-- ... --+      (every amplifier and load)
                                        |          |         |
                                    column 0   column 1 ... column 15
                                    kr_pixel   kr_pixel     kr_pixel   pd_i, fb_i, col_i
