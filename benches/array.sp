@@ -121,7 +121,8 @@ Vbright_run bright_run_flag 0 {bright_run}
 * vdd as its own row driver and ramp hold it. It is read while the selected row is not, during
 * the wake and 0.2 us into the integrate phase, so both reads see the same col and follower
 * state. The first read ends 1 us before ready, so that the vbn kick of its col lines has died
-* away when the selected row's sel rises. With mismatch its devices are drawn apart from the selected row's.
+* away when the selected row's sel rises. With mismatch its devices are drawn apart from the
+* selected row's.
 Vrgo rgo_drive 0 {vdd}
 Rrgo rgo_drive rgo 2k
 Vselo selo_drive 0 pwl(0 0 2.0u 0 2.001u {vdd} 2.8u {vdd} 2.801u 0 25.6u 0 25.601u {vdd} 26.6u {vdd} 26.601u 0)

@@ -255,18 +255,18 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 2.4
      - M, T
    * - another row across one row cycle, two seeds (mV)
-     - 0.004
+     - 0.005
      - 0.007
-     - 0.010 (ff -20 C)
+     - 0.009 (ss 85 C)
      - 0.2 (own row)
-     - 0.190
+     - 0.191
      - M, T
    * - row after sleep against the same light without sleep (mV)
-     - 0.085
-     - 0.081
-     - 0.138 (ss 85 C)
+     - 0.073
+     - 0.080
+     - 0.119 (ss 85 C)
      - 0.2 (own row)
-     - 0.062
+     - 0.081
      - M, T
    * - wake-up, en to ready (us)
      - 2.79
@@ -297,11 +297,11 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 0.498
      - M, T
    * - reset-level sigma over 20 seeds (mV)
-     - 2.07
-     - 2.32
-     - 2.53
+     - 1.49
+     - 1.54
+     - 1.66
      - 6
-     - 3.47
+     - 4.34
      - M, DS
    * - model less transistors, reset level (mV)
      - 0.031
@@ -440,6 +440,118 @@ The reference (Low Noise Readout using Active Reset for CMOS APS, Measured Resul
 e- on 25.3 fF. The parts of the noise, the budget and the three attempts to lower it are in the
 note on reset noise in charge.
 
+Sixteen-column array
+--------------------
+
+kr_array repeats the pixel, the load and the amplifier sixteen times at the 20 um pitch and
+shares one kr_rowramp, one kr_rowdrv and ten kr_bias tiles at its edge. Its rows are our own.
+Run A is ``signoff run signoff/kavel_reset_array.toml``, on the flat extraction of the drawn
+array. Min and max in run M are over the three corners at -20 and 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - max
+     - limit
+     - margin to the limit
+     - run
+   * - worst column's reset level from 0.45 V, one row cycle (mV)
+     - 2.80
+     - 12.4 (ff 85 C)
+     - 25
+     - 12.6
+     - M
+   * - the same on the drawn array, flat extraction, tt 27 C (mV)
+     - 1.27
+     - 1.27
+     - 25
+     - 23.7
+     - A
+   * - sigma of the sixteen reset levels, two seeds (mV)
+     - 1.89
+     - 2.42 (tt -20 C)
+     - 6
+     - 3.58
+     - M
+   * - column 8, fifteen bright against fifteen dark neighbours (mV)
+     - 0.0001
+     - 0.0005 (ff -20 C)
+     - 0.2
+     - 0.1995
+     - M
+   * - the same on the drawn array, tt 27 C (mV)
+     - 0.0003
+     - 0.0003
+     - 0.2
+     - 0.1997
+     - A
+   * - another row on every fb line across one row cycle, two seeds (mV)
+     - 0.0056
+     - 0.019 (ss -20 C)
+     - 0.2
+     - 0.181
+     - M
+   * - rg slope on sixteen reset gates (V/us)
+     - 0.341 (ss 85 C)
+     - 0.640 (ff 85 C)
+     - 0.325 to 0.675
+     - 0.016
+     - M
+   * - clear to rg at 1.6 V (us)
+     - 2.52
+     - 4.87 (ss 85 C)
+     - 5.6
+     - 0.73
+     - M
+   * - en to ready (us)
+     - 2.76
+     - 2.76
+     - 3
+     - 0.24
+     - M
+   * - vbp and vbn unit current error after ready (%)
+     - 3.11
+     - 3.91 (ss -20 C)
+     - 5
+     - 1.09
+     - M
+   * - common charge noise over each column's own, 85 C
+     - 0.077
+     - 0.083 (ss 85 C)
+     - 0.25
+     - 0.167
+     - M
+   * - supply current for each column, signal to reset sample (uA)
+     - 24.8 (tt -20 C)
+     - 31.7 (tt 85 C)
+     - 40 at tt
+     - 8.3
+     - M
+   * - the same on the drawn array, tt 27 C (uA)
+     - 28.0
+     - 28.0
+     - 40
+     - 12.0
+     - A
+   * - supply current with en low, whole array (uA)
+     - 
+     - 0.031 (ff 85 C)
+     - 8 at ff 85 C
+     - 7.97
+     - M
+
+Each column keeps 57 to 61 e- rms of charge of its own at 85 C where the charge freezes, and the
+part common to the columns is 4.7 to 4.8 e- rms. Another row's photodiode dips by up to 116 mV
+while fb is precharged. The array's bright and dark frames run by ``make array-frame``; the
+result is in the note on the array.
+
+.. image:: datasheet/array_layout.png
+
+The drawn array. Sixteen columns at the 20 um pitch on the left, the ten bias tiles in a row on
+the right with the ramp and the row driver above them.
+
 Sequencer
 ---------
 
@@ -494,4 +606,4 @@ The column reset level over 20 mismatch seeds at tt, 27 C.
 .. image:: datasheet/layout.png
 
 The drawn column. The amplifier, the sink and the pixel stack at a 20 um pitch on the left.
-The bias and the ramp sit at the array's edge on the right.
+The row driver, the ramp and the bias sit at the array's edge on the right.

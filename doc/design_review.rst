@@ -232,9 +232,9 @@ schematic at the corners named, unless the row says otherwise.
        tiles of the drawn bias run in parallel, ten times the column's core current, which
        also holds the vbn kick of sixteen sinks at sel's rise within the wake's 5 %.
      - wake bench in run M: wake_time 2.79 us and wake_bias 2.44 % at worst. Array bench in run
-       M: array_wake 2.76 us and array_wake_bias ARRAY_WAKE_BIAS at worst. Array noise bench in
+       M: array_wake 2.76 us and array_wake_bias 3.91 % at worst (ss, -20 C). Array noise bench in
        run M: the part common to the columns over each column's own, both as charge where it
-       freezes, ARRAY_COMMON at worst (array_common_noise, 0.25).
+       freezes, 0.083 at worst (array_common_noise, 0.25), 4.8 e- rms against 57 to 61 e-.
    * - N3
      - Ordinary operation of the converter. The row holds each level too briefly for a 12-bit
        conversion, and kr_cds without wake or bias would run while the column sleeps.
@@ -257,10 +257,10 @@ schematic at the corners named, unless the row says otherwise.
        oscillator in the array benches, which took a third of the timepoints, and the steps are
        20 ns at most. KLU was tried and left out (note on the array). The frame is the make
        target ``array-frame``.
-     - ``make array-frame`` at tt, 27 C: 57.8 us of bright and dark frames in 2 min 51 s on one
-       thread, reset level 1.26 mV from 0.45 V after the bright frame. Run A's row cycle on the
-       flat extraction: 6 minutes. Local ``make signoff`` of all four configurations side by
-       side: WALL_TIME on 8 cores.
+     - ``make array-frame`` at tt, 27 C: 57.8 us of bright and dark frames in 2 min 18 s on one
+       thread, reset level 1.27 mV from 0.45 V after the bright frame. Run A's row cycle on the
+       flat extraction: 7.4 minutes. ``.ci/run`` on a clean clone, with the four
+       configurations side by side: 25 min 34 s on 8 cores, 180 CPU-minutes.
    * - L9
      - Every corner, a column of many rows. With 6.2 fF from fb to pd (k = 0.137), the noise
        bench read V(pd) while fb held the same row's level, 106.4 uV (29.8 e-) at ss, 85 C.
@@ -296,7 +296,7 @@ schematic at the corners named, unless the row says otherwise.
      - rows bench, own row row_coupling in run M: 0.004 to 0.010 mV against 0.2 mV, two seeds at
        six points. The other row dips by 87 to 104 mV while fb is precharged, down to 0.79 V.
        In the array, another row on every column's fb line, array_row_coupling in run M:
-       ARRAY_ROW at worst, two seeds at six points.
+       0.019 mV at worst, two seeds at six points.
    * - L12
      - Schematic. The neutralising capacitance has no device line in the pixel's schematic.
      - medium

@@ -112,6 +112,80 @@ those at 5 ns, and the dark run took 1 min 46 s against 3 min 50 s, so the array
 20 ns. The transients use the sparse solver (see the design failures). The noise bench's .noise
 runs use it too, and its freeze search sweeps the probe's rg in a transient.
 
+Results
+-------
+
+These come from the clean-clone CI run of the array's landing (run M on the extracted blocks, run
+A on the flat array, run D for the edge blocks alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - run
+   * - array_function
+     - 25 mV
+     - 12.4 mV (ff, 85 C); 1.27 mV flat at tt, 27 C
+     - M, A
+   * - array_spread
+     - 6 mV
+     - 2.42 mV (tt, -20 C)
+     - M
+   * - array_crosstalk
+     - 0.2 mV
+     - 0.0005 mV (ff, -20 C); 0.0003 mV flat
+     - M, A
+   * - array_row_coupling
+     - 0.2 mV
+     - 0.019 mV (ss, -20 C)
+     - M
+   * - array_ramp, array_ramp_reach
+     - 0.325 to 0.675 V/us, 5.6 us
+     - 0.341 to 0.640 V/us, 4.87 us
+     - M
+   * - array_wake, array_wake_bias
+     - 3 us, 5 %
+     - 2.76 us, 3.91 % (ss, -20 C)
+     - M
+   * - array_common_noise
+     - 0.25
+     - 0.083 (ss, 85 C)
+     - M
+   * - array_current
+     - 40 uA
+     - 31.7 uA (tt, 85 C); 28.0 uA flat at tt, 27 C
+     - M, A
+   * - array_powerdown
+     - 8 uA
+     - 0.031 uA (ff, 85 C)
+     - M
+   * - rowramp_slope, rowramp_reach, rowdrv_edge
+     - 0.325 to 0.675 V/us, 5.6 us, 10 ns
+     - 0.342 to 0.641 V/us, 4.86 us, 3.15 ns
+     - D
+
+The fb clamp level moves by 0.2 to 2.2 mV between the other row's two reads, because the first
+read falls in the wake, and the twin takes that out. The array's frame, ``make array-frame`` at
+tt, 27 C, reset every column to within 1.27 mV of 0.45 V after a full-scale frame, moved the
+reset level by 0.0018 mV from the first reset, swung the photodiode by 249 mV, and took 2 min
+18 s on one thread. CI ran in 25 min 34 s on 8 cores.
+
+Known gaps
+----------
+
+- The ten bias tiles take 32100 um^2 of the array's 87968 um^2, because each carries the
+  column's decoupling and spare gates. A bias drawn for the array, with its core and its vbn
+  decoupling sized together, would be far smaller.
+- No resistance is extracted, so every column sees the same rg, vbp and vbn, and the far
+  column's ramp is the near column's. The flat run extracts capacitance only.
+- The ramp generator's own noise is left out of the common noise, estimated at 0.1 e- (1.2 e-
+  at most).
+- The array's frame runs at one corner by hand, not in CI.
+- The mismatch runs judge only the spread and the other row. The function, the crosstalk, the
+  ramp and the wake run nominal.
+
 Design failures
 ---------------
 
@@ -139,7 +213,7 @@ Design failures
 - **KLU.** It ran the array's transients 1.7 times faster, but two of twelve mismatch runs at
   85 C stopped at the wake with "timestep too small" (gear integration did not help), and on the
   flat extraction it had not finished the wake after 30 minutes. Fix: the sparse solver, which
-  ran the flat array's two transients in 4.5 minutes.
+  ran the flat array's two transients in 4.5 minutes alone and in 7.4 minutes in CI.
 - **Flat run without a pixel.** The flat extraction holds no kr_pixel for the bench's fb lines,
   other row and twins, so the first flat run stopped on an unknown subcircuit. Fix: the array's
   configuration loads the lumped fb line and the drawn pixel's own extraction.

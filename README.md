@@ -65,7 +65,7 @@ and amplifier.
 
 ## Results
 
-Every figure comes from one of three sign-off runs, as CI makes them:
+Every figure comes from one of four sign-off runs, as CI makes them:
 
 - run M, `signoff run signoff/kavel_reset.toml`: every locked row and our own rows, simulated on
   the extracted leaf blocks joined by the instance-only `cells/kr_column.spice`, with the model
@@ -73,7 +73,9 @@ Every figure comes from one of three sign-off runs, as CI makes them:
 - run D, `signoff run signoff/kavel_reset_drawn.toml`: DRC, LVS and extraction of each leaf block,
   and one row on each block alone, on its extraction,
 - run C, `signoff run signoff/kavel_reset_column.toml`: DRC, LVS and extraction of the whole drawn
-  column, and its frame on the flat extraction.
+  column, and its frame on the flat extraction,
+- run A, `signoff run signoff/kavel_reset_array.toml`: DRC, LVS, LEF and extraction of the whole
+  drawn array, and one row cycle on its flat extraction at tt, 27 C.
 
 The corners are tt (1.8 V), ss (1.7 V, res and cap high) and ff (1.9 V, res and cap low), each at
 -20 C and 85 C unless the row names fewer. The worst value over those points is given. Noise is
@@ -94,13 +96,13 @@ figure, with the plots.
 | noise_electrons_tt, reset noise as charge where it freezes on the ramp, tt 27 C (own row) | 25 e- rms | 54.6 e- rms, missed, pending | tt 27 C | M, extracted blocks |
 | phase margin at g0/10, 1 pF column, 500-row fb line | 50 deg | 86.1 deg | ss 85 C | M, extracted blocks |
 | phase_margin_g0, margin at g0 with rg at 0 V, where the settle runs (own row) | 45 deg | 47.4 deg | ss 85 C | M, extracted blocks |
-| row_coupling, another row across one row cycle, two seeds (own row) | 0.2 mV | 0.010 mV | ff -20 C | M, extracted blocks |
-| sleep_row, row after en drops against the same light without sleep (own row) | 0.2 mV | 0.138 mV | ss 85 C | M, extracted blocks |
+| row_coupling, another row across one row cycle, two seeds (own row) | 0.2 mV | 0.0089 mV | ss 85 C | M, extracted blocks |
+| sleep_row, row after en drops against the same light without sleep (own row) | 0.2 mV | 0.119 mV | ss 85 C | M, extracted blocks |
 | wake time | 3 us | 2.79 us | every point | M, extracted blocks |
 | wake bias error | 5 % | 2.44 % | ss -20 C | M, extracted blocks |
 | active current | 40 uA | 32.8 uA | tt 85 C | M, extracted blocks |
 | power-down current | 0.5 uA | 0.0023 uA | ff 85 C | M, extracted blocks |
-| reset-level sigma, 20 seeds | 6 mV | 2.53 mV | ss -20 C | M, extracted blocks |
+| reset-level sigma, 20 seeds | 6 mV | 1.66 mV | ss -20 C | M, extracted blocks |
 | bias start-up current | at least 0.5 uA | 1.53 uA | ss -20 C | M and D, extracted blocks |
 | model agreement, reset level of the model less the transistors | 4 mV | 0.481 mV | ss 85 C | M, Verilog-A model against extracted blocks |
 | sequencer bench failures | 0 | 0 | Icarus | M, RTL |
@@ -189,24 +191,65 @@ with no violation, and 9.39 ns of setup slack and 0.163 ns of hold slack
 ### Layout
 
 The pixel, the load and the amplifier are drawn to a column pitch of 20 um, so that columns can
-abut. Each stays within 19 um (the width rows of run D), and the bias and the ramp are blocks at
-the array's edge. The figures are from run D, and from run C for the column.
+abut. Each stays within 19 um (the width rows of run D), and the bias, the ramp and the row
+driver are blocks at the array's edge. The figures are from run D, from run C for the column and
+from run A for the array.
 
 | block | width | area | wiring capacitance |
 |---|---|---|---|
-| kr_pixel | 18.85 um | 307 um^2 | 33.4 fF, of which 6.0 fF is the neutralising capacitance |
+| kr_pixel | 18.85 um | 307 um^2 | 30.0 fF, of which 6.0 fF is the neutralising capacitance |
 | kr_load | 18.85 um | 131 um^2 | 6.7 fF |
 | kr_colamp | 18.70 um | 1174 um^2 | 188 fF |
 | kr_ramp | edge | 833 um^2 | 68.6 fF |
-| kr_bias | edge | 3211 um^2 | 239 fF |
-| kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | 611 fF |
+| kr_bias | edge | 3211 um^2 | 224 fF |
+| kr_rowdrv | edge | 40.7 um^2 | 7.7 fF |
+| kr_rowramp | edge | 798 um^2 | 63.1 fF |
+| kr_column | 20 um pitch, with the edge blocks | 8152 um^2 | 602 fF |
+| kr_array | sixteen pitches, with the edge blocks | 87968 um^2 | 6567 fF |
 
 ![Drawn column](doc/datasheet/layout.png)
 
 The plot of the drawn column is written by `layout/plot.py` through `make datasheet-plots`. The
-column's own blocks stack at the left (amplifier, load, pixel from the bottom), with the bias
-and the ramp at the array's edge to the right. doc/notes/layout.rst gives the floor plan and the
-matching.
+column's own blocks stack at the left (amplifier, load, pixel from the bottom), with the row
+driver, the ramp and the bias at the array's edge to the right. doc/notes/layout.rst gives the
+floor plan and the matching.
+
+### Sixteen-column array
+
+The array's rows are our own. They run in run M on the extracted leaf blocks joined by the
+instance-only `cells/kr_array.spice`, at every point, and in run A on the flat extraction of
+the whole drawn array at tt, 27 C. The issue's array_ramp and array_wake rows each stand as two
+rows, for the slope and reach and for the time and bias error.
+
+| row | limit | worst | at | run, netlist |
+|---|---|---|---|---|
+| array_function, worst column's reset level from 0.45 V, bright and dark neighbours | 25 mV | 12.4 mV | ff 85 C | M, extracted blocks |
+| array_function_drawn | 25 mV | 1.27 mV | tt 27 C | A, extracted array |
+| array_spread, sigma of the sixteen reset levels, two seeds | 6 mV | 2.42 mV | tt -20 C | M, extracted blocks |
+| array_crosstalk, column 8 with fifteen bright neighbours against fifteen dark | 0.2 mV | 0.0005 mV | ff -20 C | M, extracted blocks |
+| array_crosstalk_drawn, with the drawn wires between columns | 0.2 mV | 0.0003 mV | tt 27 C | A, extracted array |
+| array_row_coupling, another row on every fb line across one row cycle, two seeds | 0.2 mV | 0.019 mV | ss -20 C | M, extracted blocks |
+| array_ramp, rg slope from 0.1 to 1.0 V on sixteen reset gates | 0.325 to 0.675 V/us | 0.341 to 0.640 V/us | ss 85 C, ff 85 C | M, extracted blocks |
+| array_ramp_reach, clear to rg at 1.6 V | 5.6 us | 4.87 us | ss 85 C | M, extracted blocks |
+| array_wake, en to ready | 3 us | 2.76 us | every point | M, extracted blocks |
+| array_wake_bias, vbp and vbn unit currents from ready on | 5 % | 3.91 % | ss -20 C | M, extracted blocks |
+| array_common_noise, charge common to the columns over each column's own, 85 C | 0.25 | 0.083 | ss 85 C | M, extracted blocks |
+| array_current, each column's share of the supply from the signal sample to the reset sample | 40 uA | 31.7 uA | tt 85 C | M, extracted blocks |
+| array_current_drawn | 40 uA | 28.0 uA | tt 27 C | A, extracted array |
+| array_powerdown, 5 to 7 us after en falls | 8 uA | 0.031 uA | ff 85 C | M, extracted blocks |
+| rowramp_slope, kr_rowramp alone on sixteen reset gates | 0.325 to 0.675 V/us | 0.342 to 0.641 V/us | ss 85 C, ff 85 C | D, extracted block |
+| rowramp_reach | 5.6 us | 4.86 us | ss 85 C | D, extracted block |
+| rowdrv_edge, kr_rowdrv's slower edge on sixteen select gates | 10 ns | 3.15 ns | ss -20 C | D, extracted block |
+
+At 85 C each column keeps 57 to 61 e- rms of charge of its own where the charge freezes, and the
+part common to the columns is 4.7 to 4.8 e- rms (run M). Another row's photodiode dips by 101 to
+116 mV while fb is precharged, down to 0.79 V. The array's bright and dark frames, 57.8 us with
+the sequencer, are too long for CI and run by `make array-frame`: at tt, 27 C every column reset
+to within 1.27 mV of 0.45 V after the bright frame, and the run took 2 min 18 s on one thread.
+The array is 87968 um^2, of which the ten bias tiles take 32100 um^2, and its LEF passes run A's
+check. doc/notes/array.rst gives the floor plan, the benches and the design failures.
+
+![Drawn array](doc/datasheet/array_layout.png)
 
 ### Planted faults
 
@@ -218,13 +261,14 @@ must make a passing row fail.
 | no_gain_resistor | the amplifier's gain resistor left out of schematic and layout; the neutralised loop keeps its margin at g0/10 | phase_margin_g0, run M |
 | shs_strobe_overrun | the signal strobe decoded with <= in the sequencer | sequencer_bench, run M |
 | pair_order_slip | one finger of the input pair's lower row drawn as the other device | LVS, run D |
+| array_column_short | each load's col strap in the array drawn from the next column's pad, one pitch too far, which joins the sixteen col lines | LVS, run A |
 | sink_width_slip | the column sink drawn and netlisted at W 0.42 um fingers in place of 2.5 um; at tt, 27 C the model bench sees g0 fall from 67.6 to 34.4 nS, the released charge from 0.46 to 0.35 fC and the offset from -9.0 to -5.7 mV (run by hand on a patched copy of the noise step's design) | load_sink, run D |
 
-Runs D and C end in SIGNOFF PASS. Run M ends in SIGNOFF OPEN, because two own rows are
+Runs D, C and A end in SIGNOFF PASS. Run M ends in SIGNOFF OPEN, because two own rows are
 missed after three recorded attempts and stand in `signoff/pending`, which CI prints: the two
 rows of reset noise as charge, each with its figure and reason. The list also holds the neutralising
 capacitance's device line, which signoff's LVS cannot take (its reason starts with 'tool:'),
-and the sixteen-column array and the column converter, which are not built yet.
+and the column converter, which is not built yet.
 
 ## Tools
 
@@ -254,6 +298,11 @@ This runs the tests and then every configuration in `signoff/`, and is what CI r
 | `make tables` | builds the gm/ID tables and the reset-device sweep into build/gmid/ |
 | `make layout` | draws the seven leaf blocks, the column and the array into build/gds/ |
 | `make column-netlist` | joins the leaf subcircuits and kr_column for the column's configuration |
+| `make array-netlist` | joins the leaf subcircuits and kr_array for the array's configuration |
+| `make lef` | writes the array's LEF with Magic into build/lef/ |
+| `make pixel-extraction` | extracts the drawn pixel alone, which the array's flat run loads for its bench-side pixels |
+| `make array-plot` | writes the array's layout picture into doc/datasheet/ |
+| `make array-frame` | runs the array's bright and dark frames with its sequencer at one corner (ARRAY_FRAME_CORNER, tt) |
 | `make model` | compiles models/kr_column.va into build/model/ |
 | `make flow` | takes the sequencer through the stock flow and prints its violations, slack, cells, area and power |
 | `make model-lag` | runs the model bench at tt, 27 C and the 1000-frame lag record on the model |
@@ -262,7 +311,7 @@ This runs the tests and then every configuration in `signoff/`, and is what CI r
 | `make datasheet-plots` | makes the runs behind the datasheet's plots and writes them into doc/datasheet/ |
 | `make charge-budget` | runs the noise and loop benches at the six points and prints the reset device's charge noise against the budget |
 | `make test` | runs pytest on tests/ |
-| `make signoff` | runs `signoff run` on every configuration in signoff/ and prints the pending list |
+| `make signoff` | runs `signoff run` on every configuration in signoff/ side by side, prints their logs in turn and the pending list |
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/kavel_reset.toml BENCH --corner tt`.
