@@ -536,3 +536,18 @@ freezes is 62.9 e- at worst (ff_vdd_low, 85 C), 0.4 e- above run M's worst point
 own row's 30 e-, which stands in signoff/pending. The crossings configuration has no sleep
 bench, so sleep_row was not run at the crossings; the frame, lag, loop, ramp and readout
 benches were not rerun for this change, which touches only vbn's decoupling.
+
+Array edge blocks
+-----------------
+
+The array's two new edge blocks ran their own benches at the four crossings, at -20 and 85 C, on
+their extractions::
+
+    signoff sim signoff/crossings/kavel_reset_crossings.toml rowramp rowdrv \
+        --corner ss_vdd_high,ff_vdd_low,ss_rc_low,ff_rc_high --at temp=-20,85
+
+kr_rowramp's slope on sixteen reset gates spans 0.348 V/us (ss_vdd_high, 85 C) to 0.630 V/us
+(ff_vdd_low, 85 C), against 0.325 to 0.675, and it reaches 1.6 V in 4.65 us at worst, against
+5.6 us. kr_rowdrv's slower edge is 3.15 ns at worst (ss_rc_low, -20 C), against 10 ns. The
+column's benches were not rerun at the crossings after the row driver left the pixel, and the
+array itself was not run there.
