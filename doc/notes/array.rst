@@ -19,7 +19,7 @@ vbn to every column. One sequencer runs the row.
      - unchanged from the column
    * - kr_rowdrv
      - one, at the edge
-     - sixteen select gates and the row wire, 2.1 to 3.1 ns edges
+     - sixteen select gates and the row wire, 2.1 to 3.2 ns edges
    * - kr_rowramp
      - one, at the edge
      - sixteen reset gates and 90 fF of row wire, 0.94 pF MIM
