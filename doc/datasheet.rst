@@ -41,7 +41,7 @@ Pins
      - ramp output to the row's reset gates
    * - clk
      - input
-     - sequencer clock, 10 MHz
+     - sequencer clock, 10 MHz, stopped while en is low
    * - en
      - input
      - enable; low puts the column asleep and resets the sequencer asynchronously
@@ -289,7 +289,7 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 40 at tt
      - 7.2
      - M, T
-   * - power-down current (uA)
+   * - power-down current, en low and clk stopped, analog blocks (uA)
      -
      - 0.0014
      - 0.0023 (ff 85 C)
@@ -352,6 +352,9 @@ Noise is an estimate from .noise, because ngspice devices are silent in transien
      - 25
      - 23.7
      - drawn column, ``signoff run signoff/kavel_reset_column.toml``
+
+A clock left running while en is low adds the sequencer's clock power, which the power-down
+figure does not count.
 
 The first reset after sleep and the wake-up figures come from the whole column with its
 sequencer in d_cosim. The reset level is the column on the falling edge of shr. Every bench

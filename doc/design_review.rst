@@ -329,6 +329,12 @@ schematic at the corners named, unless the row says otherwise.
      - lag bench, own row lag_overexposed in run M: at most 0.0002 mV at every point against
        0.2 mV. At the crossings, run by hand on the extraction, 0.072 mV at worst (ff with res
        and cap high, -20 C).
+   * - L15
+     - en low with clk running: the sequencer's flops still clock, which the power-down row's
+       figure does not count.
+     - minor
+     - Documents only: the datasheet and README state the condition, en low and clk stopped.
+     - none; no new figure.
    * - F1
      - Rolling read, ss, 85 C. After a row's reset fb moves with that row's frozen charge
        error, and the next row's signal sample carries 0.58 of it.

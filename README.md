@@ -101,7 +101,7 @@ figure, with the plots.
 | wake time | 3 us | 2.79 us | every point | M, extracted blocks |
 | wake bias error | 5 % | 2.44 % | ss -20 C | M, extracted blocks |
 | active current | 40 uA | 32.8 uA | tt 85 C | M, extracted blocks |
-| power-down current | 0.5 uA | 0.0023 uA | ff 85 C | M, extracted blocks |
+| power-down current, en low, clk stopped, analog blocks | 0.5 uA | 0.0023 uA | ff 85 C | M, extracted blocks |
 | reset-level sigma, 20 seeds | 6 mV | 1.66 mV | ss -20 C | M, extracted blocks |
 | bias start-up current | at least 0.5 uA | 1.53 uA | ss -20 C | M and D, extracted blocks |
 | model agreement, reset level of the model less the transistors | 4 mV | 0.481 mV | ss 85 C | M, Verilog-A model against extracted blocks |
